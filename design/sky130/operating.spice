@@ -1,0 +1,21 @@
+* operating point of gm_cell, written by gortunesizer.netlist from design/sky130/sizes.json; do not edit
+.param vicm=0.2
+.param vcm=0.9
+.param vref=0.3
+.param rb_l=324.179
+.param ib1_copy=1
+.param ib2_unit=2.7e-07
+.param ib2_base_units=15
+.param ib2_code0=4.05e-06
+.param ibc=2e-06
+.param iref=1e-05
+.csparam vicm_c={vicm}
+.csparam vcm_c={vcm}
+.csparam vref_c={vref}
+.csparam rb_l_c={rb_l}
+.csparam ib1_copy_c={ib1_copy}
+.csparam ib2_unit_c={ib2_unit}
+.csparam ib2_base_units_c={ib2_base_units}
+.csparam ib2_code0_c={ib2_code0}
+.csparam ibc_c={ibc}
+.csparam iref_c={iref}

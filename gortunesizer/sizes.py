@@ -1,0 +1,122 @@
+"""Reading and checking design/KIT/sizes.json."""
+
+import json
+import math
+from pathlib import Path
+
+KITS = {
+    "sky130": {
+        "nfet": "sky130_fd_pr__nfet_01v8",
+        "pfet": "sky130_fd_pr__pfet_01v8",
+        "res_high_po": "sky130_fd_pr__res_high_po",
+        "res_widths": (0.35, 0.69, 1.41, 2.85, 5.73),
+    },
+}
+
+TRANSISTORS = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11", "M12",
+               "M13", "M14", "M15", "M16", "M17", "M18", "M19", "M20", "MB1", "MB2", "MC1", "MC2")
+RESISTORS = ("R1a", "R1b", "R2")
+REFERENCES = ("ib1_ua", "ib2_unit_ua", "ib2_base_units", "ibc_ua", "iref_ua", "vref_v")
+
+
+class SizesError(ValueError):
+    pass
+
+
+def _number(table, key, where, positive=True, whole=False):
+    if key not in table:
+        raise SizesError(f"{where}: key '{key}' is missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizesError(f"{where}: key '{key}' is not a number ({value!r})")
+    if whole and value != int(value):
+        raise SizesError(f"{where}: key '{key}' must be a whole number ({value!r})")
+    if positive and value <= 0:
+        raise SizesError(f"{where}: key '{key}' must be positive ({value!r})")
+    return int(value) if whole else float(value)
+
+
+def kit_devices(kit):
+    if kit not in KITS:
+        raise SizesError(f"unknown kit '{kit}' (known: {', '.join(sorted(KITS))})")
+    return KITS[kit]
+
+
+def load(path, kit):
+    devices = kit_devices(kit)
+    path = Path(path)
+    try:
+        table = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizesError(f"{path}: file is missing") from None
+    except json.JSONDecodeError as error:
+        raise SizesError(f"{path}: not valid JSON ({error})") from None
+    if not isinstance(table, dict) or not table:
+        raise SizesError(f"{path}: not a table of sizes")
+    if not str(next(iter(table))).startswith("status") or "first cut" not in str(next(iter(table.values()))):
+        raise SizesError(f"{path}: key 'status' must come first and say it is a first cut")
+    if table.get("kit") != kit:
+        raise SizesError(f"{path}: key 'kit' is {table.get('kit')!r}, not '{kit}'")
+    if table.get("form") not in ("folded", "series"):
+        raise SizesError(f"{path}: key 'form' must be 'folded' or 'series'")
+    sizes = {"kit": kit, "form": table["form"]}
+    for key in ("vicm", "vcm"):
+        sizes[key] = _number(table, key, str(path))
+    references = table.get("references")
+    if not isinstance(references, dict):
+        raise SizesError(f"{path}: key 'references' is missing")
+    sizes["references"] = {key: _number(references, key, "references", whole=key.endswith("units"))
+                           for key in REFERENCES}
+    parts = table.get("devices")
+    if not isinstance(parts, dict):
+        raise SizesError(f"{path}: key 'devices' is missing")
+    sizes["devices"] = {}
+    for name in TRANSISTORS:
+        entry = parts.get(name)
+        if not isinstance(entry, dict):
+            raise SizesError(f"devices: key '{name}' is missing")
+        if entry.get("type") not in ("nfet", "pfet"):
+            raise SizesError(f"devices.{name}: key 'type' must be nfet or pfet")
+        sizes["devices"][name] = {
+            "type": entry["type"],
+            "w": _number(entry, "w", f"devices.{name}"),
+            "l": _number(entry, "l", f"devices.{name}"),
+            "nf": _number(entry, "nf", f"devices.{name}", whole=True),
+            "count": _number(entry, "count", f"devices.{name}", whole=True),
+        }
+        if sizes["devices"][name]["w"] < 0.42 or sizes["devices"][name]["l"] < 0.15:
+            raise SizesError(f"devices.{name}: w or l is below the kit's minimum")
+    for name in RESISTORS:
+        entry = parts.get(name)
+        if not isinstance(entry, dict):
+            raise SizesError(f"devices: key '{name}' is missing")
+        if entry.get("type") != "res_high_po":
+            raise SizesError(f"devices.{name}: key 'type' must be res_high_po")
+        width = _number(entry, "w", f"devices.{name}")
+        if width not in devices["res_widths"]:
+            raise SizesError(f"devices.{name}: key 'w' must be one of {devices['res_widths']}")
+        sizes["devices"][name] = {
+            "type": "res_high_po", "w": width,
+            "l": _number(entry, "l", f"devices.{name}"),
+            "segments": _number(entry, "segments", f"devices.{name}", whole=True),
+        }
+    unknown = sorted(set(parts) - set(TRANSISTORS) - set(RESISTORS))
+    if unknown:
+        raise SizesError(f"devices: unknown key '{unknown[0]}'")
+    return sizes
+
+
+def resistor_model(kit, width):
+    return f"{kit_devices(kit)['res_high_po']}_" + f"{width:.2f}".replace(".", "p")
+
+
+def reference_currents(sizes, code):
+    """Reference currents into the cell's pins, in amperes, at one tuning code."""
+    references = sizes["references"]
+    if not 0 <= code <= 15:
+        raise SizesError(f"code {code} is outside 0 to 15")
+    return {
+        "ib1": references["ib1_ua"] * 1e-6,
+        "ib2": (references["ib2_base_units"] + code) * references["ib2_unit_ua"] * 1e-6,
+        "ibc": references["ibc_ua"] * 1e-6,
+    }
