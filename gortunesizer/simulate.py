@@ -68,10 +68,12 @@ def main(argv=None):
     parser.add_argument("kit")
     parser.add_argument("bench")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
     args = parser.parse_args(argv)
     folder = ROOT / "build/sim" / f"{Path(args.bench).stem}_{args.corner}"
+    extra = "\n".join(f".param {item}" for item in args.param)
     try:
-        figures = run(args.kit, args.bench, args.corner, folder)
+        figures = run(args.kit, args.bench, args.corner, folder, extra=extra)
     except (SimulationError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -86,3 +86,26 @@ def test_passive_corner_swap(corner, res, cap):
     assert f"parameters_res_{res}.spice" in text
     assert f"parameters_cap_{cap}.spice" in text
     assert "parameters_res_nom" not in text and "parameters_cap_nom" not in text
+
+
+# BRANCH TABLE AND R1 SHARE
+def branches(folder, corner, code=15):
+    return simulate.run("sky130", ROOT / "tests/cases/branch_currents.sp", corner, folder / corner,
+                        netlists=[SCHEMATIC], extra=f".param code={code}")
+
+
+def test_branches_add_up_to_idd(tmp_path):
+    figures = branches(tmp_path, "ff_cold")
+    parts = ("ib1_ua", "ib2_ua", "cmfb_ua", "ref1_ua", "ref2_ua", "cascode_bias_ua", "iref_ua")
+    total = sum(figures[name] for name in parts)
+    print(f"ff_cold, code 15: branches {total:.1f} uA, vdd source {figures['idd_ua']:.1f} uA")
+    assert total == pytest.approx(figures["idd_ua"], rel=0.01)
+    assert figures["loads_ua"] == pytest.approx(figures["ib2_ua"], rel=0.01)
+
+
+def test_r1_share_at_hot_corners(tmp_path):
+    # the hot corners give the lowest gm1 of the input pair
+    for corner in ("ss_hot", "ff_hot"):
+        share = branches(tmp_path, corner, code=0)["r1_share"]
+        print(f"{corner}: R1 share {share:.3f}")
+        assert share >= 0.75

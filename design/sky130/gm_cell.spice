@@ -35,16 +35,16 @@ XM2_6 n4 inn s2 vdd sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
 XM2_7 n4 inn s2 vdd sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
 XM2_8 n4 inn s2 vdd sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
 * DEGENERATION AND LIFT
-XR1a_1 c1 r1a_1 vss sky130_fd_pr__res_high_po_1p41 L=4.9
-XR1a_2 r1a_1 r1a_2 vss sky130_fd_pr__res_high_po_1p41 L=4.9
-XR1a_3 r1a_2 r1a_3 vss sky130_fd_pr__res_high_po_1p41 L=4.9
-XR1a_4 r1a_3 s1 vss sky130_fd_pr__res_high_po_1p41 L=4.9
-XR1b_1 c1 r1b_1 vss sky130_fd_pr__res_high_po_1p41 L=4.9
-XR1b_2 r1b_1 r1b_2 vss sky130_fd_pr__res_high_po_1p41 L=4.9
-XR1b_3 r1b_2 r1b_3 vss sky130_fd_pr__res_high_po_1p41 L=4.9
-XR1b_4 r1b_3 s2 vss sky130_fd_pr__res_high_po_1p41 L=4.9
-XR2_1 t1 r2_1 vss sky130_fd_pr__res_high_po_1p41 L=4.9
-XR2_2 r2_1 vss vss sky130_fd_pr__res_high_po_1p41 L=4.9
+XR1a_1 c1 r1a_1 vss sky130_fd_pr__res_high_po_1p41 L=5.9
+XR1a_2 r1a_1 r1a_2 vss sky130_fd_pr__res_high_po_1p41 L=5.9
+XR1a_3 r1a_2 r1a_3 vss sky130_fd_pr__res_high_po_1p41 L=5.9
+XR1a_4 r1a_3 s1 vss sky130_fd_pr__res_high_po_1p41 L=5.9
+XR1b_1 c1 r1b_1 vss sky130_fd_pr__res_high_po_1p41 L=5.9
+XR1b_2 r1b_1 r1b_2 vss sky130_fd_pr__res_high_po_1p41 L=5.9
+XR1b_3 r1b_2 r1b_3 vss sky130_fd_pr__res_high_po_1p41 L=5.9
+XR1b_4 r1b_3 s2 vss sky130_fd_pr__res_high_po_1p41 L=5.9
+XR2_1 t1 r2_1 vss sky130_fd_pr__res_high_po_1p41 L=5.9
+XR2_2 r2_1 vss vss sky130_fd_pr__res_high_po_1p41 L=5.9
 * DIODES, OUTER PAIR AND TAIL 2
 XM3_1 n3 n3 t1 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
 XM3_2 n3 n3 t1 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
@@ -64,6 +64,10 @@ XM5_7 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
 XM5_8 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
 XM5_9 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
 XM5_10 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
+XM5_11 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
+XM5_12 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
+XM5_13 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
+XM5_14 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
 XM6_1 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
 XM6_2 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
 XM6_3 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
@@ -74,6 +78,10 @@ XM6_7 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
 XM6_8 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
 XM6_9 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
 XM6_10 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
+XM6_11 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
+XM6_12 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
+XM6_13 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
+XM6_14 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
 XMB2 ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 XM12_1 t2 ib2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 XM12_2 t2 ib2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1

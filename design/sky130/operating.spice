@@ -4,9 +4,9 @@
 .param vref=0.3
 .param rb_l=324.179
 .param ib1_copy=1
-.param ib2_unit=2.7e-07
-.param ib2_base_units=15
-.param ib2_code0=4.05e-06
+.param ib2_unit=2.3e-07
+.param ib2_base_units=20
+.param ib2_code0=4.6e-06
 .param ibc=2e-06
 .param iref=1e-05
 .csparam vicm_c={vicm}

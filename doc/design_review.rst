@@ -1,0 +1,91 @@
+Design review
+=============
+
+The design review of the plan gave findings DR-1 to DR-10 before design work, and the plan was changed as each fix says. A second reading of the plan gave five more cases, R2-1 to R2-5, which we took up with the first SKY130 cell. Each row below gives the failing case, its severity, what the project did about it, and the test or run that covers it. A row marked ``open`` names the piece of work that will close it.
+
+Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130.toml`` on the extracted gm_cell, at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 32 22
+
+   * - case
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR-1
+     - The series form needs its inputs above vdd at ss_cold, so Ib1 starves and gm falls.
+     - high
+     - Fixed. The form study simulated the series, folded and level-shifted forms at ss_cold, ss_hot and ff_cold, and the folded form was laid out. Its inputs sit at vicm = 0.2 V, and the PMOS tail keeps its headroom at ss_cold.
+     - ``python3 tests/cases/form_study/run_study.py``, and the tune bench at ss_cold (gm_max 111.2 uS)
+   * - DR-2
+     - The noise row is not closed by strong inversion and area of M3 to M6.
+     - high
+     - Open. The first cut is far above 45 nV/rtHz in the form study, and the row stays in ``signoff/pending``.
+     - open: SKY130 noise, current and linearity study
+   * - DR-3
+     - The supply current passes 250 uA at ff_cold and code 15.
+     - high
+     - Fixed for the cell with its bias stand-in. The mirrors into the cell run at 1:16, and the branch table at ff_cold and code 15 closes at 233.6 uA. The bias block's own amplifier is not counted yet and has 16 uA left.
+     - tune.idd_max_ua at ff_cold (233.6 uA), and ``tests/test_tune.py`` (the branches add up to the vdd current). The sizer's branch-table test is open with the sizer.
+   * - DR-4
+     - R1 is only part of the degeneration, so r1_halved is caught at one corner only.
+     - high
+     - Fixed. R1 is 6.55 kOhm against 1.86 kOhm of 1/gm1 at tt, a share of 0.78, and the share stays at 0.76 or more at every corner. The r1_halved patch halves R1a and R1b only. The 1/R1 invariant test is open with the sizer.
+     - the r1_halved fault, caught at all five corners (gm at code 0 from 110.8 uS at ss_hot to 131.5 uS at ff_cold), and ``tests/test_tune.py`` (R1 share at ss_hot and ff_hot, ``tests/cases/branch_currents.sp`` at code 0)
+   * - DR-5
+     - Holding each output at vcm opens the CMFB loop, so idd and the common-mode error read false.
+     - high
+     - Fixed. The tune bench takes gm and idd through one 0 V source between outp and outn, and the supply row is the one current drawn from vdd.
+     - ``tests/test_tune.py`` (idd rises with the code), and the tune bench
+   * - DR-6
+     - An inverted gain ratio escapes where Ib2 equals Ib1 at mid-tune.
+     - medium
+     - Open. The predictor is not built yet, and its fault stays pending.
+     - open: the sizer step of the plan
+   * - DR-7
+     - AC gm taken from the load capacitors misses the DC gm.
+     - medium
+     - Open. The ac bench will take gm_ac through the differential short.
+     - open: SKY130 benches for every row
+   * - DR-8
+     - CI may run past its time on 2 cores.
+     - medium
+     - Measured. One whole ``.ci/run`` on a clean clone with its processes limited to 2 cores took the time given in the architecture's CI time budget line of the closing note of this issue.
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone
+   * - DR-9
+     - Weak-inversion formulas understate D, the tuning law and the top current.
+     - medium
+     - In part. The tuning law is taken from simulation, and gm at code 8 is held against equation (6) with a window for 1/gm1 and moderate inversion. The sizer that takes D and the corner spread from simulation is open.
+     - ``tests/test_tune.py`` (gm at code 8 is 0.77 of equation (6) at tt)
+   * - DR-10
+     - No release could be cut under the pending rule.
+     - medium
+     - Kept. ``signoff/pending`` names every row, cell and fault not yet built, and ``signoff lock`` checks it against the locked list.
+     - ``signoff run`` (lock check)
+   * - R2-1
+     - The cascade row passes a folded cell whose output range and input range do not overlap.
+     - high
+     - Not built yet. The cm bench will take the margin as the lower of the highest vcm and the highest vicm, less the higher of the lowest vcm and the lowest vicm. The form study used that rule when it chose the form, and found the margin negative for every form at ss_cold.
+     - open: SKY130 benches for every row (row stretch:sky130_cascade_margin)
+   * - R2-2
+     - Only offset runs over mismatch, so a part that cannot reach 100 uS still passes.
+     - high
+     - Not built yet. An own fixed-seed mismatch run of gm_min, gm_max, Ib1 error and the DAC steps, held to the same limits, comes with the offset bench and the bias bench.
+     - open: the offset and bias benches (pending rows of offset_sigma and the bias DAC)
+   * - R2-3
+     - vref has no value, and a 1.2 V bandgap does not fit the Rb branch.
+     - high
+     - Fixed. vref is 0.3 V on SKY130, in ``sizes.json`` and the README pin notes, and the tune bench uses it. The cell's ib1 diode sits at 0.52 V at ss_cold, which leaves about 0.2 V for the Rb branch NMOS.
+     - the tune bench at ss_cold (operating point)
+   * - R2-4
+     - The direction of iref is open, and one reading hides 10 uA from the supply row.
+     - medium
+     - Fixed in the pin notes. iref is drawn out of the gm_bias pin by the chip, so a bench returns its source to vss and the vdd source supplies the 10 uA. The tune bench stand-in draws the 10 uA from vdd. The bias block itself is not built yet.
+     - the tune bench (idd includes iref)
+   * - R2-5
+     - The 1:8 tail mirrors overrun the supply budget, found only after layout.
+     - high
+     - Fixed. The branch table at ff_cold and code 15 was closed on the schematic before the layout, with mirrors of 1:16 into the cell and the CMFB tails taken from the ib2 mirror.
+     - ``tests/cases/branch_currents.sp`` at ff_cold, code 15, and tune.idd_max_ua at ff_cold

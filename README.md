@@ -21,7 +21,7 @@ The project needs these tools on the PATH: `signoff`, ngspice, Magic, Netgen, KL
 
 | step | command | output |
 |---|---|---|
-| sizes | edited by hand until the sizer exists | `design/sky130/sizes.json` |
+| sizes | a first cut from the form study until the sizer exists | `design/sky130/sizes.json` |
 | netlist | `python3 -m gortunesizer.netlist sky130` | `design/sky130/gm_cell.spice`, `design/sky130/operating.spice` |
 | layout | `make layout` (Magic, `layout/sky130/gm_cell.tcl`) | `build/sky130/gm_cell.gds` |
 | one bench on the schematic | `python3 -m gortunesizer.simulate sky130 benches/sky130/tune.sp --corner ss_hot` | figures as `name = number` |
