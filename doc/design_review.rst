@@ -52,8 +52,8 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
    * - DR-8
      - CI may run past its time on 2 cores.
      - medium
-     - Measured. One whole ``.ci/run`` on a clean clone with its processes limited to 2 cores took the time given in the architecture's CI time budget line of the closing note of this issue.
-     - ``taskset -c 0,1 bash .ci/run`` on a clean clone
+     - Measured. One whole ``.ci/run`` on a clean clone, with ``../shared`` beside it, an empty HOME and every process it starts limited to two cores, took 1 min 44 s of wall time and 2.3 CPU-minutes. That run builds the netlist and layout, runs the tests and the whole ``signoff run``, including the three fault runs.
+     - ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean clone
    * - DR-9
      - Weak-inversion formulas understate D, the tuning law and the top current.
      - medium

@@ -1,4 +1,3 @@
-# Draws gm_cell from design/sky130/sizes.json and writes build/sky130/gm_cell.gds.
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sky130/gm_cell.tcl
 # GM_SIZES, GM_KIT and GM_OUT override the sizes file, the kit and the output folder.
