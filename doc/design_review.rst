@@ -32,7 +32,7 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
    * - DR-4
      - R1 is only part of the degeneration, so r1_halved is caught at one corner only.
      - high
-     - Fixed. R1 is 6.55 kOhm against 1.86 kOhm of 1/gm1 at tt, a share of 0.78, and the share stays at 0.76 or more at every corner. The r1_halved patch halves R1a and R1b only. The 1/R1 invariant test is open with the sizer.
+     - Fixed. R1 is 6.55 kOhm against 1.86 kOhm of 1/gm1 at tt, a share of 0.78, and the share stays at 0.76 or more at every corner (``python3 -m gortunesizer.simulate sky130 tests/cases/branch_currents.sp --corner CORNER --param code=0``). The r1_halved patch halves R1a and R1b only. The 1/R1 invariant test is open with the sizer.
      - the r1_halved fault, caught at all five corners (gm at code 0 from 110.8 uS at ss_hot to 131.5 uS at ff_cold), and ``tests/test_tune.py`` (R1 share at ss_hot and ff_hot, ``tests/cases/branch_currents.sp`` at code 0)
    * - DR-5
      - Holding each output at vcm opens the CMFB loop, so idd and the common-mode error read false.
