@@ -120,6 +120,8 @@ def render_operating(sizes, source="design/sky130/sizes.json"):
         "ibc": references["ibc_ua"] * 1e-6,
         "iref": references["iref_ua"] * 1e-6,
     }
+    for name in ("M1", "M9", "M11", "M12"):
+        values[f"count_{name.lower()}"] = sizes["devices"][name]["count"]
     out = [f"* operating point of gm_cell, written by gortunesizer.netlist from {source}; do not edit"]
     out += [f".param {name}={value:g}" for name, value in values.items()]
     out += [f".csparam {name}_c={{{name}}}" for name in values]

@@ -1,7 +1,5 @@
 * gm_cell tuning bench: gm at every code through the differential short
-* Until gm_bias exists, its outputs are stood in for here: an ideal vref over a kit
-* resistor Rb, copied into ib1 by an ideal current-controlled source, and ideal
-* sources for the DAC current into ib2, for ibc and for the iref branch, all fed from vdd.
+* Until gm_bias exists, its outputs come from the ideal stand-in in bias_standin.spice.
 .include design/sky130/operating.spice
 
 * SUPPLY, INPUTS AND COMMON MODE
@@ -13,13 +11,8 @@ Vcmi cmi 0 {vicm}
 Vcm vcm 0 {vcm}
 
 * BIAS STAND-IN
-Vref vref 0 {vref}
-XRb vref rb 0 sky130_fd_pr__res_high_po_1p41 L={rb_l}
-Vrb rb 0 0
-Fib1 ib1 0 Vrb {ib1_copy}
-Iib2 vdd ib2 {ib2_code0}
-Iibc vdd ibc {ibc}
-Iiref vdd 0 {iref}
+.param code=0
+.include benches/sky130/bias_standin.spice
 
 * CELL WITH THE CMFB JOIN AND THE DIFFERENTIAL SHORT
 Xdut inp inn outp outn vcm cmfb cmfb ib1 ib2 ibc vdd 0 gm_cell

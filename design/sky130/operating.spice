@@ -9,6 +9,10 @@
 .param ib2_code0=4.6e-06
 .param ibc=2e-06
 .param iref=1e-05
+.param count_m1=8
+.param count_m9=8
+.param count_m11=16
+.param count_m12=16
 .csparam vicm_c={vicm}
 .csparam vcm_c={vcm}
 .csparam vref_c={vref}
@@ -19,3 +23,7 @@
 .csparam ib2_code0_c={ib2_code0}
 .csparam ibc_c={ibc}
 .csparam iref_c={iref}
+.csparam count_m1_c={count_m1}
+.csparam count_m9_c={count_m9}
+.csparam count_m11_c={count_m11}
+.csparam count_m12_c={count_m12}

@@ -1,4 +1,4 @@
-* gm_cell branch currents and R1 share at one tuning code, with the bias stand-in of benches/sky130/tune.sp
+* gm_cell branch currents and R1 share at one tuning code
 * The code is set by a ".param code=N" line added ahead of this body.
 .include design/sky130/operating.spice
 
@@ -11,13 +11,7 @@ Vcmi cmi 0 {vicm}
 Vcm vcm 0 {vcm}
 
 * BIAS STAND-IN
-Vref vref 0 {vref}
-XRb vref rb 0 sky130_fd_pr__res_high_po_1p41 L={rb_l}
-Vrb rb 0 0
-Fib1 ib1 0 Vrb {ib1_copy}
-Iib2 vdd ib2 {(ib2_base_units + code) * ib2_unit}
-Iibc vdd ibc {ibc}
-Iiref vdd 0 {iref}
+.include benches/sky130/bias_standin.spice
 
 * CELL WITH THE CMFB JOIN AND THE DIFFERENTIAL SHORT
 Xdut inp inn outp outn vcm cmfb cmfb ib1 ib2 ibc vdd 0 gm_cell
@@ -26,10 +20,10 @@ Vshort outp outn 0
 .control
 op
 let idd_ua = -i(Vdd) * 1e6
-let ib1_ua = 16 * @m.xdut.xm11_1.msky130_fd_pr__pfet_01v8[id] * 1e6
-let ib2_ua = 16 * @m.xdut.xm12_1.msky130_fd_pr__nfet_01v8[id] * 1e6
+let ib1_ua = count_m11_c * @m.xdut.xm11_1.msky130_fd_pr__pfet_01v8[id] * 1e6
+let ib2_ua = count_m12_c * @m.xdut.xm12_1.msky130_fd_pr__nfet_01v8[id] * 1e6
 let cmfb_ua = (@m.xdut.xm17.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xm18.msky130_fd_pr__nfet_01v8[id]) * 1e6
-let loads_ua = 16 * @m.xdut.xm9_1.msky130_fd_pr__pfet_01v8[id] * 1e6
+let loads_ua = 2 * count_m9_c * @m.xdut.xm9_1.msky130_fd_pr__pfet_01v8[id] * 1e6
 let ref1_ua = @m.xdut.xmb1.msky130_fd_pr__pfet_01v8[id] * 1e6
 let ref2_ua = @m.xdut.xmb2.msky130_fd_pr__nfet_01v8[id] * 1e6
 let cascode_bias_ua = @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[id] * 1e6
@@ -37,8 +31,8 @@ let iref_ua = iref_c * 1e6
 print idd_ua ib1_ua ib2_ua cmfb_ua loads_ua ref1_ua ref2_ua cascode_bias_ua iref_ua
 
 * R1 over R1 + 1/gm1, with R1 from its own drop and current
-let gm1 = 8 * @m.xdut.xm1_1.msky130_fd_pr__pfet_01v8[gm]
-let r1_ohm = (v(xdut.c1) - v(xdut.s1)) / (8 * @m.xdut.xm1_1.msky130_fd_pr__pfet_01v8[id])
+let gm1 = count_m1_c * @m.xdut.xm1_1.msky130_fd_pr__pfet_01v8[gm]
+let r1_ohm = (v(xdut.c1) - v(xdut.s1)) / (count_m1_c * @m.xdut.xm1_1.msky130_fd_pr__pfet_01v8[id])
 let r1_share = r1_ohm / (r1_ohm + 1 / gm1)
 print r1_ohm r1_share
 .endc

@@ -1,6 +1,5 @@
 * gm_cell at one tuning code: gm through the differential short and the supply current
-* The bias stand-in is that of benches/sky130/tune.sp. The code is set by a
-* ".param code=N" line that the test adds ahead of this body.
+* The code is set by a ".param code=N" line that the test adds ahead of this body.
 .include design/sky130/operating.spice
 
 * SUPPLY, INPUTS AND COMMON MODE
@@ -12,13 +11,7 @@ Vcmi cmi 0 {vicm}
 Vcm vcm 0 {vcm}
 
 * BIAS STAND-IN
-Vref vref 0 {vref}
-XRb vref rb 0 sky130_fd_pr__res_high_po_1p41 L={rb_l}
-Vrb rb 0 0
-Fib1 ib1 0 Vrb {ib1_copy}
-Iib2 vdd ib2 {(ib2_base_units + code) * ib2_unit}
-Iibc vdd ibc {ibc}
-Iiref vdd 0 {iref}
+.include benches/sky130/bias_standin.spice
 
 * CELL WITH THE CMFB JOIN AND THE DIFFERENTIAL SHORT
 Xdut inp inn outp outn vcm cmfb cmfb ib1 ib2 ibc vdd 0 gm_cell
