@@ -1,15 +1,32 @@
 KIT ?= sky130
-PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo python3)
+VENV = .venv
+PYTHON = $(VENV)/bin/python
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout signoff test clean
+.PHONY: all venv netlist layout signoff test clean
 
 all: signoff
 
-netlist: design/$(KIT)/gm_cell.spice
+# PYTHON SET-UP
+venv: $(VENV)/installed
 
-design/$(KIT)/gm_cell.spice design/$(KIT)/operating.spice: design/$(KIT)/sizes.json gortunesizer/netlist.py gortunesizer/sizes.py
+# The stamp is a copy of the pyproject.toml that was installed. A copy of the tree with
+# newer file times, such as a fault run's, then keeps its venv as long as the pins agree.
+$(VENV)/installed: pyproject.toml
+	@if cmp -s pyproject.toml $@; then touch $@; else \
+	    echo "python3 -m venv $(VENV) && $(VENV)/bin/pip install -e '.[test]'"; \
+	    python3 -m venv $(VENV) && \
+	    $(VENV)/bin/pip install -q --disable-pip-version-check -e '.[test]' && \
+	    cp pyproject.toml $@; fi
+
+# NETLIST AND LAYOUT
+netlist: design/$(KIT)/gm_cell.spice design/$(KIT)/nodeset.spice
+
+design/$(KIT)/gm_cell.spice design/$(KIT)/operating.spice: design/$(KIT)/sizes.json gortunesizer/netlist.py gortunesizer/sizes.py | $(VENV)/installed
 	$(PYTHON) -m gortunesizer.netlist $(KIT)
+
+design/$(KIT)/nodeset.spice: design/$(KIT)/gm_cell.spice design/$(KIT)/operating.spice benches/$(KIT)/tune.sp benches/$(KIT)/bias_standin.spice gortunesizer/nodeset.py | $(VENV)/installed
+	$(PYTHON) -m gortunesizer.nodeset $(KIT)
 
 layout: build/$(KIT)/gm_cell.gds
 
@@ -17,10 +34,11 @@ build/$(KIT)/gm_cell.gds: design/$(KIT)/sizes.json layout/$(KIT)/gm_cell.tcl
 	mkdir -p build/$(KIT)
 	$(MAGIC) layout/$(KIT)/gm_cell.tcl > build/$(KIT)/layout.log 2>&1 || { cat build/$(KIT)/layout.log; exit 1; }
 
-signoff: netlist layout
+# SIGN-OFF AND TESTS
+signoff: venv netlist layout
 	signoff run signoff/gm_$(KIT).toml
 
-test: netlist layout
+test: venv netlist layout
 	$(PYTHON) -m pytest -q tests
 
 clean:
