@@ -18,33 +18,41 @@ Vcm vcm 0 {vcm}
 Xdut inp inn outp outn vcm cmfb cmfb ib1 ib2 ibc vdd 0 gm_cell
 Vshort outp outn 0
 
+* STARTING GUESSES FOR NEWTON
+.include design/sky130/nodeset.spice
+
 .control
-let codes = 16
-let gm = vector(16)
-let idd = vector(16)
-let vocm = vector(16)
-let code = 0
-while code < codes
-  let ib2 = (ib2_base_units_c + code) * ib2_unit_c
-  alter Iib2 dc = ib2
-  dc Vid -0.01 0.01 0.01
-  let gm[code] = (i(Vshort)[2] - i(Vshort)[0]) / 0.02
-  op
-  let idd[code] = -i(Vdd)
-  let vocm[code] = (v(outp) + v(outn)) / 2
-  let code = code + 1
+* One sweep with the DAC current inside and v_id outside, so every code starts from the
+* solution of the code before. On the RC-extracted cell a fresh operating point takes
+* hundreds of iterations, and sweeping v_id inside needs one at every code.
+let first = ib2_base_units_c * ib2_unit_c
+let last = (ib2_base_units_c + 15) * ib2_unit_c
+let step = ib2_unit_c
+dc Iib2 $&first $&last $&step Vid -0.01 0.01 0.01
+
+* CODES 0 TO 15 AT V_ID = -10, 0 AND +10 MV
+let shorted = i(Vshort)
+let supply = i(Vdd)
+let outp = v(outp)
+let outn = v(outn)
+if length(shorted) = 48
+  let gm = (shorted[32,47] - shorted[0,15]) / 0.02
+  let idd = -supply[16,31]
+  let vocm = (outp[16,31] + outn[16,31]) / 2
+  print gm
+  let gm_min_us = gm[0] * 1e6
+  let gm_max_us = gm[15] * 1e6
+  let gm_ratio = gm[15] / gm[0]
+  let steps = gm[1,15] - gm[0,14]
+  let gm_monotonic = 1
+  if vecmin(steps) le 0
+    let gm_monotonic = 0
+  end
+  let idd_max_ua = idd[15] * 1e6
+  let vocm_err_mv = vecmax(abs(vocm - vcm_c)) * 1e3
+  print gm_min_us gm_max_us gm_ratio gm_monotonic idd_max_ua vocm_err_mv
+else
+  echo tune: the sweep did not give 16 codes at 3 inputs and prints no figure
 end
-print gm
-let gm_min_us = gm[0] * 1e6
-let gm_max_us = gm[15] * 1e6
-let gm_ratio = gm[15] / gm[0]
-let steps = gm[1,15] - gm[0,14]
-let gm_monotonic = 1
-if vecmin(steps) le 0
-  let gm_monotonic = 0
-end
-let idd_max_ua = idd[15] * 1e6
-let vocm_err_mv = vecmax(abs(vocm - vcm_c)) * 1e3
-print gm_min_us gm_max_us gm_ratio gm_monotonic idd_max_ua vocm_err_mv
 .endc
 .end

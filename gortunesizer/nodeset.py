@@ -1,0 +1,90 @@
+"""Writes the starting guesses that the benches give ngspice for the operating point of gm_cell."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from .corners import ROOT, KitError, corners
+from .netlist import FOLDED, PINS
+from .simulate import SimulationError, run
+
+BENCH = "benches/{kit}/tune.sp"
+CODE = 8
+CORNER = "tt"
+
+# pins that no bench source drives, by the net the tune bench joins them to
+FREE_PINS = {"outp": "outp", "outn": "outn", "cmfb_o": "cmfb", "ib1": "ib1", "ib2": "ib2", "ibc": "ibc"}
+
+
+class NodesetError(RuntimeError):
+    pass
+
+
+def probes():
+    """Bench node names, by the vector name that the deck prints."""
+    inner = sorted({net for terminals in FOLDED.values() for net in terminals} - set(PINS.split()))
+    nodes = {f"node_{net}": f"xdut.{net}" for net in inner}
+    nodes.update({f"pin_{pin}": net for pin, net in FREE_PINS.items()})
+    return nodes
+
+
+def deck(kit):
+    """The tune bench's circuit with one operating point at the mid-tune code in place of its sweep."""
+    path = ROOT / BENCH.format(kit=kit)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise NodesetError(f"{path}: bench file is missing") from None
+    circuit, found, _ = text.partition("\n.control\n")
+    if not found:
+        raise NodesetError(f"{path}: no .control section to replace")
+
+    # the guesses being written must not steer their own operating point
+    circuit = "\n".join(line for line in circuit.splitlines() if not line.endswith("/nodeset.spice"))
+    control = [".control", f"let ib2 = (ib2_base_units_c + {CODE}) * ib2_unit_c", "alter Iib2 dc = ib2", "op"]
+    for name, node in probes().items():
+        control += [f"let {name} = v({node})", f"print {name}"]
+    return "\n".join([circuit, *control, ".endc", ".end", ""])
+
+
+def render(kit, voltages):
+    missing = sorted(set(probes()) - set(voltages))
+    if missing:
+        raise NodesetError(f"the operating point printed no value for {', '.join(missing)}")
+    cards = [f"v({node})={voltages[name]:.3f}" for name, node in probes().items()]
+    lines = [f"* starting guesses for the operating point, written by gortunesizer.nodeset from the "
+             f"{kit} schematic at {CORNER}, code {CODE}; do not edit"]
+    lines += [f".nodeset {card}" for card in cards]
+    return "\n".join(lines) + "\n"
+
+
+def write(kit, out_path, folder=None):
+    corners(kit)
+    folder = Path(folder or ROOT / "build/nodeset" / kit)
+    bench = folder / "operating_point.sp"
+    folder.mkdir(parents=True, exist_ok=True)
+    bench.write_text(deck(kit))
+    voltages = run(kit, bench, CORNER, folder)
+    text = render(kit, voltages)
+    Path(out_path).write_text(text)
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="gortunesizer-nodeset")
+    parser.add_argument("kit")
+    parser.add_argument("--out")
+    parser.add_argument("--work", help="run folder (default build/nodeset/KIT)")
+    args = parser.parse_args(argv)
+    out_path = args.out or f"design/{args.kit}/nodeset.spice"
+    try:
+        write(args.kit, out_path, args.work)
+    except (KitError, NodesetError, SimulationError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {out_path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
