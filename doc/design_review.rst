@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the plan gave findings DR-1 to DR-10 before design work, and the plan was changed as each fix says. A second reading of the plan gave five more cases, R2-1 to R2-5, which we took up with the first SKY130 cell. Each row below gives the failing case, its severity, what the project did about it, and the test or run that covers it. A row marked ``open`` names the piece of work that will close it.
+The design review of the plan gave findings DR-1 to DR-10 before design work, and the plan was changed as each fix says. A second reading of the plan gave five more cases, R2-1 to R2-5, which we took up with the first SKY130 cell. The review of that cell (main at 8ef6ac8) gave three more, R3-1 to R3-3. Each row below gives the failing case, its severity, what the project did about it, and the test or run that covers it. A row marked ``open`` names the piece of work that will close it.
 
 Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130.toml`` on the extracted gm_cell, at the corner named.
 
@@ -89,3 +89,18 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
      - high
      - Fixed. The branch table at ff_cold and code 15 was closed on the schematic before the layout, with mirrors of 1:16 into the cell and the CMFB tails taken from the ib2 mirror.
      - ``tests/cases/branch_currents.sp`` at ff_cold, code 15, and tune.idd_max_ua at ff_cold
+   * - R3-1
+     - ``make test`` on a clean clone with an empty HOME and no ``.venv`` stops with ``No module named pytest``, because only ``.ci/run`` installed pytest.
+     - medium
+     - Fixed. A Makefile target creates ``.venv`` and installs the project with the test packages pinned in ``pyproject.toml``, and both ``make`` and ``make test`` depend on it. ``.ci/run`` has no pip step of its own.
+     - ``.ci/run``, which refuses to start if ``.venv`` exists and then calls ``make test`` on the clean clone
+   * - R3-2
+     - The specification asks for the cell to be re-simulated after RC extraction, and ``signoff`` extracted capacitance only.
+     - high
+     - Fixed. gm_cell has ``parasitics = "rc"`` (20,711 wiring resistors). gm fell by 1.2 % to 2.4 % and the high-end margin at ss_hot fell from 3.8 uS to 1.9 uS. The tune bench was rewritten as one DC sweep with starting guesses from ``design/sky130/nodeset.spice``, because on the RC netlist each operating point from zero took about 400 Newton iterations and the old bench ran for 29 minutes of signoff's 30-minute limit.
+     - ``signoff run signoff/gm_sky130.toml`` (pex with resistors, tune bench at all five corners), and ``tests/test_nodeset.py`` (the guesses leave the tune figures within 0.1 %)
+   * - R3-3
+     - A layout fault that moved one M1 unit to the end of the input array (D M2 M2 M1 M1 ... M2 M2 M1 M1 D) passed DRC, LVS and every tune row, although the pair was no longer common-centroid.
+     - high
+     - Open. The layout check is not written yet. The case is named in the pending row ``layout:sky130_check``, and it becomes one of the check's planted inputs.
+     - open: SKY130 benches for every row, and the layout check

@@ -13,7 +13,9 @@ make        # sizes.json -> netlist -> Magic layout -> signoff run, SKY130
 make test   # the tests (builds the netlist and layout first)
 ```
 
-The project needs these tools on the PATH: `signoff`, ngspice, Magic, Netgen, KLayout, and a PDK_ROOT with sky130A. `make test` wants pytest, which `.ci/run` installs into `.venv` (`python3 -m venv .venv && .venv/bin/pip install pytest`).
+Both start by setting up `.venv` in the repository root, unless it is already there with the same `pyproject.toml`. The set-up runs `python3 -m venv .venv` and installs the project into it in editable form, together with the test packages pinned in `pyproject.toml` (pytest 9.2.0 with pluggy, iniconfig, packaging and pygments). pip builds the project with setuptools 80.9.0, also pinned there. Nothing is installed outside `.venv`.
+
+The project also needs these tools on the PATH, which the set-up does not install: `signoff`, ngspice, Magic, Netgen, KLayout, and a PDK_ROOT with sky130A.
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each row with its reason.
 
@@ -23,11 +25,14 @@ The project needs these tools on the PATH: `signoff`, ngspice, Magic, Netgen, KL
 |---|---|---|
 | sizes | a first cut from the form study until the sizer exists | `design/sky130/sizes.json` |
 | netlist | `python3 -m gortunesizer.netlist sky130` | `design/sky130/gm_cell.spice`, `design/sky130/operating.spice` |
+| starting guesses | `python3 -m gortunesizer.nodeset sky130` (one operating point of the schematic at tt, code 8) | `design/sky130/nodeset.spice` |
 | layout | `make layout` (Magic, `layout/sky130/gm_cell.tcl`) | `build/sky130/gm_cell.gds` |
 | one bench on the schematic | `python3 -m gortunesizer.simulate sky130 benches/sky130/tune.sp --corner ss_hot` | figures as `name = number` |
 | sign-off | `signoff run signoff/gm_sky130.toml` | `build/signoff/gm_sky130/report.json` |
 
-The netlist, `operating.spice` and `sizes.json` are committed because LVS, the layout and the benches read them. GDS and extraction output stay in `build/`.
+The netlist, `operating.spice`, `nodeset.spice` and `sizes.json` are committed because LVS, the layout and the benches read them. GDS and extraction output stay in `build/`.
+
+`signoff` extracts gm_cell with wire resistance as well as capacitance (`parasitics = "rc"`), which gives about 20,000 resistors, and the benches run on that netlist. From zero, Newton needs about 400 iterations for one operating point of it, and in the kit's HSPICE compatibility mode, which `signoff` sets, ngspice starts every point of a DC sweep from zero. The benches therefore include `nodeset.spice`, which starts Newton from the schematic's operating point. With it the 48 points of the tune bench take 340 to 480 iterations in all at tt, ss_cold and ff_hot (`rusage all` added to the tune deck that `signoff run` wrote), and the figures agree with a run without it to within the simulator's tolerance (`tests/test_nodeset.py`). The configuration also selects the KLU solver, which cut the same deck at ss_cold from 21 s to 6 s of analysis time.
 
 ## Pins of gm_cell
 
