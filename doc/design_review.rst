@@ -18,7 +18,7 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
      - The series form needs its inputs above vdd at ss_cold, so Ib1 starves and gm falls.
      - high
      - Fixed. The form study simulated the series, folded and level-shifted forms at ss_cold, ss_hot and ff_cold, and the folded form was laid out. Its inputs sit at vicm = 0.2 V, and the PMOS tail keeps its headroom at ss_cold.
-     - ``python3 tests/cases/form_study/run_study.py``, and the tune bench at ss_cold (gm_max 111.2 uS)
+     - ``python3 tests/cases/form_study/run_study.py``, and the tune bench at ss_cold (gm_max 109.5 uS on the RC-extracted cell)
    * - DR-2
      - The noise row is not closed by strong inversion and area of M3 to M6.
      - high
@@ -27,13 +27,13 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
    * - DR-3
      - The supply current passes 250 uA at ff_cold and code 15.
      - high
-     - Fixed for the cell with its bias stand-in. The mirrors into the cell run at 1:16, and the branch table at ff_cold and code 15 closes at 233.6 uA. The bias block's own amplifier is not counted yet and has 16 uA left.
-     - tune.idd_max_ua at ff_cold (233.6 uA), and ``tests/test_tune.py`` (the branches add up to the vdd current). The sizer's branch-table test is open with the sizer.
+     - Fixed for the cell with its bias stand-in. The mirrors into the cell run at 1:16, and the branch table at ff_cold and code 15 closes at 233.6 uA on the schematic and 234.0 uA on the RC-extracted cell. The bias block's own amplifier is not counted yet and has 16 uA left.
+     - tune.idd_max_ua at ff_cold (234.0 uA), and ``tests/test_tune.py`` (the branches add up to the vdd current). The sizer's branch-table test is open with the sizer.
    * - DR-4
      - R1 is only part of the degeneration, so r1_halved is caught at one corner only.
      - high
      - Fixed. R1 is 6.55 kOhm against 1.86 kOhm of 1/gm1 at tt, a share of 0.78, and the share stays at 0.76 or more at every corner (``python3 -m gortunesizer.simulate sky130 tests/cases/branch_currents.sp --corner CORNER --param code=0``). The r1_halved patch halves R1a and R1b only. The 1/R1 invariant test is open with the sizer.
-     - the r1_halved fault, caught at all five corners (gm at code 0 from 110.8 uS at ss_hot to 131.5 uS at ff_cold), and ``tests/test_tune.py`` (R1 share at ss_hot and ff_hot, ``tests/cases/branch_currents.sp`` at code 0)
+     - the r1_halved fault, caught at all five corners (gm at code 0 from 108.9 uS at ss_hot to 128.8 uS at ff_cold on the RC-extracted cell), and ``tests/test_tune.py`` (R1 share at ss_hot and ff_hot, ``tests/cases/branch_currents.sp`` at code 0)
    * - DR-5
      - Holding each output at vcm opens the CMFB loop, so idd and the common-mode error read false.
      - high
@@ -52,7 +52,7 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
    * - DR-8
      - CI may run past its time on 2 cores.
      - medium
-     - Measured. One whole ``.ci/run`` on a clean clone, with ``../shared`` beside it, an empty HOME and every process it starts limited to two cores, took 1 min 44 s of wall time and 2.3 CPU-minutes. That run builds the netlist and layout, runs the tests and the whole ``signoff run``, including the three fault runs.
+     - Measured. One whole ``.ci/run`` on a clean clone, with ``../shared`` beside it, an empty HOME and every process it starts limited to two cores, took 1 min 39 s of wall time and 2.2 CPU-minutes on fc3fa40, with gm_cell extracted as RC and the tune bench as one sweep from starting guesses. That run sets up ``.venv``, builds the netlist and layout, runs the tests and the whole ``signoff run``, including the three fault runs. The same run on c1ab01b, with capacitance only and the older tune bench, took 1 min 44 s and 2.3 CPU-minutes.
      - ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean clone
    * - DR-9
      - Weak-inversion formulas understate D, the tuning law and the top current.
@@ -78,7 +78,7 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
      - vref has no value, and a 1.2 V bandgap does not fit the Rb branch.
      - high
      - Fixed. vref is 0.3 V on SKY130, in ``sizes.json`` and the README pin notes, and the tune bench uses it. The cell's ib1 diode sits at 0.52 V at ss_cold, which leaves about 0.2 V for the Rb branch NMOS.
-     - the tune bench at ss_cold (operating point)
+     - ``tests/cases/branch_currents.sp`` at ss_cold and code 0 (ib1_v = 0.516 V)
    * - R2-4
      - The direction of iref is open, and one reading hides 10 uA from the supply row.
      - medium

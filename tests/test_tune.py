@@ -64,6 +64,16 @@ def test_ngspice_error_raises(tmp_path):
         simulate.run("sky130", bench, "tt", tmp_path / "run")
 
 
+def test_short_sweep_prints_no_figure(tmp_path):
+    # a DAC step twice the unit gives 8 codes, which the bench must not read as 16
+    bench = tmp_path / "tune_short.sp"
+    text = (ROOT / "benches/sky130/tune.sp").read_text()
+    assert "let step = ib2_unit_c\n" in text
+    bench.write_text(text.replace("let step = ib2_unit_c\n", "let step = 2 * ib2_unit_c\n"))
+    figures = simulate.run("sky130", bench, "tt", tmp_path / "run")
+    assert not {"gm_min_us", "gm_max_us", "gm_ratio", "idd_max_ua"} & set(figures), figures
+
+
 def test_missing_bench_raises(tmp_path):
     with pytest.raises(simulate.SimulationError):
         simulate.run("sky130", tmp_path / "absent.sp", "tt", tmp_path / "run")

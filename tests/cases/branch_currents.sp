@@ -30,6 +30,10 @@ let cascode_bias_ua = @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[id] * 1e6
 let iref_ua = iref_c * 1e6
 print idd_ua ib1_ua ib2_ua cmfb_ua loads_ua ref1_ua ref2_ua cascode_bias_ua iref_ua
 
+* headroom left for the bias block's Rb branch under the ib1 diode
+let ib1_v = v(ib1)
+print ib1_v
+
 * R1 over R1 + 1/gm1, with R1 from its own drop and current
 let gm1 = count_m1_c * @m.xdut.xm1_1.msky130_fd_pr__pfet_01v8[gm]
 let r1_ohm = (v(xdut.c1) - v(xdut.s1)) / (count_m1_c * @m.xdut.xm1_1.msky130_fd_pr__pfet_01v8[id])

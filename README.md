@@ -50,7 +50,7 @@ The netlist, `operating.spice`, `nodeset.spice` and `sizes.json` are committed b
 
 The bias block will take two references from the chip. We fix them here because the benches must use the same values:
 
-- vref is 0.3 V on SKY130. The Rb branch stacks vref, an NMOS and the cell's PMOS diode MB1. The diode sits at v(ib1) = 0.52 V at ss_cold (`python3 -m gortunesizer.simulate sky130 benches/sky130/tune.sp --corner ss_cold`, operating point at code 0), which leaves about 0.2 V for the NMOS. A 1.2 V bandgap output must be divided down before it reaches gm_bias.
+- vref is 0.3 V on SKY130. The Rb branch stacks vref, an NMOS and the cell's PMOS diode MB1. The diode sits at v(ib1) = 0.52 V at ss_cold (`python3 -m gortunesizer.simulate sky130 tests/cases/branch_currents.sp --corner ss_cold --param code=0`, figure ib1_v), which leaves about 0.2 V for the NMOS. A 1.2 V bandgap output must be divided down before it reaches gm_bias.
 - iref is 10 uA drawn out of the iref pin by the chip, because the DAC's input is a PMOS diode. A bench therefore returns its iref source to vss, so the 10 uA is supplied by the vdd source and counted once in the supply current.
 
 Until gm_bias exists, the benches include `benches/sky130/bias_standin.spice`, which stands in for it with ideal sources: vref over a kit resistor Rb of the R1 type copied into ib1, the DAC current into ib2, ibc, and the 10 uA iref branch, all fed from vdd. The bias block's own amplifier is not counted yet.
