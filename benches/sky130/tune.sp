@@ -22,9 +22,9 @@ Vshort outp outn 0
 .include design/sky130/nodeset.spice
 
 .control
-* One sweep with the DAC current inside and v_id outside, so every code starts from the
-* solution of the code before. On the RC-extracted cell a fresh operating point takes
-* hundreds of iterations, and sweeping v_id inside needs one at every code.
+* One sweep gives all 16 codes at the three inputs. In the kit's HSPICE compatibility mode
+* ngspice solves every point from zero, which takes hundreds of Newton iterations on the
+* RC-extracted cell, so the starting guesses above are needed to keep each to about ten.
 let first = ib2_base_units_c * ib2_unit_c
 let last = (ib2_base_units_c + 15) * ib2_unit_c
 let step = ib2_unit_c
