@@ -19,8 +19,12 @@ def write(folder, kit="sky130"):
 
 
 # WHAT IS GUESSED
+def tune_nodes():
+    return nodeset.probes(nodeset.bench_nets(TUNE.read_text()))
+
+
 def test_every_free_net_is_guessed():
-    nodes = set(nodeset.probes().values())
+    nodes = set(tune_nodes().values())
     for net in ("c1", "s1", "s2", "n3", "n4", "t1", "t2", "d5", "d6", "x", "tc1", "tc2", "nbc"):
         assert f"xdut.{net}" in nodes
     assert {"outp", "outn", "cmfb", "ib1", "ib2", "ibc"} <= nodes
@@ -59,10 +63,18 @@ def test_unknown_kit_writes_nothing(tmp_path):
 
 
 def test_missing_voltage_refused():
-    voltages = {name: 0.5 for name in nodeset.probes()}
+    nodes = tune_nodes()
+    voltages = {name: 0.5 for name in nodes}
     del voltages["node_t2"]
     with pytest.raises(nodeset.NodesetError, match="node_t2"):
-        nodeset.render("sky130", voltages)
+        nodeset.render("sky130", nodes, voltages)
+
+
+def test_bench_without_cell_refused():
+    with pytest.raises(nodeset.NodesetError, match="Xdut"):
+        nodeset.bench_nets("* no cell\nV1 a 0 1\n")
+    with pytest.raises(nodeset.NodesetError, match="11 nets"):
+        nodeset.bench_nets("Xdut inp inn outp outn vcm cmfb cmfb ib1 ib2 ibc vdd gm_cell\n")
 
 
 def test_bench_without_control_refused(tmp_path, monkeypatch):
