@@ -97,7 +97,7 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
    * - R3-2
      - The specification asks for the cell to be re-simulated after RC extraction, and ``signoff`` extracted capacitance only.
      - high
-     - Fixed. gm_cell has ``parasitics = "rc"`` (20,711 wiring resistors). gm fell by 1.2 % to 2.4 % and the high-end margin at ss_hot fell from 3.8 uS to 1.9 uS. The tune bench was rewritten as one DC sweep with starting guesses from ``design/sky130/nodeset.spice``, because on the RC netlist each operating point from zero took about 400 Newton iterations and the old bench ran for 29 minutes of signoff's 30-minute limit.
+     - Fixed. gm_cell has ``parasitics = "rc"`` (20,711 wiring resistors). Against capacitance only, gm fell by 1.1 % (code 0, ss_cold) to 2.6 % (code 15, ff_hot), and the high-end margin at ss_hot fell from 3.8 uS to 1.9 uS (clean-clone ``.ci/run`` of 8ef6ac8 against that of 40098c7). The tune bench was rewritten as one DC sweep with starting guesses from ``design/sky130/nodeset.spice``, because on the RC netlist each operating point from zero took about 400 Newton iterations and the old bench ran for 29 minutes of signoff's 30-minute limit (``signoff run signoff/gm_sky130.toml --only pex,spec`` with RC and the old bench, 1766 s of spec time).
      - ``signoff run signoff/gm_sky130.toml`` (pex with resistors, tune bench at all five corners), and ``tests/test_nodeset.py`` (the guesses leave the tune figures within 0.1 %)
    * - R3-3
      - A layout fault that moved one M1 unit to the end of the input array (D M2 M2 M1 M1 ... M2 M2 M1 M1 D) passed DRC, LVS and every tune row, although the pair was no longer common-centroid.

@@ -32,7 +32,7 @@ The project also needs these tools on the PATH, which the set-up does not instal
 
 The netlist, `operating.spice`, `nodeset.spice` and `sizes.json` are committed because LVS, the layout and the benches read them. GDS and extraction output stay in `build/`.
 
-`signoff` extracts gm_cell with wire resistance as well as capacitance (`parasitics = "rc"`), which gives about 20,000 resistors, and the benches run on that netlist. From zero, Newton needs about 400 iterations for one operating point of it, and in the kit's HSPICE compatibility mode, which `signoff` sets, ngspice starts every point of a DC sweep from zero. The benches therefore include `nodeset.spice`, which starts Newton from the schematic's operating point. With it the 48 points of the tune bench take 340 to 480 iterations in all at tt, ss_cold and ff_hot (`rusage all` added to the tune deck that `signoff run` wrote), and the figures agree with a run without it to within the simulator's tolerance (`tests/test_nodeset.py`). The configuration also selects the KLU solver, which cut the same deck at ss_cold from 21 s to 6 s of analysis time.
+`signoff` extracts gm_cell with wire resistance as well as capacitance (`parasitics = "rc"`), which gives about 20,000 resistors, and the benches run on that netlist. From zero, Newton needs about 400 iterations for one operating point of it (402 at tt, code 0, in the tune deck that `signoff run` wrote, with `op`, `itl1=1000` and `rusage all`), and in the kit's HSPICE compatibility mode, which `signoff` sets, ngspice starts every point of a DC sweep from zero. The benches therefore include `nodeset.spice`, which starts Newton from the schematic's operating point. With it the 48 points of the tune bench take 340 to 480 iterations in all at tt, ss_cold and ff_hot (`rusage all` added to the tune deck that `signoff run` wrote), and the figures agree with a run without it to within the simulator's tolerance (`tests/test_nodeset.py`). The configuration also selects the KLU solver, which cut the same deck at ss_cold from 21 s to 6 s of analysis time.
 
 ## Pins of gm_cell
 
