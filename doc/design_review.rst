@@ -17,23 +17,23 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
    * - DR-1
      - The series form needs its inputs above vdd at ss_cold, so Ib1 starves and gm falls.
      - high
-     - Fixed. The form study simulated the series, folded and level-shifted forms at ss_cold, ss_hot and ff_cold, and the folded form was laid out. Its inputs sit at vicm = 0.2 V, and the PMOS tail keeps its headroom at ss_cold.
-     - ``python3 tests/cases/form_study/run_study.py``, and the tune bench at ss_cold (gm_max 109.5 uS on the RC-extracted cell)
+     - Fixed. The form study simulated the series, folded and level-shifted forms at ss_cold, ss_hot and ff_cold, and the folded form was laid out. Its inputs sit at vicm = 0.30 V since the noise study put M1 and M2 in wells of their own (0.2 V before), and the PMOS tail keeps 88 mV above saturation at ss_cold on the schematic.
+     - ``python3 tests/cases/form_study/run_study.py``, and the tune bench at ss_cold (gm_max 108.7 uS on the RC-extracted cell)
    * - DR-2
      - The noise row is not closed by strong inversion and area of M3 to M6.
      - high
-     - Open. The noise bench gives 104.4 to 118.8 nV/rtHz on the RC-extracted cell, worst at ss_hot, and the row stays in ``signoff/pending``. ``doc/noise_sky130.md`` gives the split by device.
-     - open: SKY130 noise, current and linearity study
+     - Studied, not closed. ``doc/noise_study_sky130.md`` records the inversion level of M3 to M6, their equal source degeneration, the series form, the level shift and further ideas. The carried cell gives 82.2 to 95.6 nV/rtHz on the RC-extracted cell, worst at ss_hot (104.4 to 118.8 before). The best schematic figure, 41.5 nV/rtHz at ss_hot, came with source degeneration and missed the top of the tuning range and the linearity row. The row stays in ``signoff/pending``, and ``doc/noise_sky130.md`` gives the split by device.
+     - the noise bench at ss_hot, and ``python3 tests/cases/noise_study/run_study.py``
    * - DR-3
      - The supply current passes 250 uA at ff_cold and code 15.
      - high
-     - Fixed for the cell with its bias stand-in. The mirrors into the cell run at 1:16, and the branch table at ff_cold and code 15 closes at 233.6 uA on the schematic and 234.0 uA on the RC-extracted cell. The bias block's own amplifier is not counted yet and has 16 uA left.
-     - tune.idd_max_ua at ff_cold (234.0 uA), and ``tests/test_tune.py`` (the branches add up to the vdd current). The sizer's branch-table test is open with the sizer.
+     - Fixed for the cell with its bias stand-in. The mirrors into the cell run at 1:16, and the branch table at ff_cold and code 15 closes at 244.5 uA on the schematic and 244.8 uA on the RC-extracted cell. The bias block's own amplifier is not counted yet and has 5.2 uA left.
+     - tune.idd_max_ua at ff_cold (244.8 uA), and ``tests/test_tune.py`` (the branches add up to the vdd current). The sizer's branch-table test is open with the sizer.
    * - DR-4
      - R1 is only part of the degeneration, so r1_halved is caught at one corner only.
      - high
-     - Fixed. R1 is 6.55 kOhm against 1.86 kOhm of 1/gm1 at tt, a share of 0.78, and the share stays at 0.76 or more at every corner (``python3 -m gortunesizer.simulate sky130 tests/cases/branch_currents.sp --corner CORNER --param code=0``). The r1_halved patch halves R1a and R1b only. The 1/R1 invariant test is open with the sizer.
-     - the r1_halved fault, caught at all five corners (gm at code 0 from 108.9 uS at ss_hot to 128.8 uS at ff_cold on the RC-extracted cell), and ``tests/test_tune.py`` (R1 share at ss_hot and ff_hot, ``tests/cases/branch_currents.sp`` at code 0)
+     - Fixed. R1 is 6.55 kOhm typical against about 1.9 kOhm of 1/gm1 at tt, a share of 0.77, and the share stays at 0.75 or more at every corner (0.756 at ss_hot, noise study) (``python3 -m gortunesizer.simulate sky130 tests/cases/branch_currents.sp --corner CORNER --param code=0``). The r1_halved patch halves R1a and R1b only. The 1/R1 invariant test is open with the sizer.
+     - the r1_halved fault, caught at all five corners (on the first cut, gm at code 0 from 108.9 uS at ss_hot to 128.8 uS at ff_cold on the RC-extracted cell; on the carried cell from 109.0 uS at ss_hot to 125.0 uS at ff_cold), and ``tests/test_tune.py`` (R1 share at ss_hot and ff_hot, ``tests/cases/branch_currents.sp`` at code 0)
    * - DR-5
      - Holding each output at vcm opens the CMFB loop, so idd and the common-mode error read false.
      - high
@@ -47,7 +47,7 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
    * - DR-7
      - AC gm taken from the load capacitors misses the DC gm.
      - medium
-     - Fixed. The ac bench takes gm_ac_us at 1 kHz through the differential short, then opens the short and takes only the shape of the curve from the load capacitors. gm_ac_us and gm_dc_us agree within 0.03 % at every corner (93.305 against 93.299 uS at tt), while the plateau of the load-capacitor curve reads 76.5 uS.
+     - Fixed. The ac bench takes gm_ac_us at 1 kHz through the differential short, then opens the short and takes only the shape of the curve from the load capacitors. gm_ac_us and gm_dc_us agree within 0.001 % at every corner (92.724 against 92.725 uS at tt), while the plateau of the load-capacitor curve reads 75.3 uS.
      - the ac and dc benches
    * - DR-8
      - CI may run past its time on 2 cores.

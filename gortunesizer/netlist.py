@@ -9,11 +9,13 @@ from .sizes import SizesError, kit_devices, load, resistor_model
 PINS = "inp inn outp outn vcm cmfb_o cmfb_i ib1 ib2 ibc vdd vss"
 
 # drain gate source bulk, folded form
+# M1 and M2 sit in n-wells of their own, tied to their sources, so that the body effect does
+# not take a fifth of the input stage's gain.
 FOLDED = {
     "MB1": ("ib1", "ib1", "vdd", "vdd"),
     "M11": ("c1", "ib1", "vdd", "vdd"),
-    "M1": ("n3", "inp", "s1", "vdd"),
-    "M2": ("n4", "inn", "s2", "vdd"),
+    "M1": ("n3", "inp", "s1", "s1"),
+    "M2": ("n4", "inn", "s2", "s2"),
     "M3": ("n3", "n3", "t1", "vss"),
     "M4": ("n4", "n4", "t1", "vss"),
     "M5": ("d5", "n3", "t2", "vss"),

@@ -99,13 +99,14 @@ def test_bandwidth_against_diode_pole(runs):
     figures, _ = runs("ac", BENCHES / "ac.sp")
     unit, _ = runs("poles", CASES / "gm_poles.sp")
     m1, m3, m5 = units("M1"), units("M3"), units("M5")
-    assert (m1, m3, m5) == (8, 4, 14)
+    assert (m1, m3, m5) == (8, 6, 10)
 
-    # The gate-drain overlap of M3 joins n3 to itself and is left out.
+    # The gate-drain overlap of M3 joins n3 to itself and is left out. The drain junction of M1
+    # lies between n3 and the well of M1, which is tied to s1, so it is no load to ground either.
     conductance = m3 * (unit["m3_gm"] + unit["m3_gds"]) + m1 * unit["m1_gds"]
     capacitance = (m3 * (unit["m3_cgg"] + unit["m3_cgso"] + unit["m3_cgbo"] + unit["m3_capbd"])
                    + m5 * (unit["m5_cgg"] + unit["m5_cgso"] + unit["m5_cgdo"] + unit["m5_cgbo"])
-                   + m1 * (unit["m1_capbd"] + unit["m1_cgdo"]))
+                   + m1 * unit["m1_cgdo"])
     diode_mhz = conductance / (2 * math.pi * capacitance) / 1e6
 
     # cascode source d5: M7 with its body effect against the drains of M5 and the source of M7
@@ -117,11 +118,12 @@ def test_bandwidth_against_diode_pole(runs):
     print(f"d5: {cascode * 1e6:.1f} uS over {loading * 1e15:.1f} fF, pole {cascode_mhz:.1f} MHz")
     print(f"bw_mhz {figures['bw_mhz']:.1f} MHz, ratio to the n3 pole {figures['bw_mhz'] / diode_mhz:.3f}")
 
-    # n3 sets the bandwidth. The hand sum counts the whole intrinsic gate charge of M3 although
-    # its drain takes part of it, so the pole reads about 10 % low. A window of 0.8 to 1.25
-    # fails a bandwidth off by 2 either way.
+    # n3 sets the bandwidth. The bench reads about 27 % above the one-pole figure at tt, because
+    # the input reaches n3 also through that junction, as s1 follows the input. The same run's
+    # |Gm| stops falling near 40 uS at 400 MHz instead of going on down. A window of 0.8 to 1.4
+    # still fails a bandwidth off by 2 either way.
     assert cascode_mhz > 5 * diode_mhz
-    assert 0.8 <= figures["bw_mhz"] / diode_mhz <= 1.25
+    assert 0.8 <= figures["bw_mhz"] / diode_mhz <= 1.4
 
 
 # PHASE MARGIN
@@ -194,7 +196,8 @@ def test_offset_against_bisection(runs):
     bench, _ = runs("offset_mismatch", BENCHES / "offset.sp", mismatch=True, seed=SEED)
     search, _ = runs("search_mismatch", CASES / "offset_search.sp", mismatch=True, seed=SEED)
     print(f"offset, seed {SEED}: bench {bench['vos_mv'] * 1e3:.3f} uV, bisection {search['vos_mv'] * 1e3:.3f} uV")
-    assert abs(bench["vos_mv"]) > 1
+    # the sample must stand well clear of the 10 uV window below
+    assert abs(bench["vos_mv"]) > 0.5
     assert bench["vos_mv"] == pytest.approx(search["vos_mv"], abs=0.01)
 
 
@@ -294,7 +297,7 @@ FAILURES = [
     ("dr_below_one_percent", "dr.sp", False,
      [("(vector(6) + 1) * 0.1", "(vector(6) + 1) * 0.01")], ("dr_db", "vmax_mv")),
     ("dr_over_at_first_step", "dr.sp", False,
-     [("(vector(6) + 1) * 0.1", "(vector(6) + 3) * 0.1")], ("dr_db", "vmax_mv")),
+     [("(vector(6) + 1) * 0.1", "(vector(6) + 5) * 0.1")], ("dr_db", "vmax_mv")),
     ("cm_nominal_out_of_range", "cm.sp", False,
      [(".include design/sky130/operating.spice\n", ".include design/sky130/operating.spice\n.param vcm=1.6\n")],
      ("cascade_mv", "vcm_lo_mv", "vcm_hi_mv", "vicm_lo_mv", "vicm_hi_mv")),

@@ -18,22 +18,22 @@ XM11_13 c1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
 XM11_14 c1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
 XM11_15 c1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
 XM11_16 c1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
-XM1_1 n3 inp s1 vdd sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
-XM1_2 n3 inp s1 vdd sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
-XM1_3 n3 inp s1 vdd sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
-XM1_4 n3 inp s1 vdd sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
-XM1_5 n3 inp s1 vdd sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
-XM1_6 n3 inp s1 vdd sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
-XM1_7 n3 inp s1 vdd sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
-XM1_8 n3 inp s1 vdd sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
-XM2_1 n4 inn s2 vdd sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
-XM2_2 n4 inn s2 vdd sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
-XM2_3 n4 inn s2 vdd sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
-XM2_4 n4 inn s2 vdd sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
-XM2_5 n4 inn s2 vdd sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
-XM2_6 n4 inn s2 vdd sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
-XM2_7 n4 inn s2 vdd sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
-XM2_8 n4 inn s2 vdd sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
+XM1_1 n3 inp s1 s1 sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
+XM1_2 n3 inp s1 s1 sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
+XM1_3 n3 inp s1 s1 sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
+XM1_4 n3 inp s1 s1 sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
+XM1_5 n3 inp s1 s1 sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
+XM1_6 n3 inp s1 s1 sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
+XM1_7 n3 inp s1 s1 sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
+XM1_8 n3 inp s1 s1 sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
+XM2_1 n4 inn s2 s2 sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
+XM2_2 n4 inn s2 s2 sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
+XM2_3 n4 inn s2 s2 sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
+XM2_4 n4 inn s2 s2 sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
+XM2_5 n4 inn s2 s2 sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
+XM2_6 n4 inn s2 s2 sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
+XM2_7 n4 inn s2 s2 sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
+XM2_8 n4 inn s2 s2 sky130_fd_pr__pfet_01v8 W=25 L=0.35 nf=5
 * DEGENERATION AND LIFT
 XR1a_1 c1 r1a_1 vss sky130_fd_pr__res_high_po_1p41 L=5.9
 XR1a_2 r1a_1 r1a_2 vss sky130_fd_pr__res_high_po_1p41 L=5.9
@@ -46,42 +46,38 @@ XR1b_4 r1b_3 s2 vss sky130_fd_pr__res_high_po_1p41 L=5.9
 XR2_1 t1 r2_1 vss sky130_fd_pr__res_high_po_1p41 L=5.9
 XR2_2 r2_1 vss vss sky130_fd_pr__res_high_po_1p41 L=5.9
 * DIODES, OUTER PAIR AND TAIL 2
-XM3_1 n3 n3 t1 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM3_2 n3 n3 t1 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM3_3 n3 n3 t1 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM3_4 n3 n3 t1 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM4_1 n4 n4 t1 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM4_2 n4 n4 t1 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM4_3 n4 n4 t1 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM4_4 n4 n4 t1 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM5_1 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM5_2 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM5_3 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM5_4 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM5_5 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM5_6 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM5_7 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM5_8 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM5_9 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM5_10 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM5_11 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM5_12 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM5_13 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM5_14 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM6_1 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM6_2 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM6_3 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM6_4 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM6_5 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM6_6 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM6_7 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM6_8 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM6_9 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM6_10 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM6_11 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM6_12 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM6_13 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
-XM6_14 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
+XM3_1 n3 n3 t1 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM3_2 n3 n3 t1 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM3_3 n3 n3 t1 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM3_4 n3 n3 t1 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM3_5 n3 n3 t1 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM3_6 n3 n3 t1 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM4_1 n4 n4 t1 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM4_2 n4 n4 t1 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM4_3 n4 n4 t1 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM4_4 n4 n4 t1 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM4_5 n4 n4 t1 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM4_6 n4 n4 t1 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM5_1 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM5_2 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM5_3 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM5_4 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM5_5 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM5_6 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM5_7 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM5_8 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM5_9 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM5_10 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM6_1 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM6_2 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM6_3 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM6_4 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM6_5 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM6_6 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM6_7 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM6_8 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM6_9 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
+XM6_10 d6 n4 t2 vss sky130_fd_pr__nfet_01v8 W=7.5 L=1.5 nf=1
 XMB2 ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 XM12_1 t2 ib2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 XM12_2 t2 ib2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1

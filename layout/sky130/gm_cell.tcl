@@ -69,6 +69,8 @@ foreach name {R1a R1b} {
 
 # GEOMETRY HELPERS
 # Coordinates are in microns on the 5 nm grid.
+set nwell_space 1.27            ;# um, between n-wells
+set nwell_tap_enclosure 0.18    ;# um, n-well around an n-tap
 proc grid {value} {return [format %.3f [expr {round($value * 200.0) / 200.0}]]}
 
 proc rect {layer x1 y1 x2 y2} {
@@ -122,6 +124,16 @@ proc res_cell {l} {
     return $name
 }
 
+# outline of a cell in um
+proc cell_box {cell} {
+    load $cell
+    select top cell
+    set outline {}
+    foreach value [box values] {lappend outline [expr {$value / 200.0}]}
+    load $::top
+    return $outline
+}
+
 proc place {cell x y} {
     global top
     load $top
@@ -151,9 +163,14 @@ proc ring {kind x1 y1 x2 y2} {
 # TRANSISTOR ARRAY
 # units: list of {device w l nf}; device DUMMY ties every terminal to the rail.
 # Source and drain tracks run in metal2 across the diffusion, gate tracks below it.
-proc mos_array {type units x0 y0} {
-    global terminals
+# With wells "own", each run of one device gets an n-well tied to its source (a dummy's
+# to the rail), and the ring is a substrate tap on vss.
+proc mos_array {type units x0 y0 {wells shared}} {
+    global terminals nwell_space nwell_tap_enclosure
     if {$type eq "nfet"} {set rail vss; set kind p} else {set rail vdd; set kind n}
+    set own [expr {$wells eq "own"}]
+    if {$own && $type ne "pfet"} {fail "array of [lindex $units 1 0]: wells of their own need pfet units"}
+    if {$own} {set kind p}
     set w [lindex $units 0 1]
     foreach unit $units {
         if {[lindex $unit 1] != $w} {fail "array of [lindex $units 1 0]: units differ in width"}
@@ -176,7 +193,7 @@ proc mos_array {type units x0 y0} {
         }
         foreach net $stripes {if {$net ni $sd_nets} {lappend sd_nets $net}}
         if {$gate ni $gate_nets} {lappend gate_nets $gate}
-        lappend plan [list $device $l $nf $stripes $gate]
+        lappend plan [list $device $l $nf $stripes $gate $source]
     }
     set capacity [expr {int(floor(($w - 0.72) / 0.6)) + 1}]
     if {[llength $sd_nets] > $capacity} {fail "array of [lindex $units 1 0]: [llength $sd_nets] source and drain nets, room for $capacity"}
@@ -195,13 +212,22 @@ proc mos_array {type units x0 y0} {
 
     # units left to right
     set x [expr {$x0 + 0.17 + 0.5}]
+    set runs {}   ;# {device bulk well_left well_right well_bottom well_top}
     foreach unit $units step $plan {
         lassign $unit device uw l nf
-        lassign $step device l nf stripes gate
+        lassign $step device l nf stripes gate source
         set pitch [expr {$l + 0.29}]
         set half [expr {$nf * $pitch / 2.0 + 0.145}]
+        set cell [unit_cell $type $uw $l $nf]
+        if {$own} {
+            # the generator's n-well is the unit cell's outline
+            lassign [cell_box $cell] bx1 by1 bx2 by2
+            if {[llength $runs] && [lindex $runs end 0] ne $device} {
+                set x [expr {max($x, [lindex $runs end 3] + $nwell_space - $bx1 - $half)}]
+            }
+        }
         set cx [expr {$x + $half}]
-        place [unit_cell $type $uw $l $nf] $cx $cy
+        place $cell $cx $cy
         set k 0
         foreach net $stripes {
             set sx [expr {$cx + ($k - $nf / 2.0) * $pitch}]
@@ -213,23 +239,77 @@ proc mos_array {type units x0 y0} {
         set right [expr {$cx + $nf * $pitch / 2.0 - 0.145 - 0.02}]
         set pad_top [expr {$cy - $w / 2.0 - 0.16}]
         rect metal1 $left [expr {$pad_top - 0.23}] $right $pad_top
-        # the unused top gate pads are widened to the metal1 minimum area
+        # the top gate pads are widened to the metal1 minimum area
         rect metal1 $left [expr {$cy + $w / 2.0 + 0.16}] $right [expr {$cy + $w / 2.0 + 0.55}]
         set gx [expr {$cx - ($nf - 1) * $pitch / 2.0}]
         set gy [dict get $gate_y $gate]
         rect metal1 [expr {$gx - 0.16}] [expr {$gy - 0.16}] [expr {$gx + 0.16}] $pad_top
         via1 $gx $gy
         track $gate $gy $gx $gx
+        if {$own} {
+            set well [list [expr {$cx + $bx1}] [expr {$cx + $bx2}] [expr {$cy + $by1}] [expr {$cy + $by2}]]
+            if {[llength $runs] && [lindex $runs end 0] eq $device} {
+                lset runs end 3 [lindex $well 1]
+            } else {
+                lappend runs [concat [list $device $source] $well]
+            }
+        }
         set x [expr {$cx + $half + 0.6}]
     }
-
-    # ring, rail joined on its right side
     set x2 [expr {$x - 0.6 + 0.5 + 0.17}]
-    set y2 [expr {$cy + $w / 2.0 + 0.44 + 0.5 + 0.17}]
-    ring $kind $x0 $y0 $x2 $y2
-    set ry [dict get $sd_y $rail]
+
+    if {!$own} {
+        # ring, rail joined on its right side
+        set y2 [expr {$cy + $w / 2.0 + 0.44 + 0.5 + 0.17}]
+        ring $kind $x0 $y0 $x2 $y2
+        set ry [dict get $sd_y $rail]
+        via1 [expr {$x2 - 0.085}] $ry
+        track $rail $ry $x2 $x2
+        return [list $x2 $y2]
+    }
+
+    # wells and well taps
+    # The taps sit above the diffusion and never beside a unit, because a tap in the gate band
+    # would split the row for the layout check. Above them runs a metal2 row for each well net.
+    set tap_y [expr {$cy + $w / 2.0 + 0.95}]
+    set rows {}
+    foreach run $runs {
+        set net [lindex $run 1]
+        if {$net ne $rail && $net ni $rows} {lappend rows $net}
+    }
+    lappend rows vss
+    foreach net $rows {
+        dict set row_y $net [expr {$tap_y + 0.085 + ([lsearch $rows $net] + 1) * 0.6}]
+    }
+    foreach run $runs {
+        lassign $run device net well_left well_right well_bottom well_top
+        set well_top [expr {max($well_top, $tap_y + 0.17 + $nwell_tap_enclosure)}]
+        rect nwell $well_left $well_bottom $well_right $well_top
+        set tap_left [expr {$well_left + $nwell_tap_enclosure}]
+        set tap_right [expr {$well_right - $nwell_tap_enclosure}]
+        rect nsubdiff $tap_left $tap_y $tap_right [expr {$tap_y + 0.17}]
+        rect locali $tap_left $tap_y $tap_right [expr {$tap_y + 0.17}]
+        rect nsubdiffcont [expr {$tap_left + 0.12}] $tap_y [expr {$tap_right - 0.12}] [expr {$tap_y + 0.17}]
+        rect viali [expr {$tap_left + 0.12}] $tap_y [expr {$tap_right - 0.12}] [expr {$tap_y + 0.17}]
+        rect metal1 [expr {$tap_left + 0.06}] [expr {$tap_y - 0.03}] [expr {$tap_right - 0.06}] [expr {$tap_y + 0.2}]
+        set mx [expr {($well_left + $well_right) / 2.0}]
+        if {$device eq "DUMMY"} {
+            # a dummy's gate is on the rail, so its tap joins the top gate pad below it
+            rect metal1 [expr {$mx - 0.16}] [expr {$cy + $w / 2.0 + 0.3}] [expr {$mx + 0.16}] [expr {$tap_y + 0.1}]
+        } else {
+            set ry [dict get $row_y $net]
+            rect metal1 [expr {$mx - 0.16}] $tap_y [expr {$mx + 0.16}] $ry
+            via1 $mx $ry
+            track $net $ry $mx $mx
+        }
+    }
+
+    # substrate ring, vss joined on its right side
+    set ry [dict get $row_y vss]
+    set y2 [expr {$ry + 0.16 + 0.5 + 0.17}]
+    ring p $x0 $y0 $x2 $y2
     via1 [expr {$x2 - 0.085}] $ry
-    track $rail $ry $x2 $x2
+    track vss $ry $x2 $x2
     return [list $x2 $y2]
 }
 
@@ -414,13 +494,19 @@ lassign [res_array [dict get $devices R1a l] $resistor_segments 0.0 $y] x2 y2
 lappend widths $x2
 set nwell_bottom [expr {$y2 + 2.0}]
 set y [expr {$nwell_bottom + 0.3}]
-foreach units [list $tail1_units $load_units $input_units] {
+foreach units [list $tail1_units $load_units] {
     lassign [mos_array pfet $units 0.0 $y] x2 y2
     lappend widths $x2
     set y [expr {$y2 + 1.0}]
 }
+set nwell_top [expr {$y2 + 0.3}]
+
+# input pair in wells of its own, outside the shared well
+lassign [mos_array pfet $input_units 0.0 $y own] x2 y2
+lappend widths $x2
+
 set width [tcl::mathfunc::max {*}$widths]
-rect nwell -0.3 $nwell_bottom [expr {$width + 0.3}] [expr {$y - 1.0 + 0.3}]
+rect nwell -0.3 $nwell_bottom [expr {$width + 0.3}] $nwell_top
 
 # SPINES
 # One metal3 spine per net to the right of the arrays; every track of the net ends on it.

@@ -1,7 +1,7 @@
 * gm_cell pieces in the naming of an RC extraction, for the noise split's device map
 .subckt gm_cell inp inn outp outn vcm cmfb_o cmfb_i ib1 ib2 ibc vdd vss
-X0 n3__a_628_6002t10 inp__label0xt4 s1__a_952_15988t36 vdd__label10xt157 sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=1.45 ps=10.58 w=5 l=0.35
-X1 s2__a_1770_15988t11 inn__label1xt28 n4 vdd__label10xt13 sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.35
+X0 n3__a_628_6002t10 inp__label0xt4 s1__a_952_15988t36 s1__a_952_15988t36 sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=1.45 ps=10.58 w=5 l=0.35
+X1 s2__a_1770_15988t11 inn__label1xt28 n4 s2__a_1770_15988t11 sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.35
 X2 n3__a_628_6002t7 n3__a_628_6002t6 t1__a_633_9978t1 vss__label11xt2 sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=1
 X3 d5__a_806_556t4 n3__a_628_6002t56 t2 vss__label11xt14 sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=1
 X4 vdd__label10xt70 vdd__label10xt68 vdd__label10xt70 vdd__label10xt69 sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=0 ps=0 w=5 l=0.35

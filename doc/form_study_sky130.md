@@ -2,7 +2,7 @@
 
 Which form of the input stage should the SKY130 cell be laid out in? The series form follows the bipolar circuit of *Tunable bipolar OTA and OTA-C filter* (section II.A, Fig. 1) exactly, but design review finding DR-1 showed that it needs its inputs above the supply at ss_cold. We simulated three forms with real tail mirrors, the inputs at least 0.1 V inside the rails and the outputs through the differential short, and compared them on the binding rows of `signoff/gm_sky130.limits.toml`.
 
-Every figure in this note was made by `python3 tests/cases/form_study/run_study.py`, either in the tables it prints or in the sweeps it leaves in its run folders. The corner of a figure is the column of its table or is named beside it. One form or one corner can be rerun alone with `--form NAME` and `--corner NAME`.
+Every figure in this note was made by `python3 tests/cases/form_study/run_study.py`, either in the tables it prints or in the sweeps it leaves in its run folders, on the first cut of the cell. Its sizes are kept as `tests/cases/noise_study/start_sizes.json`. `run_study.py` reads the committed netlist, so a run now measures the cell that the noise study (`doc/noise_study_sky130.md`) carried. The corner of a figure is the column of its table or is named beside it. One form or one corner can be rerun alone with `--form NAME` and `--corner NAME`.
 
 ## Forms
 

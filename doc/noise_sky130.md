@@ -8,51 +8,49 @@ Each device is referred to the input by the gain of the run at 1 MHz, onoise_spe
 
 ## Split at 1 MHz on the extracted netlist
 
-Runs: `signoff sim signoff/gm_sky130.toml noise --corner tt` and `--corner ss_hot`, each followed by `python3 -m gortunesizer.noise_split build/signoff/gm_sky130.sim.noise/spec/noise/CORNER`. Each `signoff sim` clears the run folders of other corners, so the split must be taken before the next corner is run.
+Runs: `signoff sim signoff/gm_sky130.toml noise --corner tt` and `--corner ss_hot`, each followed by `python3 -m gortunesizer.noise_split build/signoff/gm_sky130.sim.noise/spec/noise/CORNER`. Each `signoff sim` clears the run folders of other corners, so the split must be taken before the next corner is run. The cell is the one that the noise study carried (`doc/noise_study_sky130.md`).
 
 Pairs are given together, as the root-sum-square of the two rows that the tool prints, and shares are of the total output noise power. Units are fingers, segments or wiring resistors of the extracted netlist.
 
-tt, gain 93.30 uS:
+tt, gain 92.72 uS:
 
 | devices | units | nV/rtHz | share % | thermal nV/rtHz | flicker nV/rtHz |
 |---|---|---|---|---|---|
-| M3, M4 (diodes) | 8 | 92.0 | 68.6 | 55.2 | 73.6 |
-| M5, M6 (outer pair) | 28 | 54.0 | 23.6 | 38.3 | 38.1 |
-| M9, M10 (loads) | 16 | 22.1 | 4.0 | 20.6 | 8.1 |
-| R1a, R1b | 8 | 18.0 | 2.6 | 18.0 | 0.0 |
-| wiring | 20711 | 10.0 | 0.8 | 10.0 | 0.0 |
-| M1, M2 (input pair) | 80 | 6.4 | 0.3 | 6.1 | 1.8 |
-| M7, M8 (cascodes) | 8 | 1.0 | < 0.1 | 0.4 | 0.9 |
-| tails, references, CMFB, R2, Rb, dummies | 71 | 0.12 | < 0.01 | | |
-| total (inoise_spectrum) | | 111.13 | | | |
-| root-sum-square of all generators | | 111.13 | | | |
+| M3, M4 (diodes) | 12 | 66.0 | 55.6 | 52.7 | 39.8 |
+| M5, M6 (outer pair) | 20 | 51.0 | 33.2 | 41.0 | 30.3 |
+| M9, M10 (loads) | 16 | 22.8 | 6.7 | 21.2 | 8.5 |
+| R1a, R1b | 8 | 15.0 | 2.9 | 15.0 | 0.0 |
+| wiring | 10516 | 9.0 | 1.0 | 9.0 | 0.0 |
+| M1, M2 (input pair) | 80 | 6.6 | 0.6 | 6.4 | 1.9 |
+| M7, M8 (cascodes) | 8 | 0.8 | < 0.1 | 0.3 | 0.8 |
+| tails, references, CMFB, R2, Rb, dummies | | 0.2 | < 0.01 | | |
+| total (inoise_spectrum) | | 88.48 | | | |
+| root-sum-square of all generators | | 88.48 | | | |
 
-ss_hot, gain 86.35 uS:
+ss_hot, gain 87.44 uS:
 
 | devices | units | nV/rtHz | share % | thermal nV/rtHz | flicker nV/rtHz |
 |---|---|---|---|---|---|
-| M3, M4 (diodes) | 8 | 97.9 | 68.0 | 64.8 | 73.4 |
-| M5, M6 (outer pair) | 28 | 57.6 | 23.5 | 43.0 | 38.3 |
-| M9, M10 (loads) | 16 | 24.3 | 4.2 | 22.9 | 8.3 |
-| R1a, R1b | 8 | 21.0 | 3.1 | 21.0 | 0.0 |
-| wiring | 20711 | 10.6 | 0.8 | 10.6 | 0.0 |
-| M1, M2 (input pair) | 80 | 7.6 | 0.4 | 7.4 | 2.0 |
-| M7, M8 (cascodes) | 8 | 1.1 | < 0.1 | 0.5 | 1.0 |
-| tails, references, CMFB, R2, Rb, dummies | 71 | 0.14 | < 0.01 | | |
-| total (inoise_spectrum) | | 118.81 | | | |
-| root-sum-square of all generators | | 118.81 | | | |
+| M3, M4 (diodes) | 12 | 72.0 | 56.7 | 60.4 | 39.2 |
+| M5, M6 (outer pair) | 20 | 53.9 | 31.8 | 44.9 | 29.8 |
+| M9, M10 (loads) | 16 | 24.6 | 6.6 | 23.1 | 8.5 |
+| R1a, R1b | 8 | 17.3 | 3.3 | 17.3 | 0.0 |
+| wiring | 10516 | 9.3 | 1.0 | 9.3 | 0.0 |
+| M1, M2 (input pair) | 80 | 7.9 | 0.7 | 7.6 | 2.0 |
+| M7, M8 (cascodes) | 8 | 0.9 | < 0.1 | 0.4 | 0.8 |
+| tails, references, CMFB, R2, Rb, dummies | | 0.3 | < 0.01 | | |
+| total (inoise_spectrum) | | 95.63 | | | |
+| root-sum-square of all generators | | 95.63 | | | |
 
-The limit of row 3 is 45 nV/rtHz. The cell misses it by a factor of 2.5 at tt and 2.6 at ss_hot. The schematic gives 109.66 nV/rtHz at tt (`python3 -m gortunesizer.simulate sky130 benches/sky130/noise.sp --corner tt`, then the tool on `build/sim/noise_tt`), so the extraction adds 1.5 nV/rtHz. The wiring brings a third of the added noise power. The rest follows from the lower gain of the extracted cell (93.30 against 94.83 uS), which refers the same device noise to a larger input density.
+The limit of row 3 is 45 nV/rtHz. The cell misses it by a factor of 2.0 at tt and 2.1 at ss_hot. The schematic gives 86.95 nV/rtHz at tt (`python3 -m gortunesizer.simulate sky130 benches/sky130/noise.sp --corner tt`), so the extraction adds 1.5 nV/rtHz. The first cut of the cell gave 111.13 nV/rtHz at tt and 118.81 at ss_hot in the same runs.
 
 ## What dominates
 
-M3 and M4 carry 68 to 69 % of the noise power at both corners. The noise current of a diode enters the same node as the signal current from M1 or M2, so it adds straight to the signal. It is referred to the input through the transconductance of the degenerated input stage, which is small by design, and it is mirrored into M5 and M6 at the same ratio as the signal. At 1 MHz the flicker part of M3 and M4 is larger than the thermal part (73.6 against 55.2 nV/rtHz for the pair at tt), so their flicker corner lies above 1 MHz.
+M3 and M4 carry 56 to 57 % of the noise power at both corners. The noise current of a diode enters the same node as the signal current from M1 or M2, so it adds straight to the signal. It is referred to the input through the transconductance of the degenerated input stage, which is small by design, and it is mirrored into M5 and M6 at the same ratio as the signal. M5 and M6 add 32 to 33 %. Their noise current goes to the output directly and is referred to the input by the whole gm, which gives about 4kT gamma D / (gm Vov) for the thermal part, with D the degeneration voltage and Vov the overdrive of M5 and M6.
 
-M5 and M6 add 24 %. Their noise current goes to the output directly and is referred to the input by the whole gm, which gives about 4kT gamma D / (gm Vov) for the thermal part, with D the degeneration voltage and Vov the overdrive of M5 and M6. At tt their flicker part equals the thermal part at 1 MHz.
+The four devices run at one density and at a length of 1.5 um, against 1 um and two densities in the first cut. Their flicker part fell from 83 to 50 nV/rtHz at tt, and it now lies below the thermal part at 1 MHz. The thermal part of M3 to M6 is 67 nV/rtHz at tt. It sets the floor of this topology, as the noise study shows.
 
-The loads M9, M10 and the degeneration R1a, R1b follow with 4 % and 3 %. The tails, the references and the CMFB are common mode. Their share is zero on the schematic and stays below 0.01 % on the extracted netlist, whose halves are not exactly equal. The noise voltage of the input pair falls with its large gm1, so M1 and M2 add only 0.3 %.
-
-From tt to ss_hot the gain falls from 93.30 to 86.35 uS and the thermal parts rise, while the flicker parts of M3 to M6 hold within 1 %. M3 and M4 alone give 92.0 nV/rtHz at tt, twice the limit, so no change to the loads, R1, the wiring or the smaller contributors can close row 3 on its own.
+The loads M9, M10 and the degeneration R1a, R1b follow with 7 % and 3 %. The tails, the references and the CMFB are common mode. Their share stays below 0.01 % on the extracted netlist, whose halves are not exactly equal. The noise voltage of the input pair falls with its large gm1, so M1 and M2 add under 1 %.
 
 ## Branch currents at ff_cold, code 15
 
@@ -60,14 +58,14 @@ Run: `python3 -m gortunesizer.simulate sky130 tests/cases/branch_currents.sp --c
 
 | branch | path from vdd | uA |
 |---|---|---|
-| tail 1 | M11 (16 units), R1a, R1b, M1, M2, M3, M4, R2 | 73.27 |
-| output stacks | M9 (60.33) and M10 (60.33), M7, M8, M5, M6, tail 2 M12 (120.65) | 120.65 |
-| CMFB | M19 (7.34) and M20 (7.59), M13 to M16, M17, M18 | 14.93 |
+| tail 1 | M11 (16 units), R1a, R1b, M1, M2, M3, M4, R2 | 73.47 |
+| output stacks | M9 (64.67) and M10 (64.67), M7, M8, M5, M6, tail 2 M12 (129.35) | 129.35 |
+| CMFB | M19 (8.06) and M20 (8.14), M13 to M16, M17, M18 | 16.20 |
 | ib1 reference | MB1, drawn by the stand-in's copy of the Rb current | 4.72 |
-| ib2 reference | Iib2 into MB2 | 8.05 |
+| ib2 reference | Iib2 into MB2 | 8.75 |
 | cascode bias | Iibc into MC1, MC2 | 2.00 |
 | iref | Iiref | 10.00 |
-| sum of the branches | | 233.62 |
-| vdd source | | 233.62 |
+| sum of the branches | | 244.48 |
+| vdd source | | 244.48 |
 
-The branches add up to the vdd current, which stays 16.4 uA under the 250 uA limit of row 5. The Rb branch (4.72 uA) is fed by the stand-in's ideal vref source and is not part of the vdd figure. The stand-in has no bias OTA and takes the DAC output and ibc from ideal sources. Whatever gm_bias draws beyond them (its Rb branch, its OTA and the reference sides of its mirrors) must fit into that 16.4 uA at ff_cold.
+The branches add up to the vdd current, which stays 5.5 uA under the 250 uA limit of row 5 (5.2 uA on the extracted cell). The Rb branch (4.72 uA) is fed by the stand-in's ideal vref source and is not part of the vdd figure. The stand-in has no bias OTA and takes the DAC output and ibc from ideal sources. Whatever gm_bias draws beyond them (its Rb branch, its OTA and the reference sides of its mirrors) must fit into that margin at ff_cold.
