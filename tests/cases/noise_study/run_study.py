@@ -105,6 +105,7 @@ def write_views(name, halved=False):
     operating = render_operating(sizes, source)
     standin = (ROOT / "benches/sky130/bias_standin.spice").read_text()
     if variant.get("input"):
+        # The series forms halve the segment length, which leaves the head resistance whole.
         if halved:
             variant = {**variant, "r1_length": variant["r1_length"] / 2}
         text = input_stage(text, variant)

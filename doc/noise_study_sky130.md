@@ -1,6 +1,6 @@
 # Noise, current and linearity study of the SKY130 cell
 
-The first cut of `gm_cell` met the tuning, bandwidth and supply rows but missed row 3, the input noise at 1 MHz (45 nV/rtHz), by a factor of 2.6 at ss_hot, and the linearity row (1 % at 150 mV) by 0.56 points at ff_cold. This note records what we tried against both without giving up a row that was met, what the cell now carries, and why row 3 stays out of reach in this topology.
+In the last CI run of the first cut of `gm_cell` (RC-extracted), the cell met the tuning, bandwidth and supply rows but missed row 3, the input noise at 1 MHz (45 nV/rtHz), by a factor of 2.6 at ss_hot, and the linearity row (1 % at 150 mV) by 0.56 points at ff_cold. This note records what we tried against both without giving up a row that was met, what the cell now carries, and why row 3 stays out of reach in this topology.
 
 ## How the runs are made
 
@@ -10,7 +10,7 @@ Every attempt is a variant of the first cut, whose sizes are kept in `tests/case
 
 writes each variant's netlist and operating point, then runs the project's own benches (tune, dc, noise, ac, cmfb and cm) on the schematic with the bias stand-in at all five corners. It also runs the tune bench with R1a and R1b halved as the r1_halved patch does, and two operating points for the budgets: the branch currents and the R1 share at code 15 at every corner, and the input stack at ss_cold and code 8. The R1 share is R1 over R1 + 1/gm1, with R1 taken from its own drop and current, as in `tests/cases/branch_currents.sp`. `--summary` prints one line per variant, `--report` the full tables and `--corners-of NAME` one variant at every corner. All runs of this note come from one such run of every variant (2009 simulations in 9 min on 8 cores) and a second run of the last three variants of attempt 5, and every table below was printed by these options.
 
-In the summary tables each figure is the worst over the five corners (span at tt only): gm0 is gm at code 0 (at most 100 uS), gm15 gm at code 15 (at least 100 uS), lin the linearity error in %, noise the input noise at 1 MHz in nV/rtHz, bw the bandwidth in MHz, idd the supply current at code 15 in uA, halved gm0 the gm at code 0 with R1 halved (the fault is caught where it exceeds 100 uS), share the least R1 share and cascade the cascade margin in mV. A dash is a figure the bench could not take, which the bench reports by printing nothing.
+In the summary tables each figure is the worst over the five corners (span at tt only): gm0 is gm at code 0 (at most 100 uS), gm15 gm at code 15 (at least 100 uS), lin the linearity error in %, noise the input noise at 1 MHz in nV/rtHz, bw the bandwidth in MHz, idd the supply current at code 15 in uA, halved gm0 the gm at code 0 with R1 halved (the fault is caught where it exceeds 100 uS), share the least R1 share and cascade the cascade margin in mV. A dash is a figure the bench could not take, which the bench reports by printing nothing. Two figures are approximate for some variants: in the series forms the halved R1 is half the segment length, which leaves the head resistance whole, and in the variants with source degeneration the cm bench's replicas of M5 and M6 keep their sources on t2, so their saturation check leaves out the resistor's drop.
 
 ## What limits row 3
 
@@ -26,7 +26,7 @@ Each term is held by another row:
 - r and Ib1 are held by the supply row. Ib1 + Ib2 at code 15 is 202.8 uA of the 244.5 uA of the carried cell at ff_cold, and lowering r means more Ib1 for the same gm, which costs the same current.
 - gm/ID is held by the headroom. In the folded form n3 lies one VGS of M3 above t1 and must stay below s1 less the saturation voltage of M1, and s1 lies one VSG above the input. The variants ic_w1 and ic_w1_l2 below, with the smallest units, already push M1 out of saturation at the hot corners and lose linearity and gm.
 
-With gamma = 0.49, I5 = 50 uA, r = 1.67 and gm = 89 uS, gm/ID would have to fall to 5, deep in strong inversion, to bring the thermal noise of M3 to M6 down to 39.5 nV/rtHz. The loads, R1, the wiring and the input pair add 32.4 nV/rtHz at ss_hot in the extracted carried cell (`doc/noise_sky130.md`), so the total would still be 51 nV/rtHz before any flicker noise of M3 to M6, with M3 to M6 about 0.3 V further up the stack than the hot corners allow. The only variants under 45 nV/rtHz came from source degeneration of M3 to M6 (attempt 2 and the last group of attempt 5), and each of them lost the top of the tuning range, the linearity row and the R1 share.
+With gamma = 0.49, I5 = 50 uA, r = 1.67 and gm = 89 uS, gm/ID would have to fall to 5, deep in strong inversion, to bring the thermal noise of M3 to M6 down to 39.5 nV/rtHz. The loads, R1, the wiring and the input pair add 32.4 nV/rtHz at ss_hot in the extracted carried cell (`doc/noise_sky130.md`), so the total would still be 51 nV/rtHz before any flicker noise of M3 to M6, with M3 to M6 about 0.3 V further up the stack than the hot corners allow. The only variants under 45 nV/rtHz combined source degeneration of M3 to M6 with the input wells of attempt 5, and each of them lost the top of the tuning range, the linearity row and the R1 share.
 
 ## Attempt 1: inversion level of M3 to M6 at one density
 
@@ -114,7 +114,7 @@ The shift moves the stack off the pins without making it shorter. At ss_cold tai
 
 None of them reaches 100 uS at code 15 at ss_hot with an R1 share of 0.75.
 
-**The input pair in wells of its own.** M1 and M2 had their bulk on vdd, so the follower gain from gate to source was gm1 / (gm1 + gmbs1), about 0.84, and gm was 0.84 of r / (2 (R1 + 1/gm1)) in the two variants where we took it apart (baseline and ic_w5 at tt, from gm, id and the node voltages at the operating point). A well of its own for each half, tied to its source, takes the body effect out. With the inputs still at 0.2 V M1 leaves saturation at the hot corners (bulk_baseline, bulk_ic_w5), because VSG falls with the threshold. Raising the inputs to 0.45 V restores it, and then one density, 1.5 um length for flicker and 5 % more tail 2 give every met row back with margin.
+**The input pair in wells of its own.** M1 and M2 had their bulk on vdd, so the follower gain from gate to source was gm1 / (gm1 + gmbs1), about 0.84, and gm was 0.84 of r / (2 (R1 + 1/gm1)) in the two variants where we took it apart (baseline and ic_w5 at tt, from gm, id and the node voltages at the operating point). A well of its own for each half, tied to its source, takes the body effect out. With the inputs still at 0.2 V M1 leaves saturation at the hot corners (bulk_baseline, bulk_ic_w5), because VSG falls with the threshold. Raising the inputs to 0.45 V restores it, and then one density, 1.5 um length for flicker and 5 % more tail 2 give every met row back.
 
 `python3 tests/cases/noise_study/run_study.py bulk_baseline bulk_ic_w5 b_ic_w5_v45 b_ic_w5_v45_r50 bq_6_10_r56 bq_6_10_l15 bq_6_10_l15_r56 bq_6_12_l15 bq_6_10_l2 bq_8_14_l15 bq_l15_boost3 bq_l15_boost3_r58 bq_l15_boost5 bq_l15_boost5_v40 bq_l15_boost5_v35 carried`:
 
@@ -137,7 +137,7 @@ None of them reaches 100 uS at code 15 at ss_hot with an R1 share of 0.75.
 | bq_l15_boost5_v35 | 78.2 | 104.7 | 1.51 | 0.76 | 93.8 | 96 | 244.2 | 111.7 | 0.755 | -369 |
 | carried | 78.1 | 104.3 | 1.51 | 0.76 | 94.1 | 97 | 244.5 | 111.4 | 0.756 | -388 |
 
-At 0.45 V tail 1 (M11) is 30 mV into triode at ss_cold, so the carried cell takes its inputs at 0.30 V, where M11 keeps 88 mV and M1 keeps 168 mV or more at every corner (`--corners-of` on the budget runs). This costs 1 nV/rtHz and 90 mV of cascade margin at ss_cold. Length 2 um (bq_6_10_l2) gives 88.3 nV/rtHz but leaves the bandwidth at 50 MHz, and 8 and 14 units lower it to 69 MHz for 1.5 nV/rtHz.
+At 0.45 V tail 1 (M11) is 30 mV into triode at ss_cold, so the carried cell takes its inputs at 0.30 V, where M11 keeps 88 mV and M1 keeps 168 mV or more at every corner (margin_m11 and margin_m1 of the budget runs in `build/noise_study/results.json`). This costs 1 nV/rtHz and 90 mV of cascade margin at ss_cold. Length 2 um (bq_6_10_l2) gives 88.3 nV/rtHz but leaves the bandwidth at 50 MHz, and 8 and 14 units lower it to 69 MHz for 1.5 nV/rtHz.
 
 **Wells of their own with source degeneration.** The extra gm of the wells pays part of the degeneration's cost.
 
