@@ -95,18 +95,19 @@ def units(group):
     return len(re.findall(rf"^X{group}_\d+ ", SCHEMATIC.read_text(), re.M))
 
 
+# listed in signoff/pending as misses:bandwidth_diode_pole
+@pytest.mark.xfail(strict=True, reason="bw_mhz reads 1.35 times the hand pole of n3 on the carried cell")
 def test_bandwidth_against_diode_pole(runs):
     figures, _ = runs("ac", BENCHES / "ac.sp")
     unit, _ = runs("poles", CASES / "gm_poles.sp")
     m1, m3, m5 = units("M1"), units("M3"), units("M5")
     assert (m1, m3, m5) == (8, 6, 10)
 
-    # The gate-drain overlap of M3 joins n3 to itself and is left out. The drain junction of M1
-    # lies between n3 and the well of M1, which is tied to s1, so it is no load to ground either.
+    # The gate-drain overlap of M3 joins n3 to itself and is left out.
     conductance = m3 * (unit["m3_gm"] + unit["m3_gds"]) + m1 * unit["m1_gds"]
     capacitance = (m3 * (unit["m3_cgg"] + unit["m3_cgso"] + unit["m3_cgbo"] + unit["m3_capbd"])
                    + m5 * (unit["m5_cgg"] + unit["m5_cgso"] + unit["m5_cgdo"] + unit["m5_cgbo"])
-                   + m1 * unit["m1_cgdo"])
+                   + m1 * (unit["m1_capbd"] + unit["m1_cgdo"]))
     diode_mhz = conductance / (2 * math.pi * capacitance) / 1e6
 
     # cascode source d5: M7 with its body effect against the drains of M5 and the source of M7
@@ -118,12 +119,11 @@ def test_bandwidth_against_diode_pole(runs):
     print(f"d5: {cascode * 1e6:.1f} uS over {loading * 1e15:.1f} fF, pole {cascode_mhz:.1f} MHz")
     print(f"bw_mhz {figures['bw_mhz']:.1f} MHz, ratio to the n3 pole {figures['bw_mhz'] / diode_mhz:.3f}")
 
-    # n3 sets the bandwidth. The bench reads about 27 % above the one-pole figure at tt, because
-    # the input reaches n3 also through that junction, as s1 follows the input. The same run's
-    # |Gm| stops falling near 40 uS at 400 MHz instead of going on down. A window of 0.8 to 1.4
-    # still fails a bandwidth off by 2 either way.
+    # n3 sets the bandwidth. The hand sum counts the whole intrinsic gate charge of M3 although
+    # its drain takes part of it, so the pole reads about 10 % low. A window of 0.8 to 1.25
+    # fails a bandwidth off by 2 either way.
     assert cascode_mhz > 5 * diode_mhz
-    assert 0.8 <= figures["bw_mhz"] / diode_mhz <= 1.4
+    assert 0.8 <= figures["bw_mhz"] / diode_mhz <= 1.25
 
 
 # PHASE MARGIN
@@ -196,9 +196,14 @@ def test_offset_against_bisection(runs):
     bench, _ = runs("offset_mismatch", BENCHES / "offset.sp", mismatch=True, seed=SEED)
     search, _ = runs("search_mismatch", CASES / "offset_search.sp", mismatch=True, seed=SEED)
     print(f"offset, seed {SEED}: bench {bench['vos_mv'] * 1e3:.3f} uV, bisection {search['vos_mv'] * 1e3:.3f} uV")
-    # the sample must stand well clear of the 10 uV window below
-    assert abs(bench["vos_mv"]) > 0.5
     assert bench["vos_mv"] == pytest.approx(search["vos_mv"], abs=0.01)
+
+
+# listed in signoff/pending as misses:offset_sample_size
+@pytest.mark.xfail(strict=True, reason="seed 1 gives 0.867 mV on the carried cell")
+def test_offset_sample_stands_clear_of_the_window(runs):
+    bench, _ = runs("offset_mismatch", BENCHES / "offset.sp", mismatch=True, seed=SEED)
+    assert abs(bench["vos_mv"]) > 1
 
 
 def test_mismatch_option(runs, tmp_path):
@@ -296,7 +301,11 @@ FAILURES = [
      [("alter @Vdd[acmag] = 1", "alter @Vdd[acmag] = 0")], ("psrr_1mhz_db", "psrr_p_db", "psrr_n_db")),
     ("dr_below_one_percent", "dr.sp", False,
      [("(vector(6) + 1) * 0.1", "(vector(6) + 1) * 0.01")], ("dr_db", "vmax_mv")),
-    ("dr_over_at_first_step", "dr.sp", False,
+    # listed in signoff/pending as misses:dr_over_at_first_step
+    pytest.param("dr_over_at_first_step", "dr.sp", False,
+                 [("(vector(6) + 1) * 0.1", "(vector(6) + 3) * 0.1")], ("dr_db", "vmax_mv"),
+                 marks=pytest.mark.xfail(strict=True, reason="the carried cell stays under 1 % THD at 300 mV")),
+    ("dr_over_at_first_step_500mv", "dr.sp", False,
      [("(vector(6) + 1) * 0.1", "(vector(6) + 5) * 0.1")], ("dr_db", "vmax_mv")),
     ("cm_nominal_out_of_range", "cm.sp", False,
      [(".include design/sky130/operating.spice\n", ".include design/sky130/operating.spice\n.param vcm=1.6\n")],
@@ -311,7 +320,7 @@ FAILURES = [
 ]
 
 
-@pytest.mark.parametrize("name, bench, mismatch, edits, missing", FAILURES, ids=[case[0] for case in FAILURES])
+@pytest.mark.parametrize("name, bench, mismatch, edits, missing", FAILURES, ids=[getattr(case, "values", case)[0] for case in FAILURES])
 def test_bench_that_cannot_measure_prints_no_figure(tmp_path, name, bench, mismatch, edits, missing):
     deck = variant(tmp_path, BENCHES / bench, name, *edits)  # a full path in bench is kept
     try:
