@@ -10,7 +10,7 @@ from gortunesizer.simulate import SimulationError
 from gortunesizer.sizes import load
 
 ROOT = Path(__file__).resolve().parent.parent
-STUDY = ROOT / "tests/cases/noise_study"
+STUDY = ROOT / "studies/sky130/noise_study"
 
 sys.path.insert(0, str(STUDY))
 _spec = importlib.util.spec_from_file_location("noise_study", STUDY / "run_study.py")

@@ -2,7 +2,7 @@
 
 Which form of the input stage should the SKY130 cell be laid out in? The series form follows the bipolar circuit of *Tunable bipolar OTA and OTA-C filter* (section II.A, Fig. 1) exactly, but design review finding DR-1 showed that it needs its inputs above the supply at ss_cold. We simulated three forms with real tail mirrors, the inputs at least 0.1 V inside the rails and the outputs through the differential short, and compared them on the binding rows of `signoff/gm_sky130.limits.toml`.
 
-Every figure in this note was made by `python3 tests/cases/form_study/run_study.py`, either in the tables it prints or in the sweeps it leaves in its run folders, on the first cut of the cell. Its sizes are kept as `tests/cases/noise_study/start_sizes.json`. `run_study.py` reads the committed netlist, so a run now measures the cell that the noise study (`doc/noise_study_sky130.md`) carried. The corner of a figure is the column of its table or is named beside it. One form or one corner can be rerun alone with `--form NAME` and `--corner NAME`.
+Every figure in this note was made by `python3 studies/sky130/form_study/run_study.py`, either in the tables it prints or in the sweeps it leaves in its run folders, on the first cut of the cell. Its sizes are kept as `studies/sky130/noise_study/start_sizes.json`. `run_study.py` reads the committed netlist, so a run now measures the cell that the noise study (`doc/noise_study_sky130.md`) carried. The corner of a figure is the column of its table or is named beside it. One form or one corner can be rerun alone with `--form NAME` and `--corner NAME`.
 
 ## Forms
 
@@ -206,7 +206,7 @@ That leaves 16 uA of the 250 uA row for the bias block's own amplifier, which is
 ## Rerun
 
 ```
-python3 tests/cases/form_study/run_study.py
+python3 studies/sky130/form_study/run_study.py
 ```
 
-The twelve runs take about 3 minutes on 3 ngspice processes (about 9 CPU-minutes). Each run writes its deck, log and sweeps to its own folder under `build/form_study/`, and the tables above are written to `build/form_study/report.md`. `--report` prints the tables of the last runs without simulating. The decks are `tests/cases/form_study/measure.sp` (the testbench) and the two series-form input stages `series_input.spice` and `shifted_input.spice`. The folded numbers follow `design/sky130/sizes.json`, so the study must be rerun whenever the sizes change.
+The twelve runs take about 3 minutes on 3 ngspice processes (about 9 CPU-minutes). Each run writes its deck, log and sweeps to its own folder under `build/form_study/`, and the tables above are written to `build/form_study/report.md`. `--report` prints the tables of the last runs without simulating. The decks are `studies/sky130/form_study/measure.sp` (the testbench) and the two series-form input stages `series_input.spice` and `shifted_input.spice`. The folded numbers follow `design/sky130/sizes.json`, so the study must be rerun whenever the sizes change.
