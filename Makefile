@@ -40,7 +40,8 @@ check-layout: layout
 	$(PYTHON_EXE) layout/check_layout.py build/$(KIT)/gm_cell.gds
 
 # SIGN-OFF AND TESTS
-signoff: venv netlist layout
+# signoff runs only after the layout check has passed
+signoff: venv netlist layout check-layout
 	signoff run signoff/gm_$(KIT).toml
 
 test: venv netlist layout

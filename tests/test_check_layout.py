@@ -14,6 +14,7 @@ SCRIPT = ROOT / "layout/sky130/gm_cell.tcl"
 CHECK = ROOT / "layout/check_layout.py"
 EDITS = ROOT / "tests/cases/gm_cell_edits.py"
 FAULT = ROOT / "tests/faults/m1_unit_moved.patch"
+CASES = ROOT / "tests/cases"
 ITEMS = 12
 
 
@@ -45,6 +46,17 @@ def edit(name, source, target, *options):
 
 def failed_items(result):
     return [line for line in result.stdout.splitlines() if line.split(":")[0].rstrip().endswith("FAIL")]
+
+
+def draw_patched(patch, tmp_path):
+    script = tmp_path / "layout/sky130/gm_cell.tcl"
+    script.parent.mkdir(parents=True)
+    shutil.copy(SCRIPT, script)
+    assert shutil.which("patch"), "patch is not installed, so the fault cannot be applied"
+    patched = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(patch)], cwd=tmp_path,
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    return draw(script, tmp_path / "gds")
 
 
 @pytest.fixture(scope="module")
@@ -133,15 +145,20 @@ def test_missing_input_pair_fails(drawn, tmp_path):
 
 # REVIEW CASE R3-3
 def test_moved_m1_unit_fails(tmp_path):
-    script = tmp_path / "layout/sky130/gm_cell.tcl"
-    script.parent.mkdir(parents=True)
-    shutil.copy(SCRIPT, script)
-    assert shutil.which("patch"), "patch is not installed, so the fault cannot be applied"
-    patched = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(FAULT)], cwd=tmp_path,
-                             capture_output=True, text=True)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
-
-    result = check(draw(script, tmp_path / "gds"))
+    result = check(draw_patched(FAULT, tmp_path))
     assert result.returncode == 1, result.stdout + result.stderr
     failed = failed_items(result)
     assert len(failed) == 1 and failed[0].startswith("M1/M2    centroid offset"), result.stdout
+
+
+# SWAPPED UNITS
+@pytest.mark.parametrize("patch, item", [
+    ("r1_segments_swapped.patch", "R1a/R1b  centroid offset  1200.0 nm"),
+    ("m3_m5_units_swapped.patch", "M3-M6    centroid offset  2858.7 nm"),
+])
+def test_swapped_units_fail(tmp_path, patch, item):
+    result = check(draw_patched(CASES / patch, tmp_path))
+    assert result.returncode == 1, result.stdout + result.stderr
+    failed = failed_items(result)
+    assert len(failed) == 1 and failed[0].startswith(item), result.stdout
+    assert result.stdout.splitlines()[-1] == "layout check: FAIL (1 item)"
