@@ -4,11 +4,13 @@ In the last CI run of the first cut of `gm_cell` (RC-extracted), the cell met th
 
 ## How the runs are made
 
-Every attempt is a variant of the first cut, whose sizes are kept in `tests/cases/noise_study/start_sizes.json`. The variants are defined in `tests/cases/noise_study/variants.py`, and
+Every attempt is a variant of the first cut, whose sizes are kept in `studies/sky130/noise_study/start_sizes.json`. The variants are defined in `studies/sky130/noise_study/variants.py`, and
 
-    python3 tests/cases/noise_study/run_study.py [VARIANT ...]
+    python3 studies/sky130/noise_study/run_study.py [VARIANT ...]
 
 writes each variant's netlist and operating point, then runs the project's own benches (tune, dc, noise, ac, cmfb and cm) on the schematic with the bias stand-in at all five corners. It also runs the tune bench with R1a and R1b halved as the r1_halved patch does, and two operating points for the budgets: the branch currents and the R1 share at code 15 at every corner, and the input stack at ss_cold and code 8. The R1 share is R1 over R1 + 1/gm1, with R1 taken from its own drop and current, as in `tests/cases/branch_currents.sp`. `--summary` prints one line per variant, `--report` the full tables and `--corners-of NAME` one variant at every corner. All runs of this note come from one such run of every variant (2009 simulations in 9 min on 8 cores) and a second run of the last three variants of attempt 5, and every table below was printed by these options.
+
+The common-mode loop was compensated after this study (*Common-mode loop of the SKY130 cell*). The driver now adds the compensation devices M21 to M26 of `design/sky130/sizes.json` to every variant, so that a new run simulates the cell as it is drawn. The tables below were printed before that, from variants without them.
 
 In the summary tables each figure is the worst over the five corners (span at tt only): gm0 is gm at code 0 (at most 100 uS), gm15 gm at code 15 (at least 100 uS), lin the linearity error in %, noise the input noise at 1 MHz in nV/rtHz, bw the bandwidth in MHz, idd the supply current at code 15 in uA, halved gm0 the gm at code 0 with R1 halved (the fault is caught where it exceeds 100 uS), share the least R1 share and cascade the cascade margin in mV. A dash is a figure the bench could not take, which the bench reports by printing nothing. Two figures are approximate for some variants: in the series forms the halved R1 is half the segment length, which leaves the head resistance whole, and in the variants with source degeneration the cm bench's replicas of M5 and M6 keep their sources on t2, so their saturation check leaves out the resistor's drop.
 
@@ -16,9 +18,11 @@ In the summary tables each figure is the worst over the five corners (span at tt
 
 At mid-tune M3 to M6 carry 92 % of the noise power of the first cut and 89 % of that of the carried cell at ss_hot. With M3 to M6 at one current density, the current gain from M3 to M5 is r = Ib2 / Ib1, the input stage gives gm_L = gm / r, and the thermal noise of the four devices referred to the input is
 
-    v^2 = 8 k T gamma (gm/ID) I5 (1 + r) / gm^2
+    v^2 = 2 k T gamma (gm/ID) I5 (1 + r) / gm^2
 
-with I5 the current of M5 and gm/ID that of M3 to M6. The carried cell at ss_hot on the schematic has gm/ID = 15.9 for M5 (`@m[gm]` over `@m[id]` of one unit at the operating point), I5 = 51.6 uA, r = 1.92 (Ib1 follows vref / Rb and falls at the high-resistance corner, Ib2 comes from the ideal stand-in) and gm = 89.4 uS (onoise over inoise of the noise bench). Its thermal noise of M3 to M6 in the split below, 74.5 nV/rtHz, gives gamma = 0.49 in this formula.
+with I5 the current of M5 and gm/ID that of M3 to M6. gm is taken as the specification takes it, through the 0 V short between outp and outn, where i_out = (i5 - i6) / 2. The drain noise of each device therefore reaches the short halved. The relation is the one of *gortunesizer architecture* (Budgets, Supply current). The carried cell at ss_hot on the schematic has gm/ID = 15.9 for M5 (`@m[gm]` over `@m[id]` of one unit at the operating point), I5 = 51.6 uA, r = 1.92 (Ib1 follows vref / Rb and falls at the high-resistance corner, Ib2 comes from the ideal stand-in) and gm = 89.4 uS (onoise over inoise of the noise bench). Its thermal noise of M3 to M6 in the split below, 74.5 nV/rtHz at 70 C, gives gamma = 1.95 in this relation.
+
+This gamma is the kit model's own, about three times the long-channel 2/3. One unit of M3 to M6 (nfet_01v8, 7.5/1.5 um) at VGS = 0.65 V and VDS = 0.9 V with the tt models at 70 C gives ID = 8.90 uA, gm = 122.2 uS and 2.29 pA/rtHz of drain noise current at 100 MHz (`python3 -m gortunesizer.simulate sky130 tests/cases/nfet_drain_noise.sp --corner tt`, whose deck sets 70 C over the 27 C of the tt corner). That is gamma = S_id / (4 k T gm) = 2.27, or 1.85 times 2qID. The fit lies 14 % below the run. The test `test_study_gamma_agrees_with_the_kit` in `tests/test_kit_gamma.py` computes both from these figures and holds the fit within 20 % of the run.
 
 Each term is held by another row:
 
@@ -26,13 +30,13 @@ Each term is held by another row:
 - r and Ib1 are held by the supply row. Ib1 + Ib2 at code 15 is 202.8 uA of the 244.5 uA of the carried cell at ff_cold, and lowering r means more Ib1 for the same gm, which costs the same current.
 - gm/ID is held by the headroom. In the folded form n3 lies one VGS of M3 above t1 and must stay below s1 less the saturation voltage of M1, and s1 lies one VSG above the input. The variants ic_w1 and ic_w1_l2 below, with the smallest units, already push M1 out of saturation at the hot corners and lose linearity and gm.
 
-With gamma = 0.49, I5 = 50 uA, r = 1.67 and gm = 89 uS, gm/ID would have to fall to 5, deep in strong inversion, to bring the thermal noise of M3 to M6 down to 39.5 nV/rtHz. The loads, R1, the wiring and the input pair add 32.4 nV/rtHz at ss_hot in the extracted carried cell (`doc/noise_sky130.md`), so the total would still be 51 nV/rtHz before any flicker noise of M3 to M6, with M3 to M6 about 0.3 V further up the stack than the hot corners allow. The only variants under 45 nV/rtHz combined source degeneration of M3 to M6 with the input wells of attempt 5, and each of them lost the top of the tuning range, the linearity row and the R1 share.
+With gamma = 1.95, I5 = 50 uA, r = 1.67 and gm = 89 uS, gm/ID would have to fall to 5.0, deep in strong inversion, to bring the thermal noise of M3 to M6 down to 39.5 nV/rtHz. With the run's gamma of 2.27 it would have to fall to 4.3. gamma does not fall toward strong inversion, since the same device gives 2.3 at VGS = 0.80 V as well (*gortunesizer architecture*, Budgets, Supply current). The loads, R1, the wiring and the input pair add 32.4 nV/rtHz at ss_hot in the extracted carried cell (*Noise and branch currents of the SKY130 cell*, Split at 1 MHz on the extracted netlist), so the total would still be 51 nV/rtHz before any flicker noise of M3 to M6, with M3 to M6 about 0.3 V further up the stack than the hot corners allow. The only variants under 45 nV/rtHz combined source degeneration of M3 to M6 with the input wells of attempt 5, and each of them lost the top of the tuning range, the linearity row and the R1 share.
 
 ## Attempt 1: inversion level of M3 to M6 at one density
 
 Six M3 units and ten M5 units of one size, with the Ib2 unit raised to 0.2381 uA so that tail 2 is 10 / 6 of tail 1 at code 8. The unit runs from 10/1 um to 1/2 um.
 
-`python3 tests/cases/noise_study/run_study.py baseline ic_w10 ic_w5 ic_w2 ic_w1 ic_w1_l2`:
+`python3 studies/sky130/noise_study/run_study.py baseline ic_w10 ic_w5 ic_w2 ic_w1 ic_w1_l2`:
 
 | variant | gm0 | gm15 | span | lin % | noise | bw | idd | halved gm0 | share | cascade |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -52,7 +56,7 @@ Six M3 units and ten M5 units of one size, with the Ib2 unit raised to 0.2381 uA
 
 Section II.D of *Tunable bipolar OTA and OTA-C filter* notes that small emitter degeneration in the mirrors improves the dynamic range by a few dB for the price of reduced tunability. Each of M3 to M6 gets a res_high_po source resistor that drops one voltage at code 8 at tt (0.1, 0.2 or 0.3 V). The degdac variants widen the DAC (B = 4 to 6) and lower R1 to win back span and gm.
 
-`python3 tests/cases/noise_study/run_study.py deg_100mv deg_200mv deg_300mv degdac_r1_b4 degdac_r1_b6 degdac_r1_b4_60 degdac_r125_b5`:
+`python3 studies/sky130/noise_study/run_study.py deg_100mv deg_200mv deg_300mv degdac_r1_b4 degdac_r1_b6 degdac_r1_b4_60 degdac_r125_b5`:
 
 | variant | gm0 | gm15 | span | lin % | noise | bw | idd | halved gm0 | share | cascade |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -70,9 +74,9 @@ Section II.D of *Tunable bipolar OTA and OTA-C filter* notes that small emitter 
 
 ## Attempt 3: the series form sized for noise
 
-The form study's series input stage (`tests/cases/form_study/series_input.spice`, NMOS followers on an NMOS tail 1) with the M3 to M6 array and currents of the carried cell, inputs at vdd - 0.1 V, and R1 of 4.5 and 3.0 um segments.
+The form study's series input stage (`studies/sky130/form_study/series_input.spice`, NMOS followers on an NMOS tail 1) with the M3 to M6 array and currents of the carried cell, inputs at vdd - 0.1 V, and R1 of 4.5 and 3.0 um segments.
 
-`python3 tests/cases/noise_study/run_study.py series_r45 series_r30`:
+`python3 studies/sky130/noise_study/run_study.py series_r45 series_r30`:
 
 | variant | gm0 | gm15 | span | lin % | noise | bw | idd | halved gm0 | share | cascade |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -85,7 +89,7 @@ The series form puts M3 inside the degeneration, so its noise current is divided
 
 The form study found the series form's inputs above the rail at ss_cold, so the series stage was also run behind the form study's PMOS source followers (`shifted_input.spice`, inputs at 0.57 V).
 
-`python3 tests/cases/noise_study/run_study.py shifted_r45 shifted_r30`:
+`python3 studies/sky130/noise_study/run_study.py shifted_r45 shifted_r30`:
 
 | variant | gm0 | gm15 | span | lin % | noise | bw | idd | halved gm0 | share | cascade |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -98,7 +102,7 @@ The shift moves the stack off the pins without making it shorter. At ss_cold tai
 
 **R1, loads and density.** A lower R1 wins back the gm that attempt 1 lost, at the price of the R1 share. Loads of 2 um length (gm_w5_r46_load2) cut their noise from 16.3 to 13.6 nV/rtHz per device, but the CMFB phase margin fell to 9.8 deg, so they were dropped. M5 and M6 at a lower density than M3 and M4 (the p variants) buy gm back with linearity.
 
-`python3 tests/cases/noise_study/run_study.py gm_w5_r46 gm_w10_r50 gm_w5_r46_load2 gm_w3_l2_r46 p_6_12_l10 p_6_14_l10 p_4_10_l10 p_6_12_l15 p_4_8_l10`:
+`python3 studies/sky130/noise_study/run_study.py gm_w5_r46 gm_w10_r50 gm_w5_r46_load2 gm_w3_l2_r46 p_6_12_l10 p_6_14_l10 p_4_10_l10 p_6_12_l15 p_4_8_l10`:
 
 | variant | gm0 | gm15 | span | lin % | noise | bw | idd | halved gm0 | share | cascade |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -116,7 +120,7 @@ None of them reaches 100 uS at code 15 at ss_hot with an R1 share of 0.75.
 
 **The input pair in wells of its own.** M1 and M2 had their bulk on vdd, so the follower gain from gate to source was gm1 / (gm1 + gmbs1), about 0.84, and gm was 0.84 of r / (2 (R1 + 1/gm1)) in the two variants where we took it apart (baseline and ic_w5 at tt, from gm, id and the node voltages at the operating point). A well of its own for each half, tied to its source, takes the body effect out. With the inputs still at 0.2 V M1 leaves saturation at the hot corners (bulk_baseline, bulk_ic_w5), because VSG falls with the threshold. Raising the inputs to 0.45 V restores it, and then one density, 1.5 um length for flicker and 5 % more tail 2 give every met row back.
 
-`python3 tests/cases/noise_study/run_study.py bulk_baseline bulk_ic_w5 b_ic_w5_v45 b_ic_w5_v45_r50 bq_6_10_r56 bq_6_10_l15 bq_6_10_l15_r56 bq_6_12_l15 bq_6_10_l2 bq_8_14_l15 bq_l15_boost3 bq_l15_boost3_r58 bq_l15_boost5 bq_l15_boost5_v40 bq_l15_boost5_v35 carried`:
+`python3 studies/sky130/noise_study/run_study.py bulk_baseline bulk_ic_w5 b_ic_w5_v45 b_ic_w5_v45_r50 bq_6_10_r56 bq_6_10_l15 bq_6_10_l15_r56 bq_6_12_l15 bq_6_10_l2 bq_8_14_l15 bq_l15_boost3 bq_l15_boost3_r58 bq_l15_boost5 bq_l15_boost5_v40 bq_l15_boost5_v35 carried`:
 
 | variant | gm0 | gm15 | span | lin % | noise | bw | idd | halved gm0 | share | cascade |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -141,7 +145,7 @@ At 0.45 V tail 1 (M11) is 30 mV into triode at ss_cold, so the carried cell take
 
 **Wells of their own with source degeneration.** The extra gm of the wells pays part of the degeneration's cost.
 
-`python3 tests/cases/noise_study/run_study.py bulk_degdac_r125_b5 c_v35_r38_d100 c_v45_r38_d100 c_v45_r34_d100 c_v45_r38_d150 c_v55_r38_d100 c_r15_r42_d80 c_r15_r42_d60_b8 c_r15_r50_d80`:
+`python3 studies/sky130/noise_study/run_study.py bulk_degdac_r125_b5 c_v35_r38_d100 c_v45_r38_d100 c_v45_r34_d100 c_v45_r38_d150 c_v55_r38_d100 c_r15_r42_d80 c_r15_r42_d60_b8 c_r15_r50_d80`:
 
 | variant | gm0 | gm15 | span | lin % | noise | bw | idd | halved gm0 | share | cascade |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -159,7 +163,7 @@ This group is the only one that meets row 3 on the schematic, down to 41.5 nV/rt
 
 ## Side by side
 
-The first cut, the best of each attempt and the carried cell, `python3 tests/cases/noise_study/run_study.py --report baseline ic_w5 deg_100mv series_r30 shifted_r30 c_v45_r38_d150 carried`.
+The first cut, the best of each attempt and the carried cell, `python3 studies/sky130/noise_study/run_study.py --report baseline ic_w5 deg_100mv series_r30 shifted_r30 c_v45_r38_d150 carried`.
 
 Sizes (units x W/L in um):
 
