@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the plan gave findings DR-1 to DR-10 before design work, and the plan was changed as each fix says. A second reading of the plan gave five more cases, R2-1 to R2-5, which we took up with the first SKY130 cell. The review of that cell (main at 8ef6ac8) gave three more, R3-1 to R3-3. Each row below gives the failing case, its severity, what the project did about it, and the test or run that covers it. A row marked ``open`` names the piece of work that will close it.
+The design review of the plan gave findings DR-1 to DR-10 before design work, and the plan was changed as each fix says. A second reading of the plan gave five more cases, R2-1 to R2-5, which we took up with the first SKY130 cell. The review of that cell (main at 8ef6ac8) gave three more, R3-1 to R3-3, and the review after the noise study (main at dd3bafd) gave R4-1 to R4-3. Each row below gives the failing case, its severity, what the project did about it, and the test or run that covers it. A row marked ``open`` names the piece of work that will close it.
 
 Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130.toml`` on the extracted gm_cell, at the corner named.
 
@@ -18,12 +18,12 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
      - The series form needs its inputs above vdd at ss_cold, so Ib1 starves and gm falls.
      - high
      - Fixed. The form study simulated the series, folded and level-shifted forms at ss_cold, ss_hot and ff_cold, and the folded form was laid out. Its inputs sit at vicm = 0.30 V since the noise study put M1 and M2 in wells of their own (0.2 V before), and the PMOS tail keeps 88 mV above saturation at ss_cold on the schematic.
-     - ``python3 tests/cases/form_study/run_study.py``, and the tune bench at ss_cold (gm_max 108.7 uS on the RC-extracted cell)
+     - ``python3 studies/sky130/form_study/run_study.py``, and the tune bench at ss_cold (gm_max 108.7 uS on the RC-extracted cell)
    * - DR-2
      - The noise row is not closed by strong inversion and area of M3 to M6.
      - high
      - Studied, not closed. ``doc/noise_study_sky130.md`` records the inversion level of M3 to M6, their equal source degeneration, the series form, the level shift and further ideas. The carried cell gives 82.2 to 95.6 nV/rtHz on the RC-extracted cell, worst at ss_hot (104.4 to 118.8 before). The best schematic figure, 41.5 nV/rtHz at ss_hot, came with source degeneration and missed the top of the tuning range and the linearity row. The row stays in ``signoff/pending``, and ``doc/noise_sky130.md`` gives the split by device.
-     - the noise bench at ss_hot, and ``python3 tests/cases/noise_study/run_study.py``
+     - the noise bench at ss_hot, and ``python3 studies/sky130/noise_study/run_study.py``
    * - DR-3
      - The supply current passes 250 uA at ff_cold and code 15.
      - high
@@ -103,4 +103,19 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
      - A layout fault that moved one M1 unit to the end of the input array (D M2 M2 M1 M1 ... M2 M2 M1 M1 D) passed DRC, LVS and every tune row, although the pair was no longer common-centroid.
      - high
      - Fixed. ``layout/check_layout.py`` extracts the GDS with KLayout, names the devices by their wiring, and checks the centroids of M1/M2, M3 to M6, M9/M10 and R1a/R1b, the dummies at both ends and the closed guard rings. The case is the planted fault ``m1_unit_moved``, which the check fails with the M1 and M2 centroids 8.18 um apart.
-     - ``make check-layout`` in CI, the fault ``m1_unit_moved`` of ``signoff run``, and ``tests/test_check_layout.py``
+     - ``make``, which runs the layout check before ``signoff run`` (R4-3), the fault ``m1_unit_moved`` of ``signoff run``, and ``tests/test_check_layout.py``
+   * - R4-1
+     - The common-mode loop has 16.0 to 16.3 deg of phase margin at every corner on the RC-extracted cell, code 15 the worse, because its second pole at cmfb_o (M20 driving the gates of M9, M10 and M20) lies below its crossing. A filter made from the cell would ring in common mode.
+     - high
+     - Fixed. A Miller capacitance from each output to cmfb_i splits the poles. Each is two pfet_01v8 accumulation capacitors in series (M21 and M23, M22 and M24), whose gates are held at vdd by long triode devices (M25, M26), so that every plate keeps 0.81 V or more at every corner and code. The phase margin is 60.5 to 61.2 deg at code 15 and 63.6 to 64.2 deg at code 0 on the RC-extracted cell. The supply current is unchanged, the bandwidth at ss_hot moves from 94.63 to 94.46 MHz, and the PSRR at ss_hot falls from 61.6 to 49.1 dB (``doc/cmfb_sky130.md``).
+     - the cmfb bench at every corner, with its step and the row ``cmfb_step_agreement`` (worse ratio 1.13 to 1.15), and ``tests/test_cmfb_hand.py`` (hand crossing within 1.5 times the bench at tt on the schematic)
+   * - R4-2
+     - The noise study gave the thermal noise of M3 to M6 as 8 k T gamma (gm/ID) I5 (1 + r) / gm^2 and fitted gamma = 0.49. With gm taken through the differential short, each device's drain noise reaches the short halved, so the factor is 2 and the fit gives gamma = 1.95.
+     - medium
+     - Fixed in ``doc/noise_study_sky130.md``. The conclusion that row 3 is out of reach in this topology stands on the corrected numbers: M3 to M6 would need gm/ID of 5.0 (4.3 with the kit's gamma) to reach 39.5 nV/rtHz.
+     - ``tests/test_kit_gamma.py``, which runs one nfet_01v8 unit at 70 C (gamma 2.27) and holds the study's fit within 20 % of it
+   * - R4-3
+     - Three of five random layout faults (a gap in the input pair's ring, the first R1a and R1b segments swapped, the first M3 and M5 units swapped) passed ``signoff run`` and were caught only by ``make check-layout``, which ``make`` did not run.
+     - high
+     - Fixed. ``make`` runs the layout check before ``signoff run`` and stops on its failure. The swapped R1 segments fail the check with the R1a and R1b centroids 1200 nm apart, and the swapped M3 and M5 units with 2858.7 nm.
+     - ``make`` (the README's main command and CI), and ``tests/test_check_layout.py`` with the planted inputs ``tests/cases/r1_segments_swapped.patch`` and ``tests/cases/m3_m5_units_swapped.patch``

@@ -36,7 +36,18 @@ FOLDED = {
     "M18": ("tc2", "ib2", "vss", "vss"),
     "M19": ("x", "x", "vdd", "vdd"),
     "M20": ("cmfb_o", "cmfb_o", "vdd", "vdd"),
+    "M21": ("outp", "ccp", "outp", "outp"),
+    "M22": ("outn", "ccn", "outn", "outn"),
+    "M23": ("cmfb_i", "ccp", "cmfb_i", "cmfb_i"),
+    "M24": ("cmfb_i", "ccn", "cmfb_i", "cmfb_i"),
+    "M25": ("ccp", "vss", "vdd", "vdd"),
+    "M26": ("ccn", "vss", "vdd", "vdd"),
 }
+
+# M21 to M24 are accumulation capacitors in wells of their own, two in series from each output to
+# cmfb_i. Their gates sit at vdd through M25 and M26, long devices in triode, so that every plate
+# keeps 0.8 V or more of accumulation at every corner, which one capacitor from the output to cmfb_i
+# (0.1 to 0.5 V apart) would not.
 
 # end, end, resistor body tap
 RESISTORS = {
@@ -53,6 +64,7 @@ GROUPS = (
     ("DIODES, OUTER PAIR AND TAIL 2", ("M3", "M4", "M5", "M6", "MB2", "M12")),
     ("CASCODES AND LOADS", ("MC1", "MC2", "M7", "M8", "M9", "M10")),
     ("COMMON-MODE FEEDBACK", ("M13", "M14", "M15", "M16", "M17", "M18", "M19", "M20")),
+    ("COMMON-MODE COMPENSATION", ("M21", "M23", "M25", "M22", "M24", "M26")),
 )
 
 

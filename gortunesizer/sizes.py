@@ -14,7 +14,8 @@ KITS = {
 }
 
 TRANSISTORS = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11", "M12",
-               "M13", "M14", "M15", "M16", "M17", "M18", "M19", "M20", "MB1", "MB2", "MC1", "MC2")
+               "M13", "M14", "M15", "M16", "M17", "M18", "M19", "M20", "M21", "M22", "M23", "M24",
+               "M25", "M26", "MB1", "MB2", "MC1", "MC2")
 RESISTORS = ("R1a", "R1b", "R2")
 REFERENCES = ("ib1_ua", "ib2_unit_ua", "ib2_base_units", "ibc_ua", "iref_ua", "vref_v")
 
@@ -42,15 +43,22 @@ def kit_devices(kit):
     return KITS[kit]
 
 
-def load(path, kit):
-    devices = kit_devices(kit)
+def read(path):
     path = Path(path)
     try:
-        table = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except FileNotFoundError:
         raise SizesError(f"{path}: file is missing") from None
     except json.JSONDecodeError as error:
         raise SizesError(f"{path}: not valid JSON ({error})") from None
+
+
+def load(path, kit):
+    return check(read(path), kit, path)
+
+
+def check(table, kit, path):
+    devices = kit_devices(kit)
     if not isinstance(table, dict) or not table:
         raise SizesError(f"{path}: not a table of sizes")
     if not str(next(iter(table))).startswith("status") or "first cut" not in str(next(iter(table.values()))):

@@ -125,4 +125,11 @@ XM17 tc1 ib2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 XM18 tc2 ib2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 XM19 x x vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
 XM20 cmfb_o cmfb_o vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
+* COMMON-MODE COMPENSATION
+XM21 outp ccp outp outp sky130_fd_pr__pfet_01v8 W=20 L=2 nf=5
+XM23 cmfb_i ccp cmfb_i cmfb_i sky130_fd_pr__pfet_01v8 W=20 L=2 nf=5
+XM25 ccp vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1
+XM22 outn ccn outn outn sky130_fd_pr__pfet_01v8 W=20 L=2 nf=5
+XM24 cmfb_i ccn cmfb_i cmfb_i sky130_fd_pr__pfet_01v8 W=20 L=2 nf=5
+XM26 ccn vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1
 .ends gm_cell

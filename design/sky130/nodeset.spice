@@ -1,5 +1,7 @@
 * starting guesses for the operating point, written by gortunesizer.nodeset from the sky130 schematic at tt, code 8; do not edit
 .nodeset v(xdut.c1)=1.405
+.nodeset v(xdut.ccn)=1.800
+.nodeset v(xdut.ccp)=1.800
 .nodeset v(xdut.d5)=0.516
 .nodeset v(xdut.d6)=0.516
 .nodeset v(xdut.n3)=0.888

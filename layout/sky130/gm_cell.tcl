@@ -1,7 +1,3 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sky130/gm_cell.tcl
-# GM_SIZES, GM_KIT and GM_OUT override the sizes file, the kit and the output folder.
-
 package require json
 
 proc fail {message} {
@@ -46,6 +42,9 @@ set terminals {
     M19 {x x vdd}        M20 {cmfb_o cmfb_o vdd}
     MB1 {ib1 ib1 vdd}    MB2 {ib2 ib2 vss}
     MC1 {ibc ibc nbc}    MC2 {nbc nbc vss}
+    M21 {outp ccp outp}  M22 {outn ccn outn}
+    M23 {cmfb_i ccp cmfb_i} M24 {cmfb_i ccn cmfb_i}
+    M25 {ccp vss vdd}    M26 {ccn vss vdd}
 }
 
 set devices [dict get $sizes devices]
@@ -357,6 +356,50 @@ proc res_array {l segments x0 y0} {
     return [list $x2 $y2]
 }
 
+# NARROW ROW
+# Units too narrow for tracks across their diffusion (M25, M26) are placed end to end in an
+# n-tap ring. Each source and drain pad is taken out sideways and down to a metal2 track of its
+# own below the row, and the gate to a track on the lower gate pad.
+proc narrow_row {units x0 y0} {
+    global terminals
+    set count [llength $units]
+    set bottom [expr {$y0 + 0.17 + 0.5 + 0.16}]
+    set gate_y [expr {$bottom + 0.6 * ($count + 1)}]
+    set cy [expr {$gate_y + 0.53}]
+    set rail_y [expr {$gate_y - 0.6}]
+    set x [expr {$x0 + 0.17 + 0.5 + 0.16}]
+    set index 0
+    foreach unit $units {
+        lassign $unit device w l nf
+        if {$nf != 1} {fail "narrow row: $device must have one finger"}
+        lassign [dict get $terminals $device] drain gate source
+        set half [expr {($l + 0.29) / 2.0}]
+        set cx [expr {$x + 0.6 + $half}]
+        place [unit_cell pfet $w $l $nf] $cx $cy
+
+        # source left, drain right, each on its own track
+        set drain_y [expr {$bottom + 0.6 * $index}]
+        foreach {pad side net ty} [list [expr {$cx - $half}] -1 $source $rail_y [expr {$cx + $half}] 1 $drain $drain_y] {
+            set out [expr {$pad + $side * 0.6}]
+            rect metal1 [expr {min($pad - $side * 0.115, $out + $side * 0.16)}] [expr {$cy - 0.21}] \
+                [expr {max($pad - $side * 0.115, $out + $side * 0.16)}] [expr {$cy + 0.21}]
+            rect metal1 [expr {$out - 0.16}] [expr {$ty - 0.16}] [expr {$out + 0.16}] $cy
+            via1 $out $ty
+            track $net $ty $out $out
+        }
+        via1 $cx $gate_y
+        track $gate $gate_y $cx $cx
+        set x [expr {$cx + $half + 0.6 + 0.16 + 1.0}]
+        incr index
+    }
+    set x2 [expr {$x - 1.0 + 0.5 + 0.17}]
+    set y2 [expr {$cy + 0.71 + 0.5 + 0.17}]
+    ring n $x0 $y0 $x2 $y2
+    via1 [expr {$x2 - 0.085}] $rail_y
+    track vdd $rail_y $x2 $x2
+    return [list $x2 $y2]
+}
+
 # ORDERS
 proc units_of {name} {
     global devices
@@ -426,6 +469,9 @@ for {set i 0} {$i < [count M9]} {incr i} {
 set load_units [concat [list [dummy_like M9] [units_of M19]] [mirror $half] [list [units_of M20] [dummy_like M9]]]
 
 set cmfb_units [list [dummy_like M13] [units_of M13] [units_of M14] [units_of M16] [units_of M15] [dummy_like M13]]
+# Miller capacitors of the common-mode loop, each in a well of its own, and their gate bias
+set compensation_units [list [units_of M21] [units_of M23] [units_of M24] [units_of M22]]
+set bias_units [list [units_of M25] [units_of M26]]
 set cascode_units [list [dummy_like MC1] [units_of MC1] [units_of M7] [units_of M8] [units_of MC2] [dummy_like MC1]]
 
 # R1a, R1b segments ABBA, R2 beside them, dummies outside
@@ -499,11 +545,17 @@ foreach units [list $tail1_units $load_units] {
     lappend widths $x2
     set y [expr {$y2 + 1.0}]
 }
+lassign [narrow_row $bias_units 0.0 $y] x2 y2
+lappend widths $x2
+set y [expr {$y2 + 1.0}]
 set nwell_top [expr {$y2 + 0.3}]
 
-# input pair in wells of its own, outside the shared well
-lassign [mos_array pfet $input_units 0.0 $y own] x2 y2
-lappend widths $x2
+# Miller capacitors and input pair in wells of their own, outside the shared well
+foreach units [list $compensation_units $input_units] {
+    lassign [mos_array pfet $units 0.0 $y own] x2 y2
+    lappend widths $x2
+    set y [expr {$y2 + 1.0}]
+}
 
 set width [tcl::mathfunc::max {*}$widths]
 rect nwell -0.3 $nwell_bottom [expr {$width + 0.3}] $nwell_top

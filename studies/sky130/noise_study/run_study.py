@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 from gortunesizer.netlist import render, render_operating, resistor_length, resistor_ohms  # noqa: E402
 from gortunesizer.noise_split import generators, instance_path, point_at, read_raw  # noqa: E402
 from gortunesizer.simulate import SimulationError, run  # noqa: E402
-from gortunesizer.sizes import load  # noqa: E402
+from gortunesizer.sizes import check, read  # noqa: E402
 
 from variants import VARIANTS  # noqa: E402
 
@@ -24,6 +24,11 @@ BUILD = ROOT / "build/noise_study"
 FORM_STUDY = HERE.parent / "form_study"
 # every variant is a change to the cell as it stood when the study began
 SIZES = HERE / "start_sizes.json"
+# The common-mode compensation came after the study, and every variant now carries it as
+# designed, so that a rerun simulates the cell of today. The tables of the study note were
+# run without it.
+COMPENSATION = ("M21", "M22", "M23", "M24", "M25", "M26")
+DESIGN = ROOT / "design/sky130/sizes.json"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 BENCHES = ("tune", "dc", "noise", "ac", "cmfb", "cm")
 WORKERS = max(1, len(os.sched_getaffinity(0)))
@@ -34,7 +39,10 @@ SOURCES = {"M3": "t1", "M4": "t1", "M5": "t2", "M6": "t2", "M9": "vdd", "M10": "
 
 # VARIANT VIEWS
 def variant_sizes(variant, halved=False):
-    sizes = load(SIZES, "sky130")
+    table = read(SIZES)
+    designed = read(DESIGN)["devices"]
+    table["devices"].update({name: designed[name] for name in COMPENSATION})
+    sizes = check(table, "sky130", SIZES)
     for key in ("vicm", "vcm"):
         sizes[key] = variant.get(key, sizes[key])
     sizes["references"].update(variant.get("references", {}))
