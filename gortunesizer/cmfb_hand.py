@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from .corners import ROOT, KitError
-from .simulate import SimulationError, run
+from .simulate import SimulationError, circuit_of, run
 from .sizes import SizesError, load
 
 BENCH = "benches/{kit}/cmfb.sp"
@@ -90,14 +90,7 @@ def _vector(device, quantity, sizes):
 
 def deck(kit, code, sizes, compensated):
     """The cmfb bench's circuit with its loop closed and one operating point at the code."""
-    path = ROOT / BENCH.format(kit=kit)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise HandError(f"{path}: bench file is missing") from None
-    circuit, found, _ = text.partition("\n.control\n")
-    if not found:
-        raise HandError(f"{path}: no .control section to replace")
+    circuit = circuit_of(ROOT / BENCH.format(kit=kit))
     probes = dict(PROBES, **(CAPACITORS if compensated else {}))
     control = [".control", f"let ib2 = (ib2_base_units_c + {code}) * ib2_unit_c", "alter Iib2 dc = ib2", "op"]
     vectors = {name: _vector(device, quantity, sizes) for name, (device, quantity) in probes.items()}

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .corners import ROOT, KitError, corners
 from .netlist import FOLDED, PINS
-from .simulate import SimulationError, run
+from .simulate import SimulationError, circuit_of, run
 
 BENCH = "benches/{kit}/tune.sp"
 CODE = 8
@@ -43,14 +43,10 @@ def probes(nets):
 def deck(kit):
     """The tune bench's circuit with one operating point at the mid-tune code in place of its sweep,
     and the probes that it prints."""
-    path = ROOT / BENCH.format(kit=kit)
     try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise NodesetError(f"{path}: bench file is missing") from None
-    circuit, found, _ = text.partition("\n.control\n")
-    if not found:
-        raise NodesetError(f"{path}: no .control section to replace")
+        circuit = circuit_of(ROOT / BENCH.format(kit=kit))
+    except SimulationError as error:
+        raise NodesetError(str(error)) from None
 
     # the guesses being written must not steer their own operating point
     circuit = "\n".join(line for line in circuit.splitlines() if not line.endswith("/nodeset.spice"))

@@ -15,6 +15,19 @@ class SimulationError(RuntimeError):
     pass
 
 
+def circuit_of(bench):
+    """A bench's circuit, everything ahead of its .control section."""
+    path = Path(bench)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise SimulationError(f"{path}: bench file is missing") from None
+    circuit, found, _ = text.partition("\n.control\n")
+    if not found:
+        raise SimulationError(f"{path}: no .control section to replace")
+    return circuit
+
+
 def deck(kit, bench, corner, netlists, extra="", mismatch=False, seed=1):
     try:
         lines = Path(bench).read_text().splitlines()
