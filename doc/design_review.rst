@@ -52,7 +52,7 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
    * - DR-8
      - CI may run past its time on 2 cores.
      - medium
-     - Measured. One whole ``.ci/run`` on a clean clone, with ``../shared`` beside it, an empty HOME and every process it starts limited to two cores, took 10 min 23 s of wall time and 18.6 CPU-minutes of user time on e580f38, with all nine benches at the five corners, 30 offset samples and four fault runs (spec 537 s, tests 39 s). Before the benches, it took 1 min 39 s of wall time and 2.2 CPU-minutes on fc3fa40, with gm_cell extracted as RC and the tune bench as one sweep from starting guesses. That run sets up ``.venv``, builds the netlist and layout, runs the tests and the whole ``signoff run``, including the three fault runs. The same run on c1ab01b, with capacitance only and the older tune bench, took 1 min 44 s and 2.3 CPU-minutes.
+     - Measured. With the common-mode step transients of the cmfb bench (R4-1), the same run on 7f1e613 took 10 min 48 s of wall time and 19.4 CPU-minutes of user time (spec 558 s). One whole ``.ci/run`` on a clean clone, with ``../shared`` beside it, an empty HOME and every process it starts limited to two cores, took 10 min 23 s of wall time and 18.6 CPU-minutes of user time on e580f38, with all nine benches at the five corners, 30 offset samples and four fault runs (spec 537 s, tests 39 s). Before the benches, it took 1 min 39 s of wall time and 2.2 CPU-minutes on fc3fa40, with gm_cell extracted as RC and the tune bench as one sweep from starting guesses. That run sets up ``.venv``, builds the netlist and layout, runs the tests and the whole ``signoff run``, including the three fault runs. The same run on c1ab01b, with capacitance only and the older tune bench, took 1 min 44 s and 2.3 CPU-minutes.
      - ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean clone
    * - DR-9
      - Weak-inversion formulas understate D, the tuning law and the top current.
