@@ -1,4 +1,4 @@
-"""Common-mode loop of gm_cell by hand: unity-gain frequency, second pole and phase margin from an
+"""Common-mode loop of gm_cell from hand formulas: unity-gain frequency, second pole and phase margin from an
 operating point of the schematic."""
 
 import argparse
@@ -30,7 +30,7 @@ class HandError(ValueError):
     pass
 
 
-# LOOP BY HAND
+# HAND FORMULAS
 def capacitor_tee(outer, inner, shunt):
     """The series pair from the output to cmfb_i with its shunt at the middle, as a transfer
     capacitance and the two capacitances it leaves to ground, at the output and at cmfb_i."""

@@ -29,7 +29,7 @@ The project also needs these tools on the PATH, which the set-up does not instal
 | layout | `make layout` (Magic, `layout/sky130/gm_cell.tcl`) | `build/sky130/gm_cell.gds` |
 | layout check | `make check-layout` (`layout/check_layout.py` in KLayout's Python, `$PYTHON_EXE`), also run by `make` before sign-off, which stops on a failure | one line per array and item, then `layout check: PASS` or `FAIL` |
 | one bench on the schematic | `python3 -m gortunesizer.simulate sky130 benches/sky130/tune.sp --corner ss_hot` | figures as `name = number` |
-| common-mode loop by hand | `python3 -m gortunesizer.cmfb_hand sky130 [--corner tt]` (schematic operating point, codes 0 and 15) | crossing, second pole and phase margin of `doc/cmfb_sky130.md` |
+| common-mode loop from hand formulas | `python3 -m gortunesizer.cmfb_hand sky130 [--corner tt]` (schematic operating point, codes 0 and 15) | crossing, second pole and phase margin of `doc/cmfb_sky130.md` |
 | form study | `python3 studies/sky130/form_study/run_study.py` (schematic, four corners) | tables of `doc/form_study_sky130.md`, runs in `build/form_study/` |
 | noise study | `python3 studies/sky130/noise_study/run_study.py [VARIANT ...]` (schematic, five corners) | tables of `doc/noise_study_sky130.md`, runs in `build/noise_study/` |
 | sign-off | `signoff run signoff/gm_sky130.toml` | `build/signoff/gm_sky130/report.json` |

@@ -20,9 +20,9 @@ The output plates see vdd less vcm (0.81 to 0.99 V) and the cmfb_i plates the VS
 
 Three other ways were tried on the schematic in probe decks outside the repository before the series pair was chosen. A single accumulation capacitor from the output to cmfb_i gave 64 deg at tt but 55 deg at ff_hot, where its bias is smallest. Grounded capacitors of 1 pF and 3 pF per output gave 36 and 53 deg at code 15, because they only lower the crossing and load the filter's nodes. Shorter loads (L 0.5 um) raised the second pole but still needed 1 pF per output for 60 deg. A bias device of W 4 um in place of M25 and M26 lost 12 deg, through its larger gate capacitance.
 
-## The loop by hand
+## Hand analysis of the loop
 
-`python3 -m gortunesizer.cmfb_hand sky130` takes gm and the capacitances of one unit of each device from an operating point of the schematic at tt, with the cmfb bench's 0.5 pF per output, and works out the loop by hand. With m = 8 the mirror ratio of M9 and M10 to M20, C_out the capacitance of one output, C1 that of cmfb_o and C_c the Miller capacitance per output (the series pair less its shunt, M25's gate):
+`python3 -m gortunesizer.cmfb_hand sky130` takes gm and the capacitances of one unit of each device from an operating point of the schematic at tt, with the cmfb bench's 0.5 pF per output, and evaluates the two-pole formulas below. With m = 8 the mirror ratio of M9 and M10 to M20, C_out the capacitance of one output, C1 that of cmfb_o and C_c the Miller capacitance per output (the series pair less its shunt, M25's gate):
 
     f_u0 = m gm13 / (2 pi (C_out + (2m + 1) C_c))
     f_p2 = gm20 (C_out + (2m + 1) C_c) / (2 pi (C1 C_out + C_c (C1 + 2 C_out)))
@@ -31,12 +31,12 @@ With C_c = 0 these are the first cut's m gm13 / (2 pi C_out) and gm20 / (2 pi C1
 
 At tt, code 15 (the worse code), gm13 is 77.0 uS and gm20 64.4 uS. The first cut is the netlist without the compensation group, as `tests/test_cmfb_hand.py` writes it, run with `--netlist`.
 
-| | C_out fF | C1 fF | C_c fF | f_u0 MHz | f_p2 MHz | crossing by hand MHz | PM by hand deg | bench, schematic MHz / deg | bench, extracted MHz / deg |
+| | C_out fF | C1 fF | C_c fF | f_u0 MHz | f_p2 MHz | hand crossing MHz | hand PM deg | bench, schematic MHz / deg | bench, extracted MHz / deg |
 |---|---|---|---|---|---|---|---|---|---|
 | first cut | 517 | 364 | 0 | 189.7 | 28.2 | 70.5 | 21.8 | 66.7 / 20.8 | 55.1 / 16.0 |
 | compensated | 546 | 423 | 147 | 32.3 | 68.8 | 29.7 | 66.7 | 27.2 / 65.5 | 23.4 / 60.8 |
 
-At code 0 the compensated loop gives 19.0 MHz and 69.7 deg by hand against 17.6 MHz and 68.3 deg on the schematic bench. `tests/test_cmfb_hand.py` holds the hand crossing within a factor of 1.5 of the bench at tt on the schematic, at both codes and for both netlists. The hand figures land 4 to 9 % above the bench. The schematic benches are `python3 -m gortunesizer.simulate sky130 benches/sky130/cmfb.sp --corner tt`, and the extracted figures come from `signoff run signoff/gm_sky130.toml` (first cut on main at dd3bafd, compensated cell at this change).
+At code 0 the hand formulas give 19.0 MHz and 69.7 deg for the compensated loop against 17.6 MHz and 68.3 deg on the schematic bench. `tests/test_cmfb_hand.py` holds the hand crossing within a factor of 1.5 of the bench at tt on the schematic, at both codes and for both netlists. The hand figures land 4 to 9 % above the bench. The schematic benches are `python3 -m gortunesizer.simulate sky130 benches/sky130/cmfb.sp --corner tt`, and the extracted figures come from `signoff run signoff/gm_sky130.toml` (first cut on main at dd3bafd, compensated cell at this change).
 
 ## Phase margin at every corner
 
