@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .corners import ROOT, KitError
 from .simulate import SimulationError, circuit_of, run
-from .sizes import SizesError, load
+from .sizes import SizesError, kit_devices, load
 
 BENCH = "benches/{kit}/cmfb.sp"
 LOAD = 0.5e-12                      # F per output, as in the cmfb bench
@@ -83,7 +83,7 @@ def loop(figures, ratio, units, load=LOAD):
 # OPERATING POINT
 def _vector(device, quantity, sizes):
     size = sizes["devices"][device]
-    model = "sky130_fd_pr__pfet_01v8" if size["type"] == "pfet" else "sky130_fd_pr__nfet_01v8"
+    model = kit_devices(sizes["kit"])[size["type"]]
     label = device if size["count"] == 1 else f"{device}_1"
     return f"@m.xdut.x{label.lower()}.m{model}[{quantity}]"
 

@@ -373,6 +373,8 @@ proc narrow_row {units x0 y0} {
         lassign $unit device w l nf
         if {$nf != 1} {fail "narrow row: $device must have one finger"}
         lassign [dict get $terminals $device] drain gate source
+        # the ring's tap joins the source track, so the source must be the well's rail
+        if {$source ne "vdd"} {fail "narrow row: $device has its source on $source, not on vdd"}
         set half [expr {($l + 0.29) / 2.0}]
         set cx [expr {$x + 0.6 + $half}]
         place [unit_cell pfet $w $l $nf] $cx $cy
