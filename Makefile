@@ -5,7 +5,7 @@ PYTHON = $(VENV)/bin/python
 PYTHON_EXE ?= python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv netlist layout check-layout signoff test clean
+.PHONY: all venv netlist layout check-layout tables signoff test clean
 
 all: signoff
 
@@ -39,12 +39,17 @@ build/$(KIT)/gm_cell.gds: design/$(KIT)/sizes.json layout/$(KIT)/gm_cell.tcl
 check-layout: layout
 	$(PYTHON_EXE) layout/check_layout.py build/$(KIT)/gm_cell.gds
 
+# GM/ID TABLES
+# every corner of both kits, rebuilt only where the models or the sweep changed
+tables: venv
+	$(PYTHON) -m gortunesizer.gmid sky130 sg13g2
+
 # SIGN-OFF AND TESTS
 # signoff runs only after the layout check has passed
 signoff: venv netlist layout check-layout
 	signoff run signoff/gm_$(KIT).toml
 
-test: venv netlist layout
+test: venv netlist layout tables
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .corners import ROOT, header
+from .corners import ROOT, header, spiceinit
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)\s*$")
 
@@ -44,9 +44,7 @@ def run(kit, bench, corner, folder, netlists=None, extra="", timeout=600, mismat
     folder = Path(folder)
     text = deck(kit, bench, corner, netlists, extra, mismatch, seed)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
-        f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    (folder / ".spiceinit").write_text(spiceinit(kit) + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     path = folder / f"{Path(bench).stem}_{corner}.sp"
     path.write_text(text)
     try:

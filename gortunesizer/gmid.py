@@ -1,0 +1,999 @@
+"""gm/ID tables of the kits' transistors and resistors, from ngspice sweeps with one model load per corner."""
+
+import argparse
+import concurrent.futures
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
+from .corners import ROOT, KitError, corners, header, library, pdk_root, spiceinit
+
+FORMAT = 1
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+HERTZ = 1e6
+STEP_V = 0.01
+WIDTH_UM = 5.0
+# dense below 0.6 V, where gds changes fastest as the device leaves triode
+VDS_V = (0.05, 0.1, 0.2, 0.3, 0.4, 0.6)
+VSB_V = (0.0, 0.2, 0.4)
+RESISTOR_LENGTHS_UM = (5.0, 10.0, 20.0)
+RESISTOR_BIAS_V = 0.1
+TIMEOUT_S = 900
+
+QUANTITIES = ("id_w", "gm_id", "gds_id", "cgg_w", "cgd_w", "ft", "vt", "vdsat", "gamma", "flicker")
+UNITS = {"id_w": "A/m", "gm_id": "1/V", "gds_id": "1/V", "cgg_w": "F/m", "cgd_w": "F/m", "ft": "Hz",
+         "vt": "V", "vdsat": "V", "gamma": "", "flicker": "1/Hz"}
+
+# Operating-point names of each model. Cgg and Cgd are the intrinsic parts, to which the
+# overlap parts are added, because neither model counts the overlap in them.
+BSIM4 = {"gm": "gm", "gds": "gds", "cgg": "cgg", "cgd": "cgd", "overlap_s": "cgso", "overlap_d": "cgdo",
+         "vt": "vth", "vdsat": "vdsat"}
+PSP103 = {"gm": "gm", "gds": "gds", "cgg": "cgg", "cgd": "cgd", "overlap_s": "cgsol", "overlap_d": "cgdol",
+          "vt": "vth", "vdsat": "vdss"}
+
+KITS = {
+    "sky130": {
+        "devices": {
+            "nfet_01v8": {"type": "nfet", "model": "sky130_fd_pr__nfet_01v8", "polarity": 1},
+            "pfet_01v8": {"type": "pfet", "model": "sky130_fd_pr__pfet_01v8", "polarity": -1},
+        },
+        "lengths_um": (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0),
+        "instance": "{model} W={w:g} L={l:g} nf=1",
+        "path": "m.{name}.m{model}",
+        "outputs": BSIM4,
+        # BSIM4 reports the cgd derivative with its own sign
+        "cgd_sign": -1,
+        "noise_total": "onoise.{path}",
+        "flicker_parts": (".1overf",),
+        "resistors": {"res_high_po": (0.35, 0.69, 1.41, 2.85, 5.73)},
+        "resistor": "sky130_fd_pr__res_high_po_{tag} L={l:g}",
+    },
+    "sg13g2": {
+        "devices": {
+            "sg13_lv_nmos": {"type": "nmos", "model": "sg13_lv_nmos", "polarity": 1},
+            "sg13_lv_pmos": {"type": "pmos", "model": "sg13_lv_pmos", "polarity": -1},
+        },
+        "lengths_um": (0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0),
+        "instance": "{model} w={w:g}u l={l:g}u ng=1",
+        "path": "n.{name}.n{model}",
+        "outputs": PSP103,
+        "cgd_sign": 1,
+        "noise_total": "onoise_{path}",
+        # PSP103 names its channel and edge flicker sources alike, and both are summed
+        "flicker_parts": ("_flicker",),
+        "resistors": {"rppd": (0.5, 1.0, 2.0)},
+        "resistor": "rppd w={w:g}u l={l:g}u b=0",
+    },
+}
+
+
+class GmidError(ValueError):
+    pass
+
+
+class GridError(GmidError):
+    pass
+
+
+class TableError(GmidError):
+    pass
+
+
+def kit_table(kit):
+    if kit not in KITS:
+        raise GmidError(f"unknown kit '{kit}' (known: {', '.join(sorted(KITS))})")
+    return KITS[kit]
+
+
+def corner_of(kit, name):
+    kit_table(kit)
+    try:
+        table = corners(kit)
+    except KitError as error:
+        raise GmidError(str(error)) from None
+    if name not in table:
+        raise GmidError(f"unknown corner '{name}' of kit {kit} (known: {', '.join(table)})")
+    return table[name]
+
+
+def table_path(kit, corner):
+    return ROOT / "build/gmid" / kit / f"{corner}.npz"
+
+
+# SWEEP DEFINITION
+def sweep(kit, corner_name):
+    """Every number that shapes the deck of one corner, which the cache key also covers."""
+    kit_data = kit_table(kit)
+    corner = corner_of(kit, corner_name)
+    vdd = float(corner["vdd"])
+    points = math.ceil(round(vdd / STEP_V, 6))
+    return {
+        "format": FORMAT,
+        "kit": kit,
+        "corner": corner_name,
+        "celsius": float(corner["temp"]),
+        "vdd": vdd,
+        "vgs": [round(vdd * index / points, 9) for index in range(points + 1)],
+        "vds": sorted({round(value, 6) for value in (*VDS_V, vdd / 2, vdd) if value <= vdd}),
+        "vsb": list(VSB_V),
+        "lengths_um": list(kit_data["lengths_um"]),
+        "width_um": WIDTH_UM,
+        "devices": {name: dict(device) for name, device in kit_data["devices"].items()},
+        "resistors": {name: list(widths) for name, widths in kit_data["resistors"].items()},
+        "resistor_lengths_um": list(RESISTOR_LENGTHS_UM),
+        "resistor_bias_v": RESISTOR_BIAS_V,
+        "noise_hertz": HERTZ,
+    }
+
+
+def instances(definition):
+    """(device, L index, VDS index, VSB index, instance name) for every transistor of the deck."""
+    out = []
+    for letter, device in zip("ab", definition["devices"]):
+        for il in range(len(definition["lengths_um"])):
+            for iv in range(len(definition["vds"])):
+                for ib in range(len(definition["vsb"])):
+                    out.append((device, il, iv, ib, f"x{letter}_{il}_{iv}_{ib}"))
+    return out
+
+
+def resistor_instances(definition):
+    out = []
+    for kind, widths in definition["resistors"].items():
+        for iw in range(len(widths)):
+            for il in range(len(definition["resistor_lengths_um"])):
+                out.append((kind, iw, il, f"r_{kind}_{iw}_{il}"))
+    return out
+
+
+# MODEL SOURCES AND CACHE KEY
+INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(?:\s+(\S+))?\s*$", re.I)
+
+
+def _section_text(path, name):
+    text = _read(path)
+    match = re.search(rf"^\s*\.lib\s+{re.escape(name)}\s*$(.*?)^\s*\.endl\b", text, re.S | re.M | re.I)
+    if not match:
+        raise GmidError(f"{path} has no section {name}")
+    return match[1]
+
+
+def _read(path):
+    try:
+        return Path(path).read_text(errors="replace")
+    except FileNotFoundError:
+        raise GmidError(f"model file missing: {path}") from None
+
+
+def _sources(text, folder, seen):
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        if not match:
+            continue
+        target = Path(match[2].strip("\"'"))
+        path = target if target.is_absolute() else folder / target
+        section = match[3].strip("\"'") if match[3] and match[1].lower() == "lib" else None
+        if (path, section) in seen:
+            continue
+        seen.add((path, section))
+        body = _section_text(path, section) if section else _read(path)
+        yield f"{path.name} {section or ''}", body
+        yield from _sources(body, path.parent, seen)
+
+
+def model_sources(kit, corner_name):
+    """The model text that one corner's deck loads, with every file it includes, in load order."""
+    corner_of(kit, corner_name)
+    try:
+        lines = header(kit, corner_name).splitlines()
+        files = library(kit)
+    except KitError as error:
+        raise GmidError(str(error)) from None
+    parts = [("header", "\n".join(lines))]
+    parts += list(_sources("\n".join(lines), files[0].parent, set()))
+    parts += [(path.name, hashlib.sha256(path.read_bytes()).hexdigest())
+              for path in files if path.suffix == ".osdi"]
+    return parts
+
+
+def table_key(kit, corner_name):
+    digest = hashlib.sha256()
+    definition = sweep(kit, corner_name)
+    digest.update(json.dumps(definition, sort_keys=True).encode())
+    for name, text in model_sources(kit, corner_name):
+        # the model text is hashed without the machine's own PDK_ROOT, so that a moved kit keeps its tables
+        digest.update(name.encode())
+        digest.update(text.replace(str(pdk_root()), "$PDK_ROOT").encode())
+    return digest.hexdigest()
+
+
+# DECK
+def deck(kit, corner_name):
+    definition = sweep(kit, corner_name)
+    kit_data = kit_table(kit)
+    vdd = definition["vdd"]
+    lines = [f"* gm/ID sweeps of {kit} at {corner_name}, written by gortunesizer.gmid",
+             "* MODELS", header(kit, corner_name).rstrip("\n"), "* END OF MODELS", "",
+             "* GATE DRIVE", "Vgn gn 0 0 ac 1", "Egp gp 0 gn 0 -1", "", "* TRANSISTORS"]
+    saves = []
+    for device, il, iv, ib, name in instances(definition):
+        data = definition["devices"][device]
+        sign = data["polarity"]
+        gate = "gn" if sign > 0 else "gp"
+        model = kit_data["instance"].format(model=data["model"], w=WIDTH_UM, l=definition["lengths_um"][il])
+        lines += [f"Vd_{name} d_{name} 0 {sign * definition['vds'][iv]:g}",
+                  f"Vb_{name} b_{name} 0 {-sign * definition['vsb'][ib]:g}",
+                  f"{name} d_{name} {gate} 0 b_{name} {model}",
+                  f"F_{name} 0 out Vd_{name} 1"]
+        path = kit_data["path"].format(name=name, model=data["model"])
+        saves.append(f"i(Vd_{name})")
+        saves += [f"@{path}[{kit_data['outputs'][part]}]" for part in kit_data["outputs"]]
+    lines += ["* every drain current into one 1 Ohm load, so that each device's noise reaches the output",
+              "Rout out 0 1", "", "* RESISTORS"]
+    for kind, iw, il, name in resistor_instances(definition):
+        width = definition["resistors"][kind][iw]
+        model = kit_data["resistor"].format(tag=f"{width:.2f}".replace(".", "p"), w=width,
+                                            l=definition["resistor_lengths_um"][il])
+        lines += [f"V_{name} n_{name} 0 {RESISTOR_BIAS_V:g}", f"X{name} n_{name} 0 0 {model}"]
+        saves.append(f"i(V_{name})")
+
+    points = len(definition["vgs"]) - 1
+    # ngspice's save takes a limited number of arguments, so the list is cut into short lines
+    lines += ["", ".control", "set filetype=binary"]
+    lines += ["save " + " ".join(saves[start:start + 12]) for start in range(0, len(saves), 12)]
+    lines += [f"dc Vgn 0 {vdd:g} {vdd / points:.9g}", "write dc.raw", "destroy all", "delete all",
+              "* one noise analysis a gate voltage, each appended to the same raw file",
+              "set appendwrite"]
+    for vgs in definition["vgs"]:
+        lines += [f"alter Vgn dc = {vgs:.9g}", f"noise v(out) Vgn lin 1 {HERTZ:g} {HERTZ:g} 1", "write noise.raw",
+                  "destroy all"]
+    lines += ["echo gmid sweeps done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def count_loads(text):
+    """Model loads in a deck: its .lib and .include lines, and every block of them."""
+    loads = [line for line in text.splitlines() if INCLUDE.match(line)]
+    blocks = text.count("* MODELS\n")
+    return len(loads), blocks
+
+
+# RAW FILES
+def read_plots(path):
+    """Every plot of a binary ngspice raw file, as (plot name, vector names, values[point, vector])."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except FileNotFoundError:
+        raise GmidError(f"{path}: raw file is missing") from None
+    plots, offset = [], 0
+    while offset < len(data):
+        marker = data.find(b"Binary:\n", offset)
+        if marker < 0:
+            raise GmidError(f"{path}: plot {len(plots) + 1} has no Binary section")
+        lines = data[offset:marker].decode("latin-1").split("\n")
+        fields, names = {}, None
+        for number, line in enumerate(lines):
+            if line.startswith("Variables:"):
+                names = [item.split("\t") for item in lines[number + 1:] if item.strip()]
+                break
+            key, colon, value = line.partition(":")
+            if colon:
+                fields[key.strip()] = value.strip()
+        if names is None or "No. Variables" not in fields or "No. Points" not in fields:
+            raise GmidError(f"{path}: plot {len(plots) + 1} has a garbled header")
+        if fields.get("Flags", "").split()[:1] != ["real"]:
+            raise GmidError(f"{path}: plot {len(plots) + 1} is not real")
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        if len(names) != count or any(len(parts) < 3 for parts in names):
+            raise GmidError(f"{path}: plot {len(plots) + 1} lists {len(names)} of {count} variables")
+        start = marker + len(b"Binary:\n")
+        end = start + count * points * 8
+        if end > len(data):
+            raise GmidError(f"{path}: truncated in plot {len(plots) + 1}")
+        values = np.frombuffer(data[start:end], dtype="<f8").reshape(points, count)
+        plots.append((fields.get("Plotname", ""), [parts[2] for parts in names], values))
+        offset = end
+    if not plots:
+        raise GmidError(f"{path}: no plot")
+    return plots
+
+
+def _bare(name):
+    key = name.lower()
+    if key[:2] in ("i(", "v(") and key.endswith(")"):
+        key = key[2:-1]
+    return key
+
+
+def columns(names):
+    """Index of every vector by its bare lower-case name, the first where a name repeats."""
+    index = {}
+    for number, name in enumerate(names):
+        index.setdefault(_bare(name), number)
+    return index
+
+
+def _column(index, wanted, where):
+    key = _bare(wanted)
+    if key not in index:
+        raise GmidError(f"{where}: vector {wanted} is missing")
+    return index[key]
+
+
+# TABLE FROM ONE RUN
+def assemble(kit, corner_name, folder):
+    """Builds the table arrays from the raw files of one corner's run."""
+    definition = sweep(kit, corner_name)
+    kit_data = kit_table(kit)
+    outputs = kit_data["outputs"]
+    vgs = np.array(definition["vgs"])
+    kelvin = definition["celsius"] + 273.15
+    shape = (len(definition["lengths_um"]), len(definition["vds"]), len(definition["vsb"]), len(vgs))
+
+    plots = read_plots(Path(folder) / "dc.raw")
+    if len(plots) != 1:
+        raise GmidError(f"{folder}/dc.raw: {len(plots)} plots, one DC sweep expected")
+    _, names, values = plots[0]
+    index = columns(names)
+    if values.shape[0] != len(vgs):
+        raise GmidError(f"{folder}/dc.raw: {values.shape[0]} points, {len(vgs)} expected")
+    sweep_column = values[:, _column(index, "v-sweep", f"{folder}/dc.raw")]
+    if not np.allclose(sweep_column, vgs, atol=1e-9):
+        raise GmidError(f"{folder}/dc.raw: the gate sweep is not the one of the definition")
+
+    noise = read_plots(Path(folder) / "noise.raw")
+    if len(noise) != len(vgs):
+        raise GmidError(f"{folder}/noise.raw: {len(noise)} noise analyses, {len(vgs)} expected")
+    noise_names = noise[0][1]
+    for plot_name, plot_names, plot_values in noise:
+        if not plot_name.startswith("Noise Spectral Density") or plot_names != noise_names:
+            raise GmidError(f"{folder}/noise.raw: a plot is not the noise density of the first")
+        if plot_values.shape[0] != 1 or abs(plot_values[0, 0] / HERTZ - 1) > 1e-9:
+            raise GmidError(f"{folder}/noise.raw: a plot is not at {HERTZ / 1e6:g} MHz alone")
+    density = np.stack([plot_values[0] for _, _, plot_values in noise])
+    parts = {}
+    for number, name in enumerate(noise_names):
+        parts.setdefault(name.lower(), []).append(number)
+
+    table = {}
+    for device, data in definition["devices"].items():
+        arrays = {name: np.zeros(shape) for name in QUANTITIES}
+        for name_device, il, iv, ib, name in instances(definition):
+            if name_device != device:
+                continue
+            where = f"{corner_name} {device} {name}"
+            path = kit_data["path"].format(name=name, model=data["model"])
+            column = {part: values[:, _column(index, f"@{path}[{label}]", where)] for part, label in outputs.items()}
+            current = np.abs(values[:, _column(index, f"i(vd_{name})", where)])
+            width = WIDTH_UM * 1e-6
+            cgg = np.abs(column["cgg"]) + np.abs(column["overlap_s"]) + np.abs(column["overlap_d"])
+            cgd = kit_data["cgd_sign"] * column["cgd"] + np.abs(column["overlap_d"])
+            gm = column["gm"]
+
+            total_name = kit_data["noise_total"].format(path=path).lower()
+            if total_name not in parts:
+                raise GmidError(f"{where}: noise vector {total_name} is missing")
+            total = density[:, parts[total_name][0]] ** 2
+            flicker_columns = [number for suffix in kit_data["flicker_parts"] for number in parts.get(total_name + suffix, [])]
+            if not flicker_columns:
+                raise GmidError(f"{where}: no flicker part of {total_name}")
+            flicker = sum(density[:, number] ** 2 for number in flicker_columns)
+
+            cell = (il, iv, ib)
+            arrays["id_w"][cell] = current / width
+            arrays["gm_id"][cell] = gm / current
+            arrays["gds_id"][cell] = column["gds"] / current
+            arrays["cgg_w"][cell] = cgg / width
+            arrays["cgd_w"][cell] = cgd / width
+            arrays["ft"][cell] = gm / (2 * math.pi * cgg)
+            arrays["vt"][cell] = np.abs(column["vt"])
+            arrays["vdsat"][cell] = np.abs(column["vdsat"])
+            # thermal part: the device's whole drain noise less its flicker parts
+            arrays["gamma"][cell] = (total - flicker) / (4 * BOLTZMANN * kelvin * gm)
+            arrays["flicker"][cell] = flicker / current ** 2
+        for quantity, array in arrays.items():
+            table[f"{device}.{quantity}"] = array
+            if not np.all(np.isfinite(array)):
+                raise GmidError(f"{corner_name} {device}: {quantity} has values that are not finite")
+        if not np.all(arrays["id_w"] > 0):
+            raise GmidError(f"{corner_name} {device}: a drain current is zero")
+
+    for kind, widths in definition["resistors"].items():
+        lengths = np.array(definition["resistor_lengths_um"])
+        sheet, head = [], []
+        for iw, width in enumerate(widths):
+            ohms = []
+            for name_kind, jw, il, name in resistor_instances(definition):
+                if name_kind == kind and jw == iw:
+                    current = abs(values[0, _column(index, f"i(v_{name})", f"{corner_name} {name}")])
+                    ohms.append(RESISTOR_BIAS_V / current)
+            slope, intercept = np.polyfit(lengths, ohms, 1)
+            fit = slope * lengths + intercept
+            if np.max(np.abs(fit - ohms) / ohms) > 0.005:
+                raise GmidError(f"{corner_name} {kind} {width} um: resistance is not linear in length")
+            sheet.append(slope * width)
+            head.append(intercept / 2)
+        table[f"{kind}.w_um"] = np.array(widths, dtype=float)
+        table[f"{kind}.sheet_ohm"] = np.array(sheet)
+        table[f"{kind}.head_ohm"] = np.array(head)
+
+    table["vgs"] = vgs
+    table["vds"] = np.array(definition["vds"])
+    table["vsb"] = np.array(definition["vsb"])
+    table["l_um"] = np.array(definition["lengths_um"])
+    return table
+
+
+# BUILD
+FAILED = re.compile(r"^\s*Error|too many args|not available or has zero length", re.M | re.I)
+
+
+def _run(kit, corner_name, folder):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    try:
+        init = spiceinit(kit)
+    except KitError as error:
+        raise GmidError(str(error)) from None
+    (folder / ".spiceinit").write_text(init)
+    path = folder / f"gmid_{corner_name}.sp"
+    path.write_text(deck(kit, corner_name))
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                timeout=TIMEOUT_S, env=environment)
+    except FileNotFoundError:
+        raise GmidError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise GmidError(f"{path}: ngspice ran past {TIMEOUT_S} s") from None
+    log = result.stdout + result.stderr
+    (folder / f"gmid_{corner_name}.log").write_text(log)
+    if result.returncode != 0 or FAILED.search(log) or "gmid sweeps done" not in log:
+        raise GmidError(f"{path}: ngspice failed, see gmid_{corner_name}.log")
+
+
+def _valid(path, key):
+    try:
+        return Table(path).meta["key"] == key
+    except GmidError:
+        return False
+
+
+def build(kit, corner_name, force=False):
+    """Builds one corner's table unless a valid one with the same key exists. Returns (state, seconds)."""
+    key = table_key(kit, corner_name)
+    target = table_path(kit, corner_name)
+    stamp = target.with_suffix(".key")
+    if not force and stamp.exists() and stamp.read_text().strip() == key and _valid(target, key):
+        return "cached", 0.0
+    start = time.perf_counter()
+    folder = ROOT / "build/gmid" / kit / f"run_{corner_name}"
+    _run(kit, corner_name, folder)
+    arrays = assemble(kit, corner_name, folder)
+    seconds = time.perf_counter() - start
+    meta = {"kit": kit, "corner": corner_name, "key": key, "seconds": round(seconds, 2),
+            "deck": str((folder / f"gmid_{corner_name}.sp").relative_to(ROOT)),
+            "noise": "noise analysis at 1 MHz through a 1 Ohm load, per-device parts of ngspice's noise output",
+            "sweep": sweep(kit, corner_name)}
+    arrays["meta"] = np.array(json.dumps(meta))
+    partial = target.with_name(f".{corner_name}.partial.npz")
+    np.savez_compressed(partial, **arrays)
+    Table(partial, key=key)
+    os.replace(partial, target)
+    stamp.write_text(key + "\n")
+    (folder / "noise.raw").unlink(missing_ok=True)
+    return "built", seconds
+
+
+def workers(jobs=0):
+    available = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
+    return max(1, min(jobs or available, available))
+
+
+def build_all(requests, force=False, jobs=0, log=print):
+    """Builds (kit, corner) tables in parallel, one worker a folder. Returns the failures."""
+    for kit, corner_name in requests:
+        corner_of(kit, corner_name)
+        table_key(kit, corner_name)
+    for kit in {kit for kit, _ in requests}:
+        (ROOT / "build/gmid" / kit).mkdir(parents=True, exist_ok=True)
+    failures = []
+    count = min(workers(jobs), len(requests))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=count) as pool:
+        futures = {pool.submit(build, kit, corner_name, force): (kit, corner_name) for kit, corner_name in requests}
+        for future in concurrent.futures.as_completed(futures):
+            kit, corner_name = futures[future]
+            try:
+                state, seconds = future.result()
+            except GmidError as error:
+                failures.append((kit, corner_name, str(error)))
+                log(f"{kit} {corner_name}: error: {error}")
+                continue
+            timing = f" in {seconds:.1f} s" if state == "built" else ""
+            log(f"{kit} {corner_name}: {state}{timing} -> {table_path(kit, corner_name).relative_to(ROOT)}")
+    return failures
+
+
+# TABLE AND LOOKUP
+class Table:
+    """One kit and corner, read from its .npz and checked whole before use."""
+
+    def __init__(self, path, key=None):
+        self.path = Path(path)
+        if not self.path.exists():
+            raise TableError(f"{self.path}: table is missing")
+        try:
+            with np.load(self.path, allow_pickle=False) as data:
+                arrays = {name: data[name] for name in data.files}
+            self.meta = json.loads(str(arrays.pop("meta")))
+        except TableError:
+            raise
+        except Exception as error:
+            raise TableError(f"{self.path}: garbled table ({type(error).__name__}: {error})") from None
+        if key is not None and self.meta.get("key") != key:
+            raise TableError(f"{self.path}: stale, built from other models or another sweep")
+        try:
+            definition = self.meta["sweep"]
+            self.kit, self.corner = self.meta["kit"], self.meta["corner"]
+            self.vgs, self.vds, self.vsb, self.l_um = (arrays[name] for name in ("vgs", "vds", "vsb", "l_um"))
+            shape = (len(self.l_um), len(self.vds), len(self.vsb), len(self.vgs))
+            self.devices = {}
+            for device in definition["devices"]:
+                self.devices[device] = {quantity: arrays[f"{device}.{quantity}"] for quantity in QUANTITIES}
+                for quantity, array in self.devices[device].items():
+                    if array.shape != shape or not np.all(np.isfinite(array)):
+                        raise TableError(f"{self.path}: {device}.{quantity} is garbled")
+            self.resistors = {kind: {part: arrays[f"{kind}.{part}"] for part in ("w_um", "sheet_ohm", "head_ohm")}
+                              for kind in definition["resistors"]}
+        except KeyError as error:
+            raise TableError(f"{self.path}: garbled table, {error} is missing") from None
+        self.vdd = float(definition["vdd"])
+
+    def device(self, device):
+        if device not in self.devices:
+            raise GmidError(f"{self.path}: no device '{device}' (known: {', '.join(self.devices)})")
+        return self.devices[device]
+
+    def curves(self, device, l_um, vds, vsb):
+        """Every quantity against VGS at one L, VDS and VSB, linear between grid points (log L, log ID/W)."""
+        arrays = self.device(device)
+        axes = [(np.log(self.l_um), math.log(_positive(l_um, "L")), "L", l_um, self.l_um, "um"),
+                (self.vds, vds, "VDS", vds, self.vds, "V"),
+                (self.vsb, vsb, "VSB", vsb, self.vsb, "V")]
+        brackets = []
+        for grid, value, label, shown, edges, unit in axes:
+            if not grid[0] - 1e-9 <= value <= grid[-1] + 1e-9:
+                edge = edges[0] if value < grid[0] else edges[-1]
+                raise GridError(f"{label} = {shown:g} {unit} is outside the swept grid of {device} at {self.corner} "
+                                f"(grid edge {edge:g} {unit}, grid {edges[0]:g} to {edges[-1]:g} {unit})")
+            upper = int(min(max(np.searchsorted(grid, value), 1), len(grid) - 1))
+            fraction = (value - grid[upper - 1]) / (grid[upper] - grid[upper - 1])
+            brackets.append(((upper - 1, 1 - fraction), (upper, fraction)))
+        out = {}
+        for quantity, array in arrays.items():
+            data = np.log(array) if quantity == "id_w" else array
+            total = np.zeros(len(self.vgs))
+            for il, wl in brackets[0]:
+                for iv, wv in brackets[1]:
+                    for ib, wb in brackets[2]:
+                        weight = wl * wv * wb
+                        if weight:
+                            total = total + weight * data[il, iv, ib]
+            out[quantity] = total
+        return out
+
+    def lookup(self, device, l_um, vds, vsb, gm_id=None, id_w=None, vgs=None):
+        given = [name for name, value in (("gm_id", gm_id), ("id_w", id_w), ("vgs", vgs)) if value is not None]
+        if len(given) != 1:
+            raise GmidError(f"give exactly one of gm_id, id_w and vgs (given: {', '.join(given) or 'none'})")
+        curves = self.curves(device, l_um, vds, vsb)
+        spline = {quantity: PchipInterpolator(self.vgs, values) for quantity, values in curves.items()}
+        upper = self.vgs[-1]
+        where = f"{device} at {self.corner}, L {l_um:g} um, VDS {vds:g} V, VSB {vsb:g} V"
+        if vgs is not None:
+            if not self.vgs[0] - 1e-9 <= vgs <= upper + 1e-9:
+                edge = self.vgs[0] if vgs < self.vgs[0] else upper
+                raise GridError(f"VGS = {vgs:g} V is outside the swept grid of {where} (grid edge {edge:g} V)")
+            point = float(vgs)
+        elif id_w is not None:
+            target = math.log(_positive(id_w, "ID/W"))
+            start = branch(curves["id_w"], rising=True)
+            low, high = curves["id_w"][start], curves["id_w"][-1]
+            if not low <= target <= high:
+                edge = math.exp(low if target < low else high)
+                raise GridError(f"ID/W = {id_w:g} A/m is outside the swept grid of {where} (grid edge {edge:g} A/m)")
+            point = _solve(spline["id_w"], curves["id_w"], target, self.vgs, start)
+        else:
+            # the falling branch of gm/ID only, because leakage and the short pfet_01v8 bend it back below
+            start = branch(curves["gm_id"], rising=False)
+            low, high = curves["gm_id"][-1], curves["gm_id"][start]
+            if not low <= gm_id <= high:
+                edge = low if gm_id < low else high
+                raise GridError(f"gm/ID = {gm_id:g} /V is outside the swept grid of {where} (grid edge {edge:g} /V)")
+            point = _solve(spline["gm_id"], curves["gm_id"], gm_id, self.vgs, start)
+        out = {quantity: float(spline[quantity](point)) for quantity in QUANTITIES}
+        out["id_w"] = math.exp(out["id_w"])
+        out.update(vgs=point, l_um=l_um, vds=vds, vsb=vsb, gm_w=out["gm_id"] * out["id_w"],
+                   gds_w=out["gds_id"] * out["id_w"])
+        return out
+
+    def resistor(self, kind, width_um):
+        if kind not in self.resistors:
+            raise GmidError(f"{self.path}: no resistor '{kind}' (known: {', '.join(self.resistors)})")
+        part = self.resistors[kind]
+        matches = np.flatnonzero(np.isclose(part["w_um"], width_um))
+        if not len(matches):
+            raise GridError(f"{kind} width {width_um:g} um is not in the table (widths: "
+                            f"{', '.join(f'{value:g}' for value in part['w_um'])} um)")
+        index = int(matches[0])
+        return {"sheet_ohm": float(part["sheet_ohm"][index]), "head_ohm": float(part["head_ohm"][index])}
+
+
+def _positive(value, label):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise GridError(f"{label} = {value!r} is not a positive number")
+    return float(value)
+
+
+def branch(values, rising):
+    """First index of the run that rises (or falls) without a break up to the top of the sweep."""
+    steps = np.diff(values)
+    breaks = np.flatnonzero(steps <= 0 if rising else steps >= 0)
+    return int(breaks[-1] + 1) if len(breaks) else 0
+
+
+def _solve(spline, values, target, grid, start):
+    """VGS at which the curve meets the target, in the first grid step of the branch that holds it."""
+    for index in range(start, len(grid) - 1):
+        low, high = values[index] - target, values[index + 1] - target
+        if low == 0:
+            return float(grid[index])
+        if low * high < 0:
+            return float(brentq(lambda vgs: float(spline(vgs)) - target, grid[index], grid[index + 1], xtol=1e-10))
+    return float(grid[-1])
+
+
+_TABLES = {}
+
+
+def load(kit, corner_name):
+    """The table of one kit and corner, refused when missing, garbled or stale for the models here."""
+    key = table_key(kit, corner_name)
+    cached = _TABLES.get((kit, corner_name))
+    if cached is None or cached.meta.get("key") != key:
+        cached = Table(table_path(kit, corner_name), key=key)
+        _TABLES[(kit, corner_name)] = cached
+    return cached
+
+
+def lookup(kit, corner, device, l_um, vds, vsb, gm_id=None, id_w=None, vgs=None):
+    """Every table quantity of one device at one bias, from exactly one of gm/ID, ID/W (A/m) and VGS."""
+    return load(kit, corner).lookup(device, l_um, vds, vsb, gm_id=gm_id, id_w=id_w, vgs=vgs)
+
+
+# CHECKS
+def thermal_voltage(celsius):
+    return BOLTZMANN * (celsius + 273.15) / CHARGE
+
+
+def weak_inversion_bounds(celsius):
+    """gm/ID in deep weak inversion lies between 1/(1.8 UT) and 1/UT."""
+    ut = thermal_voltage(celsius)
+    return 1 / (1.8 * ut), 1 / ut
+
+
+def strong_inversion_bounds(vgs, vt):
+    """gm/ID in strong inversion within 25 % of the square law's 2/(VGS - VT)."""
+    if vgs <= vt:
+        raise GmidError(f"VGS {vgs:g} V is not above VT {vt:g} V")
+    square = 2 / (vgs - vt)
+    return 0.75 * square, 1.25 * square
+
+
+def falling(points, tolerance=5e-3, where="curve"):
+    """Fails where gm/ID climbs above its lowest value at any smaller ID/W by more than the tolerance,
+    whatever the order of the points. The message gives the largest such rise. The tolerance takes
+    the ripple of the weak-inversion plateau, 0.22 % at most on sg13_lv_pmos, as flat."""
+    points = [(float(id_w), float(gm_id)) for id_w, gm_id in points]
+    if len(points) < 2:
+        raise GmidError(f"{where}: fewer than two points to hold gm/ID against ID/W")
+    if any(not (math.isfinite(a) and math.isfinite(b)) or a <= 0 or b <= 0 for a, b in points):
+        raise GmidError(f"{where}: a point is not a positive finite ID/W with a positive finite gm/ID")
+    points.sort()
+    worst, lowest = None, points[0]
+    for point in points[1:]:
+        rise = point[1] / lowest[1] - 1
+        if rise > tolerance and (worst is None or rise > worst[0]):
+            worst = (rise, lowest, point)
+        if point[1] < lowest[1]:
+            lowest = point
+    if worst:
+        rise, (low_id, low_gm), (high_id, high_gm) = worst
+        raise GmidError(f"{where}: gm/ID rises {100 * rise:.2f} %, from {low_gm:.4g} to {high_gm:.4g} /V "
+                        f"as ID/W goes from {low_id:.4g} to {high_id:.4g} A/m")
+    return True
+
+
+def check_table(table):
+    """Holds gm/ID falling with ID/W on every curve above its peak. Returns one line per curve that fails."""
+    failures = []
+    for device, arrays in table.devices.items():
+        for il, length in enumerate(table.l_um):
+            for iv, vds in enumerate(table.vds):
+                for ib, vsb in enumerate(table.vsb):
+                    gm_id, id_w, vt = (arrays[name][il, iv, ib] for name in ("gm_id", "id_w", "vt"))
+                    peak = int(np.argmax(gm_id))
+                    where = f"{table.corner} {device} L {length:g} um VDS {vds:g} V VSB {vsb:g} V"
+                    try:
+                        falling(zip(id_w[peak:], gm_id[peak:]), where=where)
+                    except GmidError as error:
+                        failures.append(str(error))
+                    start = branch(gm_id, rising=False)
+                    if table.vgs[start] >= vt[start]:
+                        failures.append(f"{where}: the falling branch of gm/ID starts at VGS {table.vgs[start]:.3f} V, "
+                                        f"above VT {vt[start]:.3f} V")
+    return failures
+
+
+def hand_values(table, device, l_um=1.0, overdrive=0.3):
+    """gm/ID at the top of the falling branch and at VT + overdrive, beside their hand bounds."""
+    vds = round(table.vdd / 2, 6)
+    curves = table.curves(device, l_um, vds, 0.0)
+    start = branch(curves["gm_id"], rising=False)
+    weak = {"vgs": float(table.vgs[start]), "gm_id": float(curves["gm_id"][start]),
+            "bounds": weak_inversion_bounds(table.meta["sweep"]["celsius"])}
+    vt = table.lookup(device, l_um, vds, 0.0, vgs=weak["vgs"] + overdrive)["vt"]
+    point = table.lookup(device, l_um, vds, 0.0, vgs=vt + overdrive)
+    strong = {"vgs": point["vgs"], "gm_id": point["gm_id"], "vt": point["vt"],
+              "bounds": strong_inversion_bounds(point["vgs"], point["vt"])}
+    for part in (weak, strong):
+        low, high = part["bounds"]
+        part["ok"] = low <= part["gm_id"] <= high
+    return {"weak": weak, "strong": strong, "l_um": l_um, "vds": vds}
+
+
+# ONE DEVICE
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def one_device(kit, corner_name, device, l_um, vds, vsb, vgs_values, folder):
+    """A deck of one device of the table's width: operating point, gate capacitances by AC at 1 MHz and drain
+    noise at 1 MHz through a 1 V/A sense, at each VGS. Returns one dict a point, in amperes, siemens and farads."""
+    kit_data = kit_table(kit)
+    corner_of(kit, corner_name)
+    if device not in kit_data["devices"]:
+        raise GmidError(f"no device '{device}' in kit {kit}")
+    data = kit_data["devices"][device]
+    sign = data["polarity"]
+    path = kit_data["path"].format(name="xm", model=data["model"])
+    omega = 2 * math.pi * HERTZ
+    lines = [f"* one {device} of the gm/ID table, {kit} {corner_name}", header(kit, corner_name).rstrip("\n"),
+             f"Vd d 0 {sign * vds:g} ac 0", f"Vb b 0 {-sign * vsb:g}", "Vg g 0 0 ac 1",
+             f"xm d g 0 b {kit_data['instance'].format(model=data['model'], w=WIDTH_UM, l=l_um)}",
+             "Hsense sense 0 Vd 1", ".control"]
+    for index, vgs in enumerate(vgs_values):
+        lines += [f"alter Vg dc = {sign * vgs:.9g}", "alter Vg ac = 1", "alter Vd ac = 0", "op",
+                  f"let id_{index} = abs(i(Vd))", f"let gm_{index} = @{path}[{kit_data['outputs']['gm']}]",
+                  f"let gds_{index} = @{path}[{kit_data['outputs']['gds']}]",
+                  f"print id_{index} gm_{index} gds_{index}",
+                  f"ac lin 1 {HERTZ:g} {HERTZ:g}", f"let cgg_{index} = -imag(i(Vg)) / {omega:.9g}",
+                  f"print cgg_{index}", "alter Vg ac = 0", "alter Vd ac = 1", f"ac lin 1 {HERTZ:g} {HERTZ:g}",
+                  f"let cgd_{index} = imag(i(Vg)) / {omega:.9g}", f"print cgd_{index}",
+                  "alter Vg ac = 1", "alter Vd ac = 0", f"noise v(sense) Vg lin 1 {HERTZ:g} {HERTZ:g} 1",
+                  f"let sid_{index} = onoise_spectrum * onoise_spectrum",
+                  f"print sid_{index}", "destroy all"]
+    lines += [".endc", ".end", ""]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    name = f"one_{device}_{corner_name}.sp"
+    (folder / name).write_text("\n".join(lines))
+    log = _ngspice(kit, folder, name)
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match[1]] = float(match[2])
+    out = []
+    for index in range(len(vgs_values)):
+        try:
+            out.append({part: figures[f"{part}_{index}"] for part in ("id", "gm", "gds", "cgg", "cgd", "sid")})
+        except KeyError as error:
+            raise GmidError(f"{folder / name}: no figure {error} in the log") from None
+    return out
+
+
+# BENCHMARK
+def bench(kit="sky130", corner_name="tt", points=61, log=print):
+    """One grid of points with one model load, then with one load a point. Returns both times."""
+    if points < 50:
+        raise GmidError("the benchmark needs 50 points or more")
+    corner_of(kit, corner_name)
+    device, data = next(iter(kit_table(kit)["devices"].items()))
+    kit_data = kit_table(kit)
+    definition = sweep(kit, corner_name)
+    vdd = definition["vdd"]
+    values = [round(vdd * index / (points - 1), 9) for index in range(points)]
+    path = kit_data["path"].format(name="xa", model=data["model"])
+    saves = "save i(Vd) " + " ".join(f"@{path}[{label}]" for label in kit_data["outputs"].values())
+    body = ["Vd d 0 {:g}".format(vdd / 2), "Vg g 0 0",
+            f"Xa d g 0 0 {kit_data['instance'].format(model=data['model'], w=WIDTH_UM, l=1.0)}"]
+
+    def text(control):
+        return "\n".join([f"* gm/ID benchmark, {kit} {corner_name}", header(kit, corner_name).rstrip("\n"),
+                          *body, ".control", saves, *control, ".endc", ".end", ""])
+
+    folder = ROOT / "build/gmid" / kit / "bench"
+    if folder.exists():
+        shutil.rmtree(folder)
+    one = folder / "one_load"
+    one.mkdir(parents=True)
+    (one / "grid.sp").write_text(text([f"dc Vg 0 {vdd:g} {vdd / (points - 1):.9g}", "let id = abs(i(Vd))",
+                                       "wrdata grid.txt id"]))
+    start = time.perf_counter()
+    _ngspice(kit, one, "grid.sp")
+    single = time.perf_counter() - start
+
+    each = folder / "load_per_point"
+    each.mkdir()
+    for index, vgs in enumerate(values):
+        (each / f"point_{index:03d}.sp").write_text(text([f"alter Vg dc = {vgs:.9g}", "op",
+                                                          "let id = abs(i(Vd))", "print id"]))
+    start = time.perf_counter()
+    logs = [_ngspice(kit, each, f"point_{index:03d}.sp") for index in range(points)]
+    separate = time.perf_counter() - start
+
+    # both runs must give the same currents, or the times compare different work
+    grid = [float(line.split()[1]) for line in (one / "grid.txt").read_text().splitlines() if line.strip()]
+    single_points = []
+    for log_text in logs:
+        found = [float(match[2]) for match in map(FIGURE.match, log_text.splitlines()) if match and match[1] == "id"]
+        if len(found) != 1:
+            raise GmidError(f"{each}: a point printed no drain current")
+        single_points.append(found[0])
+    if len(grid) != points:
+        raise GmidError(f"{one}/grid.txt: {len(grid)} points, {points} expected")
+    spread = max(abs(a - b) / max(abs(b), 1e-15) for a, b in zip(grid, single_points) if b > 1e-12)
+    log(f"{kit} {corner_name} {device} L 1 um, {points} points of VGS from 0 to {vdd:g} V")
+    log(f"one model load for the grid: {single:.2f} s")
+    log(f"one model load a point: {separate:.2f} s")
+    log(f"ratio: {separate / single:.1f}")
+    log(f"largest difference in ID between the two runs, above 1 pA: {100 * spread:.2g} %")
+    if spread > 1e-3:
+        raise GmidError(f"the two benchmark runs disagree by {100 * spread:.2g} % in ID")
+    return single, separate
+
+
+def _ngspice(kit, folder, name):
+    (folder / ".spiceinit").write_text(spiceinit(kit))
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
+                                timeout=TIMEOUT_S, env=environment)
+    except FileNotFoundError:
+        raise GmidError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise GmidError(f"{folder / name}: ngspice ran past {TIMEOUT_S} s") from None
+    log = result.stdout + result.stderr
+    (folder / name).with_suffix(".log").write_text(log)
+    if result.returncode != 0 or FAILED.search(log):
+        raise GmidError(f"{folder / name}: ngspice failed")
+    return log
+
+
+# SUMMARY AND PLOTS
+def summary(kit, corner_names=("tt",), id_w=1.0, l_um=1.0):
+    """gm/ID of each device at one ID/W and L, VDS = vdd/2, VSB = 0, as table rows."""
+    rows = []
+    for corner_name in corner_names:
+        table = load(kit, corner_name)
+        for device in table.devices:
+            point = table.lookup(device, l_um, round(table.vdd / 2, 6), 0.0, id_w=id_w)
+            rows.append((corner_name, device, point))
+    return rows
+
+
+def curve_table(kit, corner_name="tt", densities=(0.01, 0.1, 1.0, 10.0)):
+    """gm/ID at a few ID/W (uA/um) and lengths, VDS = vdd/2, VSB = 0, as a Markdown table."""
+    table = load(kit, corner_name)
+    lengths = (table.l_um[0], 0.5, 1.0, 4.0)
+    head = " | ".join(f"{density:g} uA/um" for density in densities)
+    rows = [f"| device | L (um) | {head} |", "|---|---|" + "---|" * len(densities)]
+    for device in table.devices:
+        for length in lengths:
+            cells = []
+            for density in densities:
+                try:
+                    cells.append(f"{table.lookup(device, length, round(table.vdd / 2, 6), 0.0, id_w=density)['gm_id']:.1f}")
+                except GridError:
+                    cells.append("off grid")
+            rows.append(f"| {device} | {length:g} | " + " | ".join(cells) + " |")
+    return "\n".join(rows)
+
+
+def plot(kit, corner_name="tt", folder=None):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    table = load(kit, corner_name)
+    folder = Path(folder or ROOT / "build/gmid" / kit)
+    figure, axes = pyplot.subplots(1, len(table.devices), figsize=(11, 4.2), sharey=True)
+    iv = int(np.argmin(np.abs(table.vds - table.vdd / 2)))
+    for axis, device in zip(np.atleast_1d(axes), table.devices):
+        arrays = table.devices[device]
+        for il, length in enumerate(table.l_um):
+            if length not in (table.l_um[0], 0.25, 0.5, 1.0, 2.0, 4.0):
+                continue
+            gm_id, id_w = arrays["gm_id"][il, iv, 0], arrays["id_w"][il, iv, 0]
+            peak = int(np.argmax(gm_id))
+            axis.semilogx(id_w[peak:], gm_id[peak:], label=f"L {length:g} um")
+        axis.set_title(f"{device}, {corner_name}, VDS {table.vds[iv]:g} V, VSB 0")
+        axis.set_xlabel("ID/W (uA/um)")
+        axis.grid(True, which="both", alpha=0.3)
+    np.atleast_1d(axes)[0].set_ylabel("gm/ID (1/V)")
+    np.atleast_1d(axes)[0].legend()
+    figure.tight_layout()
+    path = folder / f"gmid_{corner_name}.png"
+    figure.savefig(path, dpi=110)
+    pyplot.close(figure)
+    return path
+
+
+# COMMAND
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gortunesizer.gmid",
+                                     description="Builds the gm/ID tables of one or more kits.")
+    parser.add_argument("kits", nargs="+", metavar="KIT")
+    parser.add_argument("--corner", help="one corner only (default: every corner of the limits file)")
+    parser.add_argument("--force", action="store_true", help="rebuild even where the cached table is current")
+    parser.add_argument("--jobs", type=int, default=0, help="workers (default: the cores available)")
+    parser.add_argument("--bench", action="store_true", help="time one load for a grid against one load a point")
+    parser.add_argument("--summary", action="store_true", help="print gm/ID at 1 uA/um and L 1 um at tt and ss_hot")
+    parser.add_argument("--plot", action="store_true", help="draw gm/ID against ID/W at tt into build/gmid/KIT")
+    args = parser.parse_args(argv)
+    try:
+        for kit in args.kits:
+            kit_table(kit)
+        if args.bench:
+            for kit in args.kits:
+                bench(kit)
+            return 0
+        requests = []
+        for kit in args.kits:
+            names = [args.corner] if args.corner else list(corners(kit))
+            requests += [(kit, name) for name in names]
+        failures = build_all(requests, force=args.force, jobs=args.jobs)
+        if failures:
+            return 1
+        if args.summary:
+            for kit in args.kits:
+                print(curve_table(kit))
+                for corner_name, device, point in summary(kit, ("tt", "ss_hot")):
+                    print(f"{kit} {corner_name} {device}: gm/ID {point['gm_id']:.2f} /V at ID/W 1 uA/um, L 1 um, "
+                          f"VDS {point['vds']:g} V (VGS {point['vgs']:.3f} V, fT {point['ft'] / 1e9:.2f} GHz)")
+        if args.plot:
+            for kit in args.kits:
+                print(f"plot: {plot(kit).relative_to(ROOT)}")
+    except (GmidError, KitError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

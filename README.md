@@ -10,12 +10,12 @@ Two commands, from the repository root:
 
 ```
 make        # sizes.json -> netlist -> Magic layout -> layout check -> signoff run, SKY130
-make test   # the tests (builds the netlist and layout first)
+make test   # the tests (builds the netlist, the layout and the gm/ID tables first)
 ```
 
-Both start by setting up `.venv` in the repository root, unless it is already there with the same `pyproject.toml`. The set-up runs `python3 -m venv .venv` and installs the project into it in editable form, together with the test packages pinned in `pyproject.toml` (pytest 9.2.0 with pluggy, iniconfig, packaging and pygments). pip builds the project with setuptools 80.9.0, also pinned there. Nothing is installed outside `.venv`.
+Both start by setting up `.venv` in the repository root, unless it is already there with the same `pyproject.toml`. The set-up runs `python3 -m venv .venv` and installs the project into it in editable form, with the packages pinned in `pyproject.toml`: NumPy 2.4.6, SciPy 1.17.1 and Matplotlib 3.11.2 (with the packages Matplotlib needs) for the gm/ID tables, and pytest 9.2.0 with pluggy, iniconfig, packaging and pygments for the tests. pip builds the project with setuptools 80.9.0, also pinned there. Nothing is installed outside `.venv`.
 
-The project also needs these tools on the PATH, which the set-up does not install: `signoff`, ngspice, Magic, Netgen, KLayout, and a PDK_ROOT with sky130A.
+The project also needs these tools on the PATH, which the set-up does not install: `signoff`, ngspice, Magic, Netgen, KLayout, and a PDK_ROOT with sky130A and ihp-sg13g2 (its ngspice models and the compiled PSP103 and R3 OSDI files).
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each row with its reason.
 
@@ -23,6 +23,7 @@ The project also needs these tools on the PATH, which the set-up does not instal
 
 | step | command | output |
 |---|---|---|
+| gm/ID tables | `make tables`, which runs `python3 -m gortunesizer.gmid sky130 sg13g2` (every corner, one model load each, in parallel; also run by `make test`) | `build/gmid/KIT/CORNER.npz`, see `doc/gmid.md` |
 | sizes | a first cut from the form and noise studies until the sizer exists | `design/sky130/sizes.json` |
 | netlist | `python3 -m gortunesizer.netlist sky130` | `design/sky130/gm_cell.spice`, `design/sky130/operating.spice` |
 | starting guesses | `python3 -m gortunesizer.nodeset sky130` (one operating point of the schematic at tt, code 8) | `design/sky130/nodeset.spice` |

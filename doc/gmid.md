@@ -1,0 +1,112 @@
+# gm/ID tables
+
+The sizer sizes every transistor from gm/ID tables of the kit's own models. `gortunesizer/gmid.py` writes one ngspice deck per kit and corner, loads the corner's model section once, and sweeps every device type of the cell in it. The tables go to `build/gmid/KIT/CORNER.npz` and are never committed.
+
+```
+python3 -m gortunesizer.gmid sky130 sg13g2            # every corner of both limits files
+python3 -m gortunesizer.gmid sky130 --corner ss_hot   # one corner
+make tables                                          # the same as the first line, in .venv
+```
+
+`make test` runs `make tables` first, so CI builds all ten tables before the tests.
+
+## Grid
+
+| | SKY130 | SG13G2 |
+|---|---|---|
+| devices | nfet_01v8, pfet_01v8 | sg13_lv_nmos, sg13_lv_pmos |
+| models | `libs.tech/combined/sky130.lib.spice`, the corner's process section with its resistor corner | `cornerMOSlv.lib` and `cornerRES.lib` of `libs.tech/ngspice/models`, PSP103 and R3 through their OSDI files |
+| width | 5 um, one finger | 5 um, one finger |
+| L (um) | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 | 0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 |
+| VGS | 0 to the corner's vdd, 10 mV steps | 0 to the corner's vdd, 10 mV steps |
+| VDS (V) | 0.05, 0.1, 0.2, 0.3, 0.4, 0.6, vdd/2, vdd | 0.05, 0.1, 0.2, 0.3, 0.4, 0.6 (vdd/2 at tt), vdd/2, vdd |
+| VSB (V) | 0, 0.2, 0.4 | 0, 0.2, 0.4 |
+| resistors | res_high_po, 0.35, 0.69, 1.41, 2.85 and 5.73 um wide | rppd, 0.5, 1 and 2 um wide |
+
+Voltages are magnitudes, so a PMOS entry at VGS 0.8 V has its gate 0.8 V below its source. The corners are those of `signoff/gm_sky130.limits.toml` and `signoff/gm_sg13g2.limits.toml`: tt, ss_cold, ss_hot, ff_cold and ff_hot, each with its own temperature and supply.
+
+Every combination of device, L, VDS and VSB is one instance in the deck (528 on SKY130, 462 on SG13G2 at tt). All gates hang on one source, so one DC sweep gives every curve. Each drain current also flows, through a current-controlled source, into one 1 Ohm load, and a noise analysis at 1 MHz at each gate voltage then reports every device's drain noise as its own part of the output noise.
+
+## Contents
+
+| quantity | unit | from |
+|---|---|---|
+| ID/W | A/m (= uA/um) | the drain source's current |
+| gm/ID, gds/ID | 1/V | the model's gm and gds |
+| Cgg/W, Cgd/W | F/m | the model's intrinsic cgg and cgd plus its overlap capacitances (cgso and cgdo in BSIM4, cgsol and cgdol in PSP103), because neither model counts the overlap in cgg or cgd |
+| fT | Hz | gm / (2 pi Cgg) |
+| VT, VDSAT | V | the model's vth and vdsat (vdss in PSP103) |
+| gamma | | thermal drain noise / (4 k T gm), the thermal part being the device's whole drain noise at 1 MHz less its flicker parts |
+| flicker | 1/Hz | flicker drain noise at 1 MHz / ID^2 |
+| sheet, head | Ohm | R(L) = sheet L / W + 2 head, fitted over 5, 10 and 20 um at 0.1 V |
+
+Both noise figures come from the noise analysis, not from operating-point outputs, because BSIM4 in ngspice has none. PSP103 splits its channel noise between two generators (idid and igig), and both of its flicker generators carry the name flicker, so the thermal part is taken as the whole less the flicker parts on both kits.
+
+A table is rebuilt only when its key changes. The key hashes the sweep definition and the text of the model section the deck loads, with every file that section includes and the OSDI files. The key is stored in the table and in `CORNER.key` beside it. A table that is missing, cut short, garbled, or built from other models is refused by the lookup with an error that names the file.
+
+## Lookup
+
+`gmid.lookup(kit, corner, device, l_um, vds, vsb, gm_id=..., id_w=... or vgs=...)` returns every quantity at one bias from exactly one of gm/ID, ID/W and VGS. Between grid points it interpolates linearly in log L, VDS and VSB (ID/W in its logarithm), and along VGS with a monotone cubic. A request outside the swept grid raises `GridError`, which names the quantity and the grid edge, and nothing is extrapolated.
+
+gm/ID is inverted on the last falling branch of each curve only. On sky130 pfet_01v8 gm/ID peaks in deep weak inversion, falls and rises again before it falls for good (the plot below, L 0.15 um), by up to 11.2 % at ff_cold, L 0.15 um, VDS 0.945 V. The kit's model does this and the table copies it. A gm/ID above the top of the last branch is off the grid for that curve. It is listed as the miss `gmid_pfet_second_peak`, because the test that gm/ID falls with ID/W everywhere above the first peak fails on that device (`test_table_falls_at_every_length_and_vds`). The other three devices pass it at every corner, with rises of 0.22 % at most on sg13_lv_pmos at ss_cold, which the check's 0.5 % tolerance takes as flat.
+
+## Checks
+
+| check | figure | test |
+|---|---|---|
+| second simulation | one device of the same W, L and bias in a deck of its own, at L 1 um, VDS vdd/2, VSB 0, at gm/ID of 0.9 and 0.5 times the weak-inversion peak and at VGS = VT + 0.3 V: ID, gm and gds agree within 0.02 %, Cgg (AC gate current at 1 MHz) within 0.5 % and Cgd within 0.2 %, the drain noise at 1 MHz within 0.01 %, for all four devices at tt and ss_hot | `test_lookup_against_one_device`, `test_capacitance_and_noise_against_one_device` |
+| hand values | gm/ID at the weak-inversion peak between 1/(1.8 UT) and 1/UT, and at VT + 0.3 V within 25 % of 2/(VGS - VT) (0.88 to 0.96 of it), L 1 um, all four devices at tt and ss_hot | `test_hand_values` |
+| resistors | res_high_po 1.41 x 5.9 um within 0.1 % of the hand model of `gortunesizer/netlist.py` at tt; each rppd head within 1 % of the card's 35 Ohm um / W | `test_res_high_po_against_the_hand_model`, `test_rppd_head_against_its_model_card` |
+| one load | the deck that ran holds one block of model lines, each file named once, and its log one circuit | `test_deck_that_ran_loads_its_models_once` |
+
+The second simulation sits on grid points of L, VDS and VSB and between grid points of VGS. Off the grid the error is larger. At L 1.2 um, VSB 0.1 V and VDS 0.7 V (SKY130) or 0.5 V (SG13G2) at tt, the lookup agreed with one device within 2.3 % on ID, 3 % on gm and 21 % on gds (sg13_lv_pmos at gm/ID 6), in a run of `gmid.one_device` outside the tests. The gds between VDS points is the weakest quantity, and the sizer should read it on a grid VDS where it matters.
+
+## Build time and the single load
+
+The ten tables took 6 min 13 s on one worker of this machine (`python3 -m gortunesizer.gmid sky130 sg13g2 --force --jobs 1`, 508 MB at most):
+
+| corner | SKY130 (s) | SG13G2 (s) |
+|---|---|---|
+| tt | 60.9 | 13.9 |
+| ss_cold | 56.2 | 17.0 |
+| ss_hot | 61.3 | 18.3 |
+| ff_cold | 50.8 | 19.5 |
+| ff_hot | 50.4 | 19.7 |
+
+The noise analyses take most of it. Corners build in parallel, one worker a folder (`build/gmid/KIT/run_CORNER`), one ngspice thread each, with as many workers as the process may use cores. With eight workers all ten took 43 s.
+
+`python3 -m gortunesizer.gmid sky130 --bench` times 61 points of nfet_01v8 (L 1 um, VDS 0.9 V, VGS 0 to 1.8 V, tt) once as one DC sweep after one model load and once as 61 runs of one operating point, each loading the models. It gave 0.17 s against 10.64 s, a ratio of 62.9, with the drain currents of both runs equal. Almost all of the per-point time is the model load.
+
+## gm/ID at tt
+
+`python3 -m gortunesizer.gmid sky130 sg13g2 --plot` draws gm/ID against ID/W of each device at tt into `build/gmid/KIT/gmid_tt.png` (VDS vdd/2, VSB 0, six lengths). `--summary` prints the tables below, which hold the same curves at four densities.
+
+| device | L (um) | 0.01 uA/um | 0.1 uA/um | 1 uA/um | 10 uA/um |
+|---|---|---|---|---|---|
+| nfet_01v8 | 0.15 | 23.9 | 22.9 | 20.2 | 14.3 |
+| nfet_01v8 | 0.5 | 25.1 | 22.9 | 19.0 | 9.5 |
+| nfet_01v8 | 1 | 25.0 | 22.5 | 16.8 | 6.7 |
+| nfet_01v8 | 4 | 23.8 | 20.6 | 10.7 | 3.1 |
+| pfet_01v8 | 0.15 | 14.2 | 14.9 | 14.5 | 7.7 |
+| pfet_01v8 | 0.5 | 18.4 | 17.2 | 13.1 | 4.9 |
+| pfet_01v8 | 1 | 18.0 | 16.8 | 10.6 | 3.4 |
+| pfet_01v8 | 4 | 17.3 | 13.8 | 5.6 | off grid |
+| sg13_lv_nmos | 0.13 | 27.9 | 27.6 | 23.6 | 12.9 |
+| sg13_lv_nmos | 0.5 | 31.0 | 29.7 | 21.4 | 10.0 |
+| sg13_lv_nmos | 1 | 31.4 | 28.7 | 18.1 | 7.7 |
+| sg13_lv_nmos | 4 | 30.7 | 23.4 | 11.5 | 4.1 |
+| sg13_lv_pmos | 0.13 | 26.8 | 26.4 | 21.0 | 10.1 |
+| sg13_lv_pmos | 0.5 | 30.6 | 26.5 | 14.6 | 5.4 |
+| sg13_lv_pmos | 1 | 30.6 | 23.7 | 11.3 | 3.8 |
+| sg13_lv_pmos | 4 | 27.7 | 16.0 | 6.2 | off grid |
+
+At ID/W = 1 uA/um, L 1 um and VDS vdd/2 (`--summary`):
+
+| device | tt (1/V) | ss_hot (1/V) |
+|---|---|---|
+| nfet_01v8 | 16.81 | 15.44 |
+| pfet_01v8 | 10.59 | 9.63 |
+| sg13_lv_nmos | 18.10 | 15.73 |
+| sg13_lv_pmos | 11.34 | 10.32 |
+
+The sky130 pfet_01v8 has a second plateau near 15 to 17 /V between 0.01 and 1 uA/um at short lengths, and its weak-inversion region lies about 0.45 V below the model's vth, so VT in this table is the model's threshold parameter and not the onset of weak inversion.
