@@ -27,7 +27,7 @@ STEP_V = 0.01
 WIDTH_UM = 5.0
 # dense below 0.6 V, where gds changes fastest as the device leaves triode
 VDS_V = (0.05, 0.1, 0.2, 0.3, 0.4, 0.6)
-VSB_V = (0.0, 0.2, 0.4)
+VSB_V = (0.0, 0.2, 0.4, 0.6, 0.8)
 RESISTOR_LENGTHS_UM = (5.0, 10.0, 20.0)
 RESISTOR_BIAS_V = 0.1
 TIMEOUT_S = 900

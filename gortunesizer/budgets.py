@@ -1,0 +1,266 @@
+"""Operating point, noise, current and headroom budgets of the folded gm_cell from the gm/ID tables alone."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+from . import gmid
+from .corners import ROOT
+from .netlist import resistor_length
+from .sizes import SizesError, load as load_sizes
+from .spec import SpecError, load as load_spec
+
+HERTZ = 1e6
+MODELS = {"sky130": {"nfet": "nfet_01v8", "pfet": "pfet_01v8", "res": "res_high_po"}}
+ITERATIONS = 8
+
+
+class BudgetError(ValueError):
+    pass
+
+
+# DEVICES FROM THE TABLES
+class Device:
+    """One schematic device of sizes.json (count units of nf fingers) at one drain current."""
+
+    def __init__(self, table, kit, name, size, current, vds, vsb):
+        self.name, self.size = name, size
+        self.model = MODELS[kit][size["type"]]
+        width_um = size["w"] * size["nf"]
+        self.count = size["count"]
+        self.unit_current = current / self.count
+        self.point = table.lookup(self.model, size["l"], vds, vsb, id_w=self.unit_current / (width_um * 1e-6))
+        self.current = current
+        self.gm = self.point["gm_id"] * current
+        self.gds = self.point["gds_id"] * current
+        self.vgs = self.point["vgs"]
+        self.vdsat = self.point["vdsat"]
+        self.vds = vds
+        self.cgg = self.point["cgg_w"] * width_um * 1e-6 * self.count
+
+    def drain_noise(self, kelvin):
+        """Drain noise current density of all units, thermal and flicker, in A^2/Hz."""
+        thermal = 4 * gmid.BOLTZMANN * kelvin * self.point["gamma"] * self.gm
+        flicker = self.point["flicker"] * self.unit_current ** 2 * self.count
+        return thermal, flicker
+
+
+def _resistor(table, kit, size, segments=None):
+    part = table.resistor(MODELS[kit]["res"], size["w"])
+    segment = part["sheet_ohm"] * size["l"] / size["w"] + 2 * part["head_ohm"]
+    return segment * (size["segments"] if segments is None else segments)
+
+
+def _clamp(value, table):
+    return min(max(value, table.vds[0]), table.vds[-1])
+
+
+# OPERATING POINT
+def operating_point(sizes, kit, corner, code, r1_scale=1.0):
+    """Node voltages, currents and small-signal figures of the cell at one corner and code."""
+    table = gmid.load(kit, corner)
+    vdd = table.vdd
+    devices = sizes["devices"]
+    references = sizes["references"]
+    vicm, vcm = sizes["vicm"], sizes["vcm"]
+
+    for copy, reference in (("M11", "MB1"), ("M12", "MB2"), ("M17", "MB2")):
+        a, b = devices[copy], devices[reference]
+        if a["l"] != b["l"] or a["type"] != b["type"]:
+            raise BudgetError(f"{copy} and {reference} are not one mirror (type or length differ)")
+
+    # references
+    rb_size = {"w": devices["R1a"]["w"], "l": resistor_length(devices["R1a"]["w"],
+                                                            references["vref_v"] / (references["ib1_ua"] * 1e-6)),
+               "segments": 1}
+    rb = _resistor(table, kit, rb_size)
+    ib1_pin = references["vref_v"] / rb
+    ib2_pin = (references["ib2_base_units"] + code) * references["ib2_unit_ua"] * 1e-6
+    ibc = references["ibc_ua"] * 1e-6
+    r1 = _resistor(table, kit, devices["R1a"]) * r1_scale
+    r2 = _resistor(table, kit, devices["R2"])
+
+    def diode(name, current, vsb=0.0):
+        device = Device(table, kit, name, devices[name], current, vdd / 2, vsb)
+        for _ in range(ITERATIONS):
+            device = Device(table, kit, name, devices[name], current, _clamp(device.vgs, table), vsb)
+        return device
+
+    def mirror(name, vgs, vds):
+        # a copy at its own VDS, which sets how far its current departs from the ratio
+        size = devices[name]
+        width = size["w"] * size["nf"] * size["count"] * 1e-6
+        return table.lookup(MODELS[kit][size["type"]], size["l"], _clamp(vds, table), 0.0, vgs=vgs)["id_w"] * width
+
+    mb1, mb2, mc2 = diode("MB1", ib1_pin), diode("MB2", ib2_pin), diode("MC2", ibc)
+    nbc = mc2.vgs
+    mc1 = diode("MC1", ibc, nbc)
+    v_ibc = nbc + mc1.vgs
+
+    # input stack: tail 1, M1, R1, the diode M3 on the lift R2, M5 on tail 2, the cascode and the load
+    c1, t2, tc = vdd / 2, 0.2, 0.2
+    m1 = Device(table, kit, "M1", devices["M1"], 1e-6, vdd / 2, 0.0)
+    m5 = Device(table, kit, "M5", devices["M5"], 1e-6, vdd / 2, 0.3)
+    m7 = Device(table, kit, "M7", devices["M7"], 1e-6, vdd / 2, 0.5)
+    m13 = Device(table, kit, "M13", devices["M13"], 1e-6, vdd / 2, 0.3)
+    m19 = diode("M19", 1e-6)
+    for _ in range(ITERATIONS):
+        tail1 = mirror("M11", mb1.vgs, vdd - c1)
+        tail2 = mirror("M12", mb2.vgs, t2)
+        cmfb_tail = mirror("M17", mb2.vgs, tc)
+        i0, i5 = tail1 / 2, tail2 / 2
+        t1 = 2 * i0 * r2
+        m3 = diode("M3", i0, t1)
+        n3 = t1 + m3.vgs
+        s1 = vicm + m1.vgs
+        m1 = Device(table, kit, "M1", devices["M1"], i0, _clamp(s1 - n3, table), 0.0)
+        s1 = vicm + m1.vgs
+        c1 = s1 + i0 * r1
+        d5 = v_ibc - m7.vgs
+        m5 = Device(table, kit, "M5", devices["M5"], i5, _clamp(d5 - t2, table), _clamp(t2, table))
+        m7 = Device(table, kit, "M7", devices["M7"], i5, _clamp(vcm - d5, table), _clamp(d5, table))
+        t2 = n3 - m5.vgs
+        m19 = diode("M19", cmfb_tail)
+        m13 = Device(table, kit, "M13", devices["M13"], cmfb_tail / 2, _clamp(vdd - m19.vgs - tc, table), _clamp(tc, table))
+        tc = vcm - m13.vgs
+    d5 = v_ibc - m7.vgs
+    m11 = Device(table, kit, "M11", devices["M11"], tail1, _clamp(vdd - c1, table), 0.0)
+    m12 = Device(table, kit, "M12", devices["M12"], tail2, _clamp(t2, table), 0.0)
+    m17 = Device(table, kit, "M17", devices["M17"], cmfb_tail, _clamp(tc, table), 0.0)
+    m9 = Device(table, kit, "M9", devices["M9"], i5, _clamp(vdd - vcm, table), 0.0)
+
+    named = {device.name: device for device in (mb1, mb2, mc1, mc2, m1, m3, m5, m7, m9, m11, m12, m13, m17, m19)}
+    nodes = {"ib1": vdd - mb1.vgs, "ib2": mb2.vgs, "ibc": v_ibc, "nbc": nbc, "s1": s1, "c1": c1, "t1": t1,
+             "n3": n3, "t2": t2, "d5": d5, "outp": vcm, "cmfb_i": vdd - m9.vgs, "tc1": tc, "x": vdd - m19.vgs}
+    ratio_gm = m5.gm / m3.gm
+    gm = ratio_gm / (2 * (r1 + 1 / m1.gm))
+    currents = {"tail 1 (M11)": tail1, "ib1 diode (MB1)": ib1_pin, "tail 2 (M12)": tail2, "ib2 diode (MB2)": ib2_pin,
+                "common-mode tails (M17, M18)": 2 * cmfb_tail, "cascode bias (MC1, MC2)": ibc,
+                "iref": references["iref_ua"] * 1e-6}
+    return {"kit": kit, "corner": corner, "code": code, "vdd": vdd, "celsius": table.meta["sweep"]["celsius"],
+            "devices": named, "nodes": nodes, "currents": currents, "r1": r1, "r2": r2, "rb": rb, "gm": gm,
+            "gm_ratio": ratio_gm, "i0": i0, "i5": i5, "r1_share": r1 / (r1 + 1 / m1.gm)}
+
+
+# BUDGETS
+def noise(point):
+    """Each device's noise at the short-circuit output and referred to the input, at 1 MHz."""
+    kelvin = point["celsius"] + 273.15
+    devices = point["devices"]
+    m1, m3, m5, m7 = devices["M1"], devices["M3"], devices["M5"], devices["M7"]
+    ratio = point["gm_ratio"]
+    degeneration = 1 + m1.gm * point["r1"]
+    # amplitude from a drain noise current to i_out through the 0 V short, which halves it
+    factors = {
+        "M5": 0.5, "M6": 0.5,
+        "M3": ratio / 2, "M4": ratio / 2,
+        "M1": ratio / (2 * degeneration), "M2": ratio / (2 * degeneration),
+        "M9": 0.5, "M10": 0.5,
+        "M7": 0.5 / (1 + m7.gm / m5.gds), "M8": 0.5 / (1 + m7.gm / m5.gds),
+    }
+    sources = {"M1": m1, "M2": m1, "M3": m3, "M4": m3, "M5": m5, "M6": m5, "M7": m7, "M8": m7,
+               "M9": devices["M9"], "M10": devices["M9"]}
+    rows = []
+    for name, factor in factors.items():
+        thermal, flicker = sources[name].drain_noise(kelvin)
+        rows.append({"device": name, "thermal": thermal * factor ** 2, "flicker": flicker * factor ** 2})
+    resistor = 4 * gmid.BOLTZMANN * kelvin / point["r1"]
+    factor = ratio * m1.gm * point["r1"] / (2 * degeneration)
+    for name in ("R1a", "R1b"):
+        rows.append({"device": name, "thermal": resistor * factor ** 2, "flicker": 0.0})
+    for row in rows:
+        row["output"] = row["thermal"] + row["flicker"]
+        row["input_nv"] = math.sqrt(row["output"]) / point["gm"] * 1e9
+    total = math.sqrt(sum(row["output"] for row in rows)) / point["gm"] * 1e9
+    return rows, total
+
+
+def headroom(point):
+    """VDS less VDSAT of each stacked device, in volts."""
+    devices = point["devices"]
+    out = []
+    for name in ("M11", "M1", "M3", "M5", "M12", "M7", "M9", "M13", "M17"):
+        device = devices[name]
+        out.append({"device": name, "vds": device.vds, "vdsat": device.vdsat, "margin": device.vds - device.vdsat})
+    return out
+
+
+def supply(point, allowance_ua):
+    rows = [{"branch": name, "ua": value * 1e6} for name, value in point["currents"].items()]
+    rows.append({"branch": "bias block amplifier (allowance)", "ua": allowance_ua})
+    return rows, sum(row["ua"] for row in rows)
+
+
+def r1_halved(sizes, kit, corners):
+    """gm at code 0 with R1a and R1b halved, at every corner: row 1 fails where it is over the target."""
+    return {corner: operating_point(sizes, kit, corner, 0, r1_scale=0.5)["gm"] for corner in corners}
+
+
+# REPORT
+def report(kit, sizes_path=None):
+    sizes_path = Path(sizes_path or ROOT / f"design/{kit}/sizes.json")
+    sizes = load_sizes(sizes_path, kit)
+    spec = load_spec(kit)
+    names = list(gmid.corners(kit))
+    target = spec["gain"]["gm_us"]
+    lines = [f"<!-- generated by python3 -m gortunesizer.budgets {kit} from {sizes_path.relative_to(ROOT)}, "
+             f"specs/{kit}.toml and the gm/ID tables; do not edit -->", "", f"# Budgets of gm_cell on {kit}", ""]
+
+    point = operating_point(sizes, kit, "ss_hot", 8)
+    rows, total = noise(point)
+    lines += ["## Noise at ss_hot, code 8, 1 MHz", "",
+              f"gm {point['gm'] * 1e6:.1f} uS from equation (5) with the tables' gm5 / gm3. Thermal noise from the "
+              "tables' gamma, flicker from their flicker figure, each device's drain noise carried to the short-circuit "
+              "output. The tails, R2, the references and the common-mode loop carry common-mode noise only and are left out.",
+              "", "| device | thermal (pA/rtHz at the output) | flicker (pA/rtHz) | input (nV/rtHz) |", "|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row['device']} | {math.sqrt(row['thermal']) * 1e12:.2f} | {math.sqrt(row['flicker']) * 1e12:.2f} "
+                     f"| {row['input_nv']:.1f} |")
+    lines += [f"| total | | | {total:.1f} |", "", f"Row noise asks {spec['noise']['input_nv']:g} nV/rtHz.", ""]
+
+    point = operating_point(sizes, kit, "ff_cold", 15)
+    rows, total = supply(point, spec["current"]["bias_amplifier_ua"])
+    lines += ["## Supply current at ff_cold, code 15", "", "| branch | uA |", "|---|---|"]
+    lines += [f"| {row['branch']} | {row['ua']:.1f} |" for row in rows]
+    lines += [f"| total | {total:.1f} |", "", f"Row supply_current asks {spec['current']['supply_ua']:g} uA at most.", ""]
+
+    point = operating_point(sizes, kit, "ss_cold", 8)
+    lines += ["## Headroom at ss_cold, code 8", "", "| device | VDS (V) | VDSAT (V) | margin (mV) |", "|---|---|---|---|"]
+    lines += [f"| {row['device']} | {row['vds']:.3f} | {row['vdsat']:.3f} | {1000 * row['margin']:.0f} |"
+              for row in headroom(point)]
+    lines += ["", "| node | V |", "|---|---|"] + [f"| {name} | {value:.3f} |" for name, value in point["nodes"].items()]
+    lines.append("")
+
+    shares = {corner: operating_point(sizes, kit, corner, 15)["r1_share"] for corner in names}
+    halved = r1_halved(sizes, kit, names)
+    lines += ["## R1 share and the halved R1", "", "| corner | R1 / (R1 + 1/gm1), code 15 | gm at code 0, R1 halved (uS) |",
+              "|---|---|---|"]
+    lines += [f"| {corner} | {shares[corner]:.3f} | {halved[corner] * 1e6:.1f} |" for corner in names]
+    least = min(halved, key=halved.get)
+    lines += ["", f"Row tune_low_end fails with R1 halved wherever gm at code 0 exceeds {target:g} uS. The least margin is "
+              f"{halved[least] * 1e6 - target:+.1f} uS at {least}.", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gortunesizer.budgets")
+    parser.add_argument("kit")
+    parser.add_argument("--sizes", help="sizes file (default: design/KIT/sizes.json)")
+    parser.add_argument("--write", action="store_true", help="write design/KIT/budgets.md")
+    args = parser.parse_args(argv)
+    try:
+        if args.kit not in MODELS:
+            raise BudgetError(f"unknown kit '{args.kit}' (known: {', '.join(MODELS)})")
+        text = report(args.kit, args.sizes)
+    except (BudgetError, SizesError, SpecError, gmid.GmidError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    if args.write:
+        (ROOT / f"design/{args.kit}/budgets.md").write_text(text)
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -24,6 +24,7 @@ The project also needs these tools on the PATH, which the set-up does not instal
 | step | command | output |
 |---|---|---|
 | gm/ID tables | `make tables`, which runs `python3 -m gortunesizer.gmid sky130 sg13g2` (every corner, one model load each, in parallel; also run by `make test`) | `build/gmid/KIT/CORNER.npz`, see `doc/gmid.md` |
+| budgets | `python3 -m gortunesizer.budgets sky130 [--write]` (the cell's operating point from the gm/ID tables alone: noise at ss_hot, supply current at ff_cold, headroom at ss_cold, R1 share and the halved R1) | `design/sky130/budgets.md` |
 | sizes | a first cut from the form and noise studies until the sizer exists | `design/sky130/sizes.json` |
 | netlist | `python3 -m gortunesizer.netlist sky130` | `design/sky130/gm_cell.spice`, `design/sky130/operating.spice` |
 | starting guesses | `python3 -m gortunesizer.nodeset sky130` (one operating point of the schematic at tt, code 8) | `design/sky130/nodeset.spice` |

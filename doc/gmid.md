@@ -20,12 +20,12 @@ make tables                                          # the same as the first lin
 | L (um) | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 | 0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 |
 | VGS | 0 to the corner's vdd, 10 mV steps | 0 to the corner's vdd, 10 mV steps |
 | VDS (V) | 0.05, 0.1, 0.2, 0.3, 0.4, 0.6, vdd/2, vdd | 0.05, 0.1, 0.2, 0.3, 0.4, 0.6 (vdd/2 at tt), vdd/2, vdd |
-| VSB (V) | 0, 0.2, 0.4 | 0, 0.2, 0.4 |
+| VSB (V) | 0, 0.2, 0.4, 0.6, 0.8 | 0, 0.2, 0.4, 0.6, 0.8 |
 | resistors | res_high_po, 0.35, 0.69, 1.41, 2.85 and 5.73 um wide | rppd, 0.5, 1 and 2 um wide |
 
 Voltages are magnitudes, so a PMOS entry at VGS 0.8 V has its gate 0.8 V below its source. The corners are those of `signoff/gm_sky130.limits.toml` and `signoff/gm_sg13g2.limits.toml`: tt, ss_cold, ss_hot, ff_cold and ff_hot, each with its own temperature and supply.
 
-Every combination of device, L, VDS and VSB is one instance in the deck (528 on SKY130, 462 on SG13G2 at tt). All gates hang on one source, so one DC sweep gives every curve. Each drain current also flows, through a current-controlled source, into one 1 Ohm load, and a noise analysis at 1 MHz at each gate voltage then reports every device's drain noise as its own part of the output noise.
+Every combination of device, L, VDS and VSB is one instance in the deck (880 on SKY130, 770 on SG13G2 at tt). All gates hang on one source, so one DC sweep gives every curve. Each drain current also flows, through a current-controlled source, into one 1 Ohm load, and a noise analysis at 1 MHz at each gate voltage then reports every device's drain noise as its own part of the output noise.
 
 ## Contents
 
