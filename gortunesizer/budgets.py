@@ -5,6 +5,10 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
 from . import gmid
 from .corners import ROOT
 from .netlist import resistor_length
@@ -143,6 +147,60 @@ def operating_point(sizes, kit, corner, code, r1_scale=1.0):
             "gm_ratio": ratio_gm, "i0": i0, "i5": i5, "r1_share": r1 / (r1 + 1 / m1.gm)}
 
 
+# LARGE-SIGNAL TRANSFER
+class Law:
+    """VGS against drain current of one device at a fixed VDS and VSB, inverted once on a fine grid."""
+
+    def __init__(self, table, kit, size, vds, vsb):
+        model = MODELS[kit][size["type"]]
+        curves = table.curves(model, size["l"], _clamp(vds, table), _clamp(vsb, table))
+        start = gmid.branch(curves["id_w"], rising=True)
+        fine = np.linspace(table.vgs[start], table.vgs[-1], 4000)
+        self.log_current = PchipInterpolator(table.vgs, curves["id_w"])(fine) + math.log(
+            size["w"] * size["nf"] * size["count"] * 1e-6)
+        self.vgs = fine
+
+    def __call__(self, current):
+        return np.interp(np.log(current), self.log_current, self.vgs)
+
+
+def transfer(sizes, kit, corner, code, inputs):
+    """Shorted output current against the differential input, from the tables' I-V laws: the degenerated
+    input pair on tail 1, the diodes M3 and M4 on their common source, and M5 and M6 on tail 2."""
+    point = operating_point(sizes, kit, corner, code)
+    table = gmid.load(kit, corner)
+    devices, nodes = sizes["devices"], point["nodes"]
+    i0, i5, r1 = point["i0"], point["i5"], point["r1"]
+    m1 = Law(table, kit, devices["M1"], nodes["s1"] - nodes["n3"], 0.0)
+    m3 = Law(table, kit, devices["M3"], nodes["n3"] - nodes["t1"], nodes["t1"])
+    m5 = Law(table, kit, devices["M5"], nodes["d5"] - nodes["t2"], nodes["t2"])
+    out = []
+    for vid in inputs:
+        # tail 1 splits so that both halves reach c1: VSG1 + i R1 on each side, apart by vid
+        def input_stage(delta):
+            return (m1(i0 + delta) + (i0 + delta) * r1) - (m1(i0 - delta) + (i0 - delta) * r1) + vid
+        delta = brentq(input_stage, -0.999 * i0, 0.999 * i0, xtol=1e-15)
+        # a positive input raises the current of M2 and so the diode M4
+        drive = m3(i0 - delta) - m3(i0 + delta)
+
+        def outer(split):
+            return (m5(i5 + split) - m5(i5 - split)) - drive
+        split = brentq(outer, -0.999 * i5, 0.999 * i5, xtol=1e-15)
+        out.append(split)
+    return point, np.array(out)
+
+
+def linearity(sizes, kit, corner, code=8, peak=0.15):
+    """Equation (10) as the dc bench takes it: gm(0) from +-1 mV and the largest error over 5 mV to peak."""
+    near = transfer(sizes, kit, corner, code, [-0.001, 0.0, 0.001])[1]
+    gm0 = (near[2] - near[0]) / 0.002
+    steps = np.round(np.arange(-peak, peak + 1e-9, 0.005), 6)
+    steps = steps[np.abs(steps) >= 0.005 - 1e-9]
+    _, current = transfer(sizes, kit, corner, code, steps)
+    error = 100 * (current - near[1] - gm0 * steps) / (gm0 * steps)
+    return gm0, float(np.max(np.abs(error)))
+
+
 # BUDGETS
 def noise(point):
     """Each device's noise at the short-circuit output and referred to the input, at 1 MHz."""
@@ -231,6 +289,15 @@ def report(kit, sizes_path=None):
               for row in headroom(point)]
     lines += ["", "| node | V |", "|---|---|"] + [f"| {name} | {value:.3f} |" for name, value in point["nodes"].items()]
     lines.append("")
+
+    lines += ["## Linearity and gm from the large-signal transfer", "",
+              f"The input pair, the diodes and the outer pair solved with the tables' I-V laws over +-"
+              f"{spec['linearity']['range_mv']:g} mV at code 8, and equation (10) taken as the dc bench takes it.", "",
+              "| corner | gm(0) at code 8 (uS) | error (%) |", "|---|---|---|"]
+    for corner in names:
+        gm0, error = linearity(sizes, kit, corner, 8, spec["linearity"]["range_mv"] / 1000)
+        lines.append(f"| {corner} | {gm0 * 1e6:.1f} | {error:.2f} |")
+    lines += ["", f"Row linearity asks {spec['linearity']['error_pct']:g} % at most.", ""]
 
     shares = {corner: operating_point(sizes, kit, corner, 15)["r1_share"] for corner in names}
     halved = r1_halved(sizes, kit, names)

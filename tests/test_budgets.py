@@ -1,6 +1,7 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from gortunesizer import budgets, gmid, simulate
@@ -129,3 +130,19 @@ def test_mirror_of_unequal_lengths():
 def test_committed_budgets_are_current():
     committed = (ROOT / "design/sky130/budgets.md").read_text()
     assert committed == budgets.report("sky130"), "design/sky130/budgets.md is stale: python3 -m gortunesizer.budgets sky130 --write"
+
+
+# LINEARITY
+@pytest.mark.parametrize("corner", ["tt", "ff_cold"])
+def test_linearity_against_the_dc_bench(corner, tmp_path):
+    figures = simulate.run("sky130", ROOT / "benches/sky130/dc.sp", corner, tmp_path, netlists=[SCHEMATIC])
+    gm0, error = budgets.linearity(SIZES, "sky130", corner)
+    close(gm0 * 1e6, figures["gm_dc_us"], f"gm(0) at {corner}")
+    close(error, figures["lin_err_pct"], f"equation (10) at {corner}", within=0.15)
+
+
+def test_transfer_is_odd_and_rises():
+    _, current = budgets.transfer(SIZES, "sky130", "tt", 8, [-0.1, -0.05, 0.0, 0.05, 0.1])
+    assert np.all(np.diff(current) > 0)
+    assert current[0] == pytest.approx(-current[-1], rel=1e-3)
+    assert abs(current[2]) < 1e-12

@@ -71,6 +71,20 @@ Row supply_current asks 250 uA at most.
 | tc1 | 0.185 |
 | x | 0.455 |
 
+## Linearity and gm from the large-signal transfer
+
+The input pair, the diodes and the outer pair solved with the tables' I-V laws over +-150 mV at code 8, and equation (10) taken as the dc bench takes it.
+
+| corner | gm(0) at code 8 (uS) | error (%) |
+|---|---|---|
+| tt | 98.9 | 0.60 |
+| ss_cold | 98.3 | 0.33 |
+| ss_hot | 93.0 | 0.39 |
+| ff_cold | 104.7 | 0.85 |
+| ff_hot | 98.7 | 0.73 |
+
+Row linearity asks 1 % at most.
+
 ## R1 share and the halved R1
 
 | corner | R1 / (R1 + 1/gm1), code 15 | gm at code 0, R1 halved (uS) |
