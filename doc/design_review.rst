@@ -52,13 +52,13 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
    * - DR-8
      - CI may run past its time on 2 cores.
      - medium
-     - Measured. With the common-mode step transients of the cmfb bench (R4-1), the same run on 7f1e613 took 10 min 48 s of wall time and 19.4 CPU-minutes of user time (spec 558 s). One whole ``.ci/run`` on a clean clone, with ``../shared`` beside it, an empty HOME and every process it starts limited to two cores, took 10 min 23 s of wall time and 18.6 CPU-minutes of user time on e580f38, with all nine benches at the five corners, 30 offset samples and four fault runs (spec 537 s, tests 39 s). Before the benches, it took 1 min 39 s of wall time and 2.2 CPU-minutes on fc3fa40, with gm_cell extracted as RC and the tune bench as one sweep from starting guesses. That run sets up ``.venv``, builds the netlist and layout, runs the tests and the whole ``signoff run``, including the three fault runs. The same run on c1ab01b, with capacitance only and the older tune bench, took 1 min 44 s and 2.3 CPU-minutes.
+     - Measured. With the gm/ID tables of both kits built before the tests (ten corners, 780 s of ngspice and Python in all), the same run on f87baba took 22 min 53 s of wall time and 38.3 CPU-minutes of user time (spec 683 s, tests 217 s). With the common-mode step transients of the cmfb bench (R4-1), the same run on 7f1e613 took 10 min 48 s of wall time and 19.4 CPU-minutes of user time (spec 558 s). One whole ``.ci/run`` on a clean clone, with ``../shared`` beside it, an empty HOME and every process it starts limited to two cores, took 10 min 23 s of wall time and 18.6 CPU-minutes of user time on e580f38, with all nine benches at the five corners, 30 offset samples and four fault runs (spec 537 s, tests 39 s). Before the benches, it took 1 min 39 s of wall time and 2.2 CPU-minutes on fc3fa40, with gm_cell extracted as RC and the tune bench as one sweep from starting guesses. That run sets up ``.venv``, builds the netlist and layout, runs the tests and the whole ``signoff run``, including the three fault runs. The same run on c1ab01b, with capacitance only and the older tune bench, took 1 min 44 s and 2.3 CPU-minutes.
      - ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean clone
    * - DR-9
      - Weak-inversion formulas understate D, the tuning law and the top current.
      - medium
-     - In part. The tuning law is taken from simulation, and gm at code 8 is held against equation (6) with a window for 1/gm1 and moderate inversion. The sizer that takes D and the corner spread from simulation is open.
-     - ``tests/test_tune.py`` (gm at code 8 is 0.77 of equation (6) at tt)
+     - In part. The tuning law is taken from simulation, and gm at code 8 is held against equation (6) with a window for 1/gm1 and moderate inversion. The budgets (``gortunesizer/budgets.py``) take gm, equation (10) and the branch currents from the gm/ID tables' own I-V laws rather than from weak-inversion formulas. On the carried cell's schematic they land 4.2 % above the dc bench on gm(0) at tt and ff_cold, 8 % and 12 % above it on the error of equation (10), and within 1 % of the supply current at ff_cold and code 15. The sizer that chooses D and the corner spread from them is open.
+     - ``tests/test_tune.py`` (gm at code 8 is 0.77 of equation (6) at tt), ``tests/test_budgets.py``
    * - DR-10
      - No release could be cut under the pending rule.
      - medium

@@ -672,12 +672,14 @@ _TABLES = {}
 
 
 def load(kit, corner_name):
-    """The table of one kit and corner, refused when missing, garbled or stale for the models here."""
-    key = table_key(kit, corner_name)
-    cached = _TABLES.get((kit, corner_name))
-    if cached is None or cached.meta.get("key") != key:
-        cached = Table(table_path(kit, corner_name), key=key)
-        _TABLES[(kit, corner_name)] = cached
+    """The table of one kit and corner, refused when missing, garbled or stale for the models here.
+    The key is worked out once a process for each kit, corner, PDK_ROOT and sweep definition."""
+    where = (kit, corner_name, str(pdk_root()), json.dumps(sweep(kit, corner_name), sort_keys=True),
+             str(table_path(kit, corner_name)))
+    cached = _TABLES.get(where)
+    if cached is None:
+        cached = Table(table_path(kit, corner_name), key=table_key(kit, corner_name))
+        _TABLES[where] = cached
     return cached
 
 

@@ -63,17 +63,17 @@ The second simulation sits on grid points of L, VDS and VSB and between grid poi
 
 ## Build time and the single load
 
-The ten tables took 6 min 13 s on one worker of this machine (`python3 -m gortunesizer.gmid sky130 sg13g2 --force --jobs 1`, 508 MB at most):
+The ten tables took 13 min 24 s on one worker of this machine (`python3 -m gortunesizer.gmid sky130 sg13g2 --force --jobs 1`):
 
 | corner | SKY130 (s) | SG13G2 (s) |
 |---|---|---|
-| tt | 60.9 | 13.9 |
-| ss_cold | 56.2 | 17.0 |
-| ss_hot | 61.3 | 18.3 |
-| ff_cold | 50.8 | 19.5 |
-| ff_hot | 50.4 | 19.7 |
+| tt | 146.9 | 24.0 |
+| ss_cold | 112.9 | 30.9 |
+| ss_hot | 115.1 | 36.5 |
+| ff_cold | 130.4 | 32.2 |
+| ff_hot | 136.4 | 32.2 |
 
-The noise analyses take most of it. Corners build in parallel, one worker a folder (`build/gmid/KIT/run_CORNER`), one ngspice thread each, with as many workers as the process may use cores. With eight workers all ten took 43 s.
+The noise analyses take most of it, about 0.7 s each on SKY130 with 880 devices, of which the per-device summary is close to half. Corners build in parallel, one worker a folder (`build/gmid/KIT/run_CORNER`), one ngspice thread each, with as many workers as the process may use cores. In a `.ci/run` limited to two cores (`taskset -c 2,3`, at f87baba) the ten builds took 780 s in all, two at a time.
 
 `python3 -m gortunesizer.gmid sky130 --bench` times 61 points of nfet_01v8 (L 1 um, VDS 0.9 V, VGS 0 to 1.8 V, tt) once as one DC sweep after one model load and once as 61 runs of one operating point, each loading the models. It gave 0.17 s against 10.64 s, a ratio of 62.9, with the drain currents of both runs equal. Almost all of the per-point time is the model load.
 
