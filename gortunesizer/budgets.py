@@ -16,7 +16,9 @@ from .sizes import SizesError, load as load_sizes
 from .spec import SpecError, load as load_spec
 
 HERTZ = 1e6
-MODELS = {"sky130": {"nfet": "nfet_01v8", "pfet": "pfet_01v8", "res": "res_high_po"}}
+# sizes.json type to table device, from the kits of the gm/ID tables
+MODELS = {"sky130": {**{device["type"]: name for name, device in gmid.KITS["sky130"]["devices"].items()},
+                     "res": "res_high_po"}}
 ITERATIONS = 8
 
 

@@ -18,6 +18,7 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 from .corners import ROOT, KitError, corners, header, library, pdk_root, spiceinit
+from .simulate import FIGURE
 
 FORMAT = 1
 BOLTZMANN = 1.380649e-23
@@ -446,25 +447,10 @@ def _run(kit, corner_name, folder):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    try:
-        init = spiceinit(kit)
-    except KitError as error:
-        raise GmidError(str(error)) from None
-    (folder / ".spiceinit").write_text(init)
-    path = folder / f"gmid_{corner_name}.sp"
-    path.write_text(deck(kit, corner_name))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT_S, env=environment)
-    except FileNotFoundError:
-        raise GmidError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise GmidError(f"{path}: ngspice ran past {TIMEOUT_S} s") from None
-    log = result.stdout + result.stderr
-    (folder / f"gmid_{corner_name}.log").write_text(log)
-    if result.returncode != 0 or FAILED.search(log) or "gmid sweeps done" not in log:
-        raise GmidError(f"{path}: ngspice failed, see gmid_{corner_name}.log")
+    name = f"gmid_{corner_name}.sp"
+    (folder / name).write_text(deck(kit, corner_name))
+    if "gmid sweeps done" not in _ngspice(kit, folder, name):
+        raise GmidError(f"{folder / name}: ngspice stopped before the last sweep, see gmid_{corner_name}.log")
 
 
 def _valid(path, key):
@@ -541,8 +527,6 @@ class Table:
             with np.load(self.path, allow_pickle=False) as data:
                 arrays = {name: data[name] for name in data.files}
             self.meta = json.loads(str(arrays.pop("meta")))
-        except TableError:
-            raise
         except Exception as error:
             raise TableError(f"{self.path}: garbled table ({type(error).__name__}: {error})") from None
         if key is not None and self.meta.get("key") != key:
@@ -770,9 +754,6 @@ def hand_values(table, device, l_um=1.0, overdrive=0.3):
 
 
 # ONE DEVICE
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-
-
 def one_device(kit, corner_name, device, l_um, vds, vsb, vgs_values, folder):
     """A deck of one device of the table's width: operating point, gate capacitances by AC at 1 MHz and drain
     noise at 1 MHz through a 1 V/A sense, at each VGS. Returns one dict a point, in amperes, siemens and farads."""
@@ -881,7 +862,11 @@ def bench(kit="sky130", corner_name="tt", points=61, log=print):
 
 
 def _ngspice(kit, folder, name):
-    (folder / ".spiceinit").write_text(spiceinit(kit))
+    """Runs one deck in its folder, one thread, and returns its log, which it also keeps beside the deck."""
+    try:
+        (folder / ".spiceinit").write_text(spiceinit(kit))
+    except KitError as error:
+        raise GmidError(str(error)) from None
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
@@ -893,7 +878,7 @@ def _ngspice(kit, folder, name):
     log = result.stdout + result.stderr
     (folder / name).with_suffix(".log").write_text(log)
     if result.returncode != 0 or FAILED.search(log):
-        raise GmidError(f"{folder / name}: ngspice failed")
+        raise GmidError(f"{folder / name}: ngspice failed, see {Path(name).stem}.log")
     return log
 
 
