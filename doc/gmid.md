@@ -73,7 +73,7 @@ The ten tables took 13 min 24 s on one worker of this machine (`python3 -m gortu
 | ff_cold | 130.4 | 32.2 |
 | ff_hot | 136.4 | 32.2 |
 
-The noise analyses take most of it, about 0.7 s each on SKY130 with 880 devices, of which the per-device summary is close to half. Corners build in parallel, one worker a folder (`build/gmid/KIT/run_CORNER`), one ngspice thread each, with as many workers as the process may use cores. In a `.ci/run` limited to two cores (`taskset -c 2,3`, at f87baba) the ten builds took 780 s in all, two at a time.
+The noise analyses take most of it, about 0.7 s each on SKY130 with 880 devices, of which the per-device summary is close to half (copies of the tt deck cut to 5 noise analyses, run by hand with and without the summary argument: 6.6 s against 5.0 s). Corners build in parallel, one worker a folder (`build/gmid/KIT/run_CORNER`), one ngspice thread each, with as many workers as the process may use cores. In a `.ci/run` limited to two cores (`taskset -c 2,3`, at f87baba) the ten builds took 780 s in all, two at a time.
 
 `python3 -m gortunesizer.gmid sky130 --bench` times 61 points of nfet_01v8 (L 1 um, VDS 0.9 V, VGS 0 to 1.8 V, tt) once as one DC sweep after one model load and once as 61 runs of one operating point, each loading the models. It gave 0.17 s against 10.64 s, a ratio of 62.9, with the drain currents of both runs equal. Almost all of the per-point time is the model load.
 
