@@ -5,9 +5,11 @@ PYTHON = $(VENV)/bin/python
 PYTHON_EXE ?= python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv netlist layout check-layout tables signoff test clean
+.PHONY: all venv size netlist layout check-layout tables signoff test clean
 
-all: signoff
+# the main job: size the cell from its spec, then netlist, layout, layout check and sign-off
+all: size
+	$(MAKE) signoff
 
 # PYTHON SET-UP
 venv: $(VENV)/installed
@@ -20,6 +22,13 @@ $(VENV)/installed: pyproject.toml
 	    python3 -m venv $(VENV) && \
 	    $(VENV)/bin/pip install -q --disable-pip-version-check -e '.[test]' && \
 	    cp pyproject.toml $@; fi
+
+# SIZING
+# every run sizes the cell again from specs/$(KIT).toml and the gm/ID tables of its kit; sizes.json and
+# budgets.md are rewritten only where they change
+size: venv
+	$(PYTHON) -m gortunesizer.gmid $(KIT)
+	$(VENV)/bin/gortunesizer size $(KIT)
 
 # NETLIST AND LAYOUT
 netlist: design/$(KIT)/gm_cell.spice design/$(KIT)/nodeset.spice

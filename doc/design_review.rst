@@ -17,22 +17,22 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
    * - DR-1
      - The series form needs its inputs above vdd at ss_cold, so Ib1 starves and gm falls.
      - high
-     - Fixed. The form study simulated the series, folded and level-shifted forms at ss_cold, ss_hot and ff_cold, and the folded form was laid out. Its inputs sit at vicm = 0.30 V since the noise study put M1 and M2 in wells of their own (0.2 V before), and the PMOS tail keeps 88 mV above saturation at ss_cold on the schematic.
+     - Fixed. The form study simulated the series, folded and level-shifted forms at ss_cold, ss_hot and ff_cold, and the folded form was laid out. The hand-carried cell took its inputs at vicm = 0.30 V once the noise study put M1 and M2 in wells of their own (0.2 V before), and its PMOS tail kept 88 mV above saturation at ss_cold on the schematic. ``gortunesizer size sky130`` now puts vicm at the top of its input window, 0.33 V, where the tail keeps 60 mV at ss_cold by the budgets (``doc/sizer.md``).
      - ``python3 studies/sky130/form_study/run_study.py``, and the tune bench at ss_cold (gm_max 108.7 uS on the RC-extracted cell)
    * - DR-2
      - The noise row is not closed by strong inversion and area of M3 to M6.
      - high
-     - Studied, not closed. ``doc/noise_study_sky130.md`` records the inversion level of M3 to M6, their equal source degeneration, the series form, the level shift and further ideas. The carried cell gives 82.2 to 95.6 nV/rtHz on the RC-extracted cell, worst at ss_hot (104.4 to 118.8 before). The best schematic figure, 41.5 nV/rtHz at ss_hot, came with source degeneration and missed the top of the tuning range and the linearity row. The row stays in ``signoff/pending``, and ``doc/noise_sky130.md`` gives the split by device.
+     - Studied, not closed. ``doc/noise_study_sky130.md`` records the inversion level of M3 to M6, their equal source degeneration, the series form, the level shift and further ideas. The cell that ``gortunesizer size`` sized gives 78.6 to 90.7 nV/rtHz on the RC-extracted cell, worst at ss_hot, and the hand-carried cell gave 82.2 to 95.6 (104.4 to 118.8 before it). The sizer takes the least predicted noise among the levels and lengths of M3 to M6 that meet every other row. The best schematic figure, 41.5 nV/rtHz at ss_hot, came with source degeneration and missed the top of the tuning range and the linearity row. The row stays in ``signoff/pending``, and ``doc/noise_sky130.md`` gives the split by device.
      - the noise bench at ss_hot, and ``python3 studies/sky130/noise_study/run_study.py``
    * - DR-3
      - The supply current passes 250 uA at ff_cold and code 15.
      - high
-     - Fixed for the cell with its bias stand-in. The mirrors into the cell run at 1:16, and the branch table at ff_cold and code 15 closes at 244.5 uA on the schematic and 244.8 uA on the RC-extracted cell. The bias block's own amplifier is not counted yet and has 5.2 uA left.
-     - tune.idd_max_ua at ff_cold (244.8 uA), and ``tests/test_tune.py`` (the branches add up to the vdd current). The sizer's branch-table test is open with the sizer.
+     - Fixed for the cell with its bias stand-in. The mirrors into the cell run at 1:16. The sizer spends the supply row on Ib1 at ff_cold and code 15, holding the spec's 5 uA allowance for the bias block's amplifier and 1 % below the row: 247.4 uA by the budgets (``design/sky130/budgets.md``) and 241.9 uA on the RC-extracted cell, which leaves 8.1 uA for that amplifier.
+     - tune.idd_max_ua at ff_cold (241.9 uA), ``tests/test_tune.py`` (the branches add up to the vdd current), and ``tests/test_budgets.py`` (the sizer's branch table against the schematic at ff_cold, code 15)
    * - DR-4
      - R1 is only part of the degeneration, so r1_halved is caught at one corner only.
      - high
-     - Fixed. R1 is 6.55 kOhm typical against about 1.9 kOhm of 1/gm1 at tt, a share of 0.77, and the share stays at 0.75 or more at every corner (0.756 at ss_hot, noise study) (``python3 -m gortunesizer.simulate sky130 tests/cases/branch_currents.sp --corner CORNER --param code=0``). The r1_halved patch halves R1a and R1b only. The 1/R1 invariant test is open with the sizer.
+     - Fixed. The sizer sizes M1 for an R1 share of 0.76 or more at every corner and code 15, and prints the margin by which the r1_halved fault fails row 1: by the budgets the share is 0.760 at ss_hot and up to 0.790 at ff_cold, and gm at code 0 with R1 halved is 22.4 uS over the target at ss_hot, the least (``design/sky130/budgets.md``). The hand-carried cell had 0.756 at ss_hot. The r1_halved patch halves R1a and R1b only. The 1/R1 invariant test is open with the predictor.
      - the r1_halved fault, caught at all five corners (on the first cut, gm at code 0 from 108.9 uS at ss_hot to 128.8 uS at ff_cold on the RC-extracted cell; on the carried cell from 109.0 uS at ss_hot to 125.0 uS at ff_cold), and ``tests/test_tune.py`` (R1 share at ss_hot and ff_hot, ``tests/cases/branch_currents.sp`` at code 0)
    * - DR-5
      - Holding each output at vcm opens the CMFB loop, so idd and the common-mode error read false.
@@ -57,7 +57,7 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
    * - DR-9
      - Weak-inversion formulas understate D, the tuning law and the top current.
      - medium
-     - In part. The tuning law is taken from simulation, and gm at code 8 is held against equation (6) with a window for 1/gm1 and moderate inversion. The budgets (``gortunesizer/budgets.py``) take gm, equation (10) and the branch currents from the gm/ID tables' own I-V laws rather than from weak-inversion formulas. On the carried cell's schematic they land 4.2 % above the dc bench on gm(0) at tt and ff_cold, 8 % and 12 % above it on the error of equation (10), and within 1 % of the supply current at ff_cold and code 15. The sizer that chooses D and the corner spread from them is open.
+     - In part. The tuning law is taken from simulation, and gm at code 8 is held against equation (6) with a window for 1/gm1 and moderate inversion. The budgets (``gortunesizer/budgets.py``) take gm, equation (10) and the branch currents from the gm/ID tables' own I-V laws rather than from weak-inversion formulas. On the carried cell's schematic they land 4.2 % above the dc bench on gm(0) at tt and ff_cold, 8 % and 12 % above it on the error of equation (10), and within 1 % of the supply current at ff_cold and code 15. ``gortunesizer size`` chooses D as the least that keeps the worst predicted linearity under 0.9 %, and the DAC base from the span at tt and the spread of gm at code 0 over corners (``doc/sizer.md``).
      - ``tests/test_tune.py`` (gm at code 8 is 0.77 of equation (6) at tt), ``tests/test_budgets.py``
    * - DR-10
      - No release could be cut under the pending rule.

@@ -7,7 +7,6 @@ from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
-from scipy.optimize import brentq
 
 from . import gmid
 from .corners import ROOT
@@ -20,6 +19,7 @@ HERTZ = 1e6
 MODELS = {"sky130": {**{device["type"]: name for name, device in gmid.KITS["sky130"]["devices"].items()},
                      "res": "res_high_po"}}
 ITERATIONS = 8
+SETTLED = 1e-9       # V: an iteration that moves no node by more has settled
 
 
 class BudgetError(ValueError):
@@ -90,7 +90,10 @@ def operating_point(sizes, kit, corner, code, r1_scale=1.0):
     def diode(name, current, vsb=0.0):
         device = Device(table, kit, name, devices[name], current, vdd / 2, vsb)
         for _ in range(ITERATIONS):
+            last = device.vgs
             device = Device(table, kit, name, devices[name], current, _clamp(device.vgs, table), vsb)
+            if abs(device.vgs - last) < SETTLED:
+                break
         return device
 
     def mirror(name, vgs, vds):
@@ -111,6 +114,7 @@ def operating_point(sizes, kit, corner, code, r1_scale=1.0):
     m7 = Device(table, kit, "M7", devices["M7"], 1e-6, vdd / 2, 0.5)
     m13 = Device(table, kit, "M13", devices["M13"], 1e-6, vdd / 2, 0.3)
     m19 = diode("M19", 1e-6)
+    last = None
     for _ in range(ITERATIONS):
         tail1 = mirror("M11", mb1.vgs, vdd - c1)
         tail2 = mirror("M12", mb2.vgs, t2)
@@ -130,6 +134,10 @@ def operating_point(sizes, kit, corner, code, r1_scale=1.0):
         m19 = diode("M19", cmfb_tail)
         m13 = Device(table, kit, "M13", devices["M13"], cmfb_tail / 2, _clamp(vdd - m19.vgs - tc, table), _clamp(tc, table))
         tc = vcm - m13.vgs
+        state = (c1, t2, tc, n3, s1, m7.vgs)
+        if last is not None and max(abs(a - b) for a, b in zip(state, last)) < SETTLED:
+            break
+        last = state
     d5 = v_ibc - m7.vgs
     m11 = Device(table, kit, "M11", devices["M11"], tail1, _clamp(vdd - c1, table), 0.0)
     m12 = Device(table, kit, "M12", devices["M12"], tail2, _clamp(t2, table), 0.0)
@@ -176,29 +184,31 @@ def transfer(sizes, kit, corner, code, inputs):
     m1 = Law(table, kit, devices["M1"], nodes["s1"] - nodes["n3"], 0.0)
     m3 = Law(table, kit, devices["M3"], nodes["n3"] - nodes["t1"], nodes["t1"])
     m5 = Law(table, kit, devices["M5"], nodes["d5"] - nodes["t2"], nodes["t2"])
-    out = []
-    for vid in inputs:
-        # tail 1 splits so that both halves reach c1: VSG1 + i R1 on each side, apart by vid
-        def input_stage(delta):
-            return (m1(i0 + delta) + (i0 + delta) * r1) - (m1(i0 - delta) + (i0 - delta) * r1) + vid
-        delta = brentq(input_stage, -0.999 * i0, 0.999 * i0, xtol=1e-15)
-        # a positive input raises the current of M2 and so the diode M4
-        drive = m3(i0 - delta) - m3(i0 + delta)
-
-        def outer(split):
-            return (m5(i5 + split) - m5(i5 - split)) - drive
-        split = brentq(outer, -0.999 * i5, 0.999 * i5, xtol=1e-15)
-        out.append(split)
-    return point, np.array(out)
+    # tail 1 splits so that both halves reach c1: VSG1 + i R1 on each side, apart by vid. Each stage is
+    # worked out on a fine grid of its current split and inverted by interpolation.
+    grid = np.linspace(-0.999, 0.999, 8001)
+    delta = grid * i0
+    vid = (m1(i0 - delta) + (i0 - delta) * r1) - (m1(i0 + delta) + (i0 + delta) * r1)
+    inputs = np.asarray(inputs, float)
+    if np.any(inputs < vid[-1]) or np.any(inputs > vid[0]):
+        raise BudgetError(f"an input of {np.max(np.abs(inputs)):g} V steers all of tail 1 at {corner}")
+    delta = np.interp(inputs, vid[::-1], delta[::-1])
+    # a positive input raises the current of M2 and so the diode M4
+    drive = m3(i0 - delta) - m3(i0 + delta)
+    split = grid * i5
+    reach = m5(i5 + split) - m5(i5 - split)
+    if np.any(drive < reach[0]) or np.any(drive > reach[-1]):
+        raise BudgetError(f"the diode drive steers all of tail 2 at {corner}")
+    return point, np.interp(drive, reach, split)
 
 
 def linearity(sizes, kit, corner, code=8, peak=0.15):
     """Equation (10) as the dc bench takes it: gm(0) from +-1 mV and the largest error over 5 mV to peak."""
-    near = transfer(sizes, kit, corner, code, [-0.001, 0.0, 0.001])[1]
-    gm0 = (near[2] - near[0]) / 0.002
     steps = np.round(np.arange(-peak, peak + 1e-9, 0.005), 6)
     steps = steps[np.abs(steps) >= 0.005 - 1e-9]
-    _, current = transfer(sizes, kit, corner, code, steps)
+    _, out = transfer(sizes, kit, corner, code, np.concatenate([[-0.001, 0.0, 0.001], steps]))
+    near, current = out[:3], out[3:]
+    gm0 = (near[2] - near[0]) / 0.002
     error = 100 * (current - near[1] - gm0 * steps) / (gm0 * steps)
     return gm0, float(np.max(np.abs(error)))
 
@@ -258,14 +268,24 @@ def r1_halved(sizes, kit, corners):
 
 
 # REPORT
-def report(kit, sizes_path=None):
+def report(kit, sizes_path=None, choices=None):
+    """design/KIT/budgets.md as gortunesizer size writes it: its choices, then the budgets of the sizes."""
+    lines = [f"<!-- generated by gortunesizer size {kit} from specs/{kit}.toml and the gm/ID tables; do not edit -->",
+             "", f"# Sizes and budgets of gm_cell on {kit}", ""]
+    if choices:
+        lines += ["## Choices of the sizer", "", "Each choice with the figure that decided it, from the tables "
+                  "alone, in the order the sizer takes them.", "", "```"] + list(choices) + ["```", ""]
+    return "\n".join(lines) + "\n" + budget_tables(kit, sizes_path)
+
+
+def budget_tables(kit, sizes_path=None):
+    """The budgets of one sizes file, as sections of budgets.md."""
     sizes_path = Path(sizes_path or ROOT / f"design/{kit}/sizes.json")
     sizes = load_sizes(sizes_path, kit)
     spec = load_spec(kit)
     names = list(gmid.corners(kit))
     target = spec["gain"]["gm_us"]
-    lines = [f"<!-- generated by python3 -m gortunesizer.budgets {kit} from {sizes_path.relative_to(ROOT)}, "
-             f"specs/{kit}.toml and the gm/ID tables; do not edit -->", "", f"# Budgets of gm_cell on {kit}", ""]
+    lines = []
 
     point = operating_point(sizes, kit, "ss_hot", 8)
     rows, total = noise(point)
@@ -316,17 +336,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gortunesizer.budgets")
     parser.add_argument("kit")
     parser.add_argument("--sizes", help="sizes file (default: design/KIT/sizes.json)")
-    parser.add_argument("--write", action="store_true", help="write design/KIT/budgets.md")
     args = parser.parse_args(argv)
     try:
         if args.kit not in MODELS:
             raise BudgetError(f"unknown kit '{args.kit}' (known: {', '.join(MODELS)})")
-        text = report(args.kit, args.sizes)
+        text = budget_tables(args.kit, args.sizes)
     except (BudgetError, SizesError, SpecError, gmid.GmidError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    if args.write:
-        (ROOT / f"design/{args.kit}/budgets.md").write_text(text)
     print(text)
     return 0
 

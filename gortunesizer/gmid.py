@@ -547,6 +547,7 @@ class Table:
         except KeyError as error:
             raise TableError(f"{self.path}: garbled table, {error} is missing") from None
         self.vdd = float(definition["vdd"])
+        self._stack = {}
 
     def device(self, device):
         if device not in self.devices:
@@ -568,25 +569,28 @@ class Table:
             upper = int(min(max(np.searchsorted(grid, value), 1), len(grid) - 1))
             fraction = (value - grid[upper - 1]) / (grid[upper] - grid[upper - 1])
             brackets.append(((upper - 1, 1 - fraction), (upper, fraction)))
-        out = {}
-        for quantity, array in arrays.items():
-            data = np.log(array) if quantity == "id_w" else array
-            total = np.zeros(len(self.vgs))
-            for il, wl in brackets[0]:
-                for iv, wv in brackets[1]:
-                    for ib, wb in brackets[2]:
-                        weight = wl * wv * wb
-                        if weight:
-                            total = total + weight * data[il, iv, ib]
-            out[quantity] = total
-        return out
+        stack = self._stack.get(device)
+        if stack is None:
+            # every quantity in one array, log ID/W taken once
+            stack = np.stack([np.log(arrays[quantity]) if quantity == "id_w" else arrays[quantity]
+                              for quantity in QUANTITIES])
+            self._stack[device] = stack
+        total = np.zeros((len(QUANTITIES), len(self.vgs)))
+        for il, wl in brackets[0]:
+            for iv, wv in brackets[1]:
+                for ib, wb in brackets[2]:
+                    weight = wl * wv * wb
+                    if weight:
+                        total = total + weight * stack[:, il, iv, ib]
+        return dict(zip(QUANTITIES, total))
 
     def lookup(self, device, l_um, vds, vsb, gm_id=None, id_w=None, vgs=None):
         given = [name for name, value in (("gm_id", gm_id), ("id_w", id_w), ("vgs", vgs)) if value is not None]
         if len(given) != 1:
             raise GmidError(f"give exactly one of gm_id, id_w and vgs (given: {', '.join(given) or 'none'})")
         curves = self.curves(device, l_um, vds, vsb)
-        spline = {quantity: PchipInterpolator(self.vgs, values) for quantity, values in curves.items()}
+        stack = Pchip(self.vgs, np.array([curves[quantity] for quantity in QUANTITIES]))
+        spline = {"id_w": stack.one(QUANTITIES.index("id_w")), "gm_id": stack.one(QUANTITIES.index("gm_id"))}
         upper = self.vgs[-1]
         where = f"{device} at {self.corner}, L {l_um:g} um, VDS {vds:g} V, VSB {vsb:g} V"
         if vgs is not None:
@@ -610,7 +614,7 @@ class Table:
                 edge = low if gm_id < low else high
                 raise GridError(f"gm/ID = {gm_id:g} /V is outside the swept grid of {where} (grid edge {edge:g} /V)")
             point = _solve(spline["gm_id"], curves["gm_id"], gm_id, self.vgs, start)
-        out = {quantity: float(spline[quantity](point)) for quantity in QUANTITIES}
+        out = dict(zip(QUANTITIES, (float(value) for value in stack(point))))
         out["id_w"] = math.exp(out["id_w"])
         out.update(vgs=point, l_um=l_um, vds=vds, vsb=vsb, gm_w=out["gm_id"] * out["id_w"],
                    gds_w=out["gds_id"] * out["id_w"])
@@ -626,6 +630,51 @@ class Table:
                             f"{', '.join(f'{value:g}' for value in part['w_um'])} um)")
         index = int(matches[0])
         return {"sheet_ohm": float(part["sheet_ohm"][index]), "head_ohm": float(part["head_ohm"][index])}
+
+
+class Pchip:
+    """Monotone cubic (Fritsch-Carlson, as scipy's PchipInterpolator) through rows of curves on one grid,
+    evaluated at one point for every row at once. The derivatives are worked out only at the two knots
+    of the grid step that holds the point, and kept for the next call in the same step."""
+
+    def __init__(self, x, y):
+        self.x, self.y = np.asarray(x, float), np.atleast_2d(np.asarray(y, float))
+        self.steps = {}
+
+    @staticmethod
+    def _edge(h0, h1, m0, m1):
+        d = ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1)
+        d = np.where(np.sign(d) != np.sign(m0), 0.0, d)
+        return np.where((np.sign(m0) != np.sign(m1)) & (np.abs(d) > 3 * np.abs(m0)), 3 * m0, d)
+
+    def _slope(self, i):
+        x, y, last = self.x, self.y, len(self.x) - 1
+        if i == 0 or i == last:
+            a, b, c = (0, 1, 2) if i == 0 else (last, last - 1, last - 2)
+            h0, h1 = abs(x[b] - x[a]), abs(x[c] - x[b])
+            m0, m1 = (y[:, b] - y[:, a]) / (x[b] - x[a]), (y[:, c] - y[:, b]) / (x[c] - x[b])
+            return self._edge(h0, h1, m0, m1)
+        h0, h1 = x[i] - x[i - 1], x[i + 1] - x[i]
+        m0, m1 = (y[:, i] - y[:, i - 1]) / h0, (y[:, i + 1] - y[:, i]) / h1
+        w1, w2 = 2 * h1 + h0, h1 + 2 * h0
+        flat = (np.sign(m0) != np.sign(m1)) | (m0 == 0) | (m1 == 0)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            return np.where(flat, 0.0, (w1 + w2) / (w1 / m0 + w2 / m1))
+
+    def __call__(self, point, rows=slice(None)):
+        k = int(min(max(np.searchsorted(self.x, point) - 1, 0), len(self.x) - 2))
+        step = self.steps.get(k)
+        if step is None:
+            step = self.steps[k] = (self._slope(k), self._slope(k + 1))
+        h = self.x[k + 1] - self.x[k]
+        t = (point - self.x[k]) / h
+        t2, t3 = t * t, t * t * t
+        y, (d0, d1) = self.y[rows], (step[0][rows], step[1][rows])
+        return ((2 * t3 - 3 * t2 + 1) * y[..., k] + (t3 - 2 * t2 + t) * h * d0
+                + (3 * t2 - 2 * t3) * y[..., k + 1] + (t3 - t2) * h * d1)
+
+    def one(self, row):
+        return lambda point: float(self(point, row))
 
 
 def _positive(value, label):

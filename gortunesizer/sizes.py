@@ -53,16 +53,23 @@ def read(path):
         raise SizesError(f"{path}: not valid JSON ({error})") from None
 
 
-def load(path, kit):
-    return check(read(path), kit, path)
+# what the first key of a sizes file says of its origin
+SIZER = "written by gortunesizer size"
+HAND = "first cut"
 
 
-def check(table, kit, path):
+def load(path, kit, origin=SIZER):
+    return check(read(path), kit, path, origin)
+
+
+def check(table, kit, path, origin=SIZER):
+    """The sizes of one file. origin is what its status must say: SIZER for design/KIT/sizes.json,
+    HAND for the hand-carried sizes that the studies and doc/sizer.md keep."""
     devices = kit_devices(kit)
     if not isinstance(table, dict) or not table:
         raise SizesError(f"{path}: not a table of sizes")
-    if not str(next(iter(table))).startswith("status") or "first cut" not in str(next(iter(table.values()))):
-        raise SizesError(f"{path}: key 'status' must come first and say it is a first cut")
+    if not str(next(iter(table))).startswith("status") or origin not in str(next(iter(table.values()))):
+        raise SizesError(f"{path}: key 'status' must come first and say '{origin}'")
     if table.get("kit") != kit:
         raise SizesError(f"{path}: key 'kit' is {table.get('kit')!r}, not '{kit}'")
     if table.get("form") not in ("folded", "series"):

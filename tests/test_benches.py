@@ -1,3 +1,4 @@
+import json
 import math
 import re
 from pathlib import Path
@@ -96,12 +97,13 @@ def units(group):
 
 
 # listed in signoff/pending as misses:bandwidth_diode_pole
-@pytest.mark.xfail(strict=True, reason="bw_mhz reads 1.35 times the hand pole of n3 on the carried cell")
+@pytest.mark.xfail(strict=True, reason="bw_mhz reads 2.18 times the hand pole of n3 on the sized cell")
 def test_bandwidth_against_diode_pole(runs):
     figures, _ = runs("ac", BENCHES / "ac.sp")
     unit, _ = runs("poles", CASES / "gm_poles.sp")
     m1, m3, m5 = units("M1"), units("M3"), units("M5")
-    assert (m1, m3, m5) == (8, 6, 10)
+    counts = json.loads((ROOT / "design/sky130/sizes.json").read_text())["devices"]
+    assert (m1, m3, m5) == tuple(counts[name]["count"] for name in ("M1", "M3", "M5"))
 
     # The gate-drain overlap of M3 joins n3 to itself and is left out.
     conductance = m3 * (unit["m3_gm"] + unit["m3_gds"]) + m1 * unit["m1_gds"]
@@ -199,8 +201,6 @@ def test_offset_against_bisection(runs):
     assert bench["vos_mv"] == pytest.approx(search["vos_mv"], abs=0.01)
 
 
-# listed in signoff/pending as misses:offset_sample_size
-@pytest.mark.xfail(strict=True, reason="seed 1 gives 0.867 mV on the carried cell")
 def test_offset_sample_stands_clear_of_the_window(runs):
     bench, _ = runs("offset_mismatch", BENCHES / "offset.sp", mismatch=True, seed=SEED)
     assert abs(bench["vos_mv"]) > 1
@@ -294,7 +294,7 @@ FAILURES = [
     ("dc_short_sweep", "dc.sp", False,
      [("dc Vid -0.15 0.15 0.005", "dc Vid -0.15 0.1 0.005")], ("lin_err_pct", "gm_dc_us")),
     ("ac_no_rolloff", "ac.sp", False,
-     [("ac dec 20 1e5 1e9", "ac dec 20 1e5 1e8")], ("bw_mhz", "plateau_us")),
+     [("ac dec 20 1e5 1e10", "ac dec 20 1e5 1e8")], ("bw_mhz", "plateau_us")),
     ("cmfb_no_crossing", "cmfb.sp", False,
      [("ac dec 20 1e3 1e10", "ac dec 20 1e3 1e7")], ("pm_deg", "ugf_mhz")),
     ("psrr_no_supply_signal", "psrr.sp", False,
@@ -304,7 +304,7 @@ FAILURES = [
     # listed in signoff/pending as misses:dr_over_at_first_step
     pytest.param("dr_over_at_first_step", "dr.sp", False,
                  [("(vector(6) + 1) * 0.1", "(vector(6) + 3) * 0.1")], ("dr_db", "vmax_mv"),
-                 marks=pytest.mark.xfail(strict=True, reason="the carried cell stays under 1 % THD at 300 mV")),
+                 marks=pytest.mark.xfail(strict=True, reason="the sized cell stays under 1 % THD at 300 mV")),
     ("dr_over_at_first_step_500mv", "dr.sp", False,
      [("(vector(6) + 1) * 0.1", "(vector(6) + 5) * 0.1")], ("dr_db", "vmax_mv")),
     ("cm_nominal_out_of_range", "cm.sp", False,

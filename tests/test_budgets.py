@@ -127,11 +127,6 @@ def test_mirror_of_unequal_lengths():
         budgets.operating_point(sizes, "sky130", "tt", 8)
 
 
-def test_committed_budgets_are_current():
-    committed = (ROOT / "design/sky130/budgets.md").read_text()
-    assert committed == budgets.report("sky130"), "design/sky130/budgets.md is stale: python3 -m gortunesizer.budgets sky130 --write"
-
-
 # LINEARITY
 @pytest.mark.parametrize("corner", ["tt", "ff_cold"])
 def test_linearity_against_the_dc_bench(corner, tmp_path):

@@ -1,4 +1,5 @@
 import functools
+import json
 import os
 import random
 import shutil
@@ -75,9 +76,13 @@ def test_drawn_layout_passes(drawn):
 
 
 # JUST PAST EACH LIMIT
-@pytest.mark.parametrize("shift, passes", [(35, True), (40, False)])
-def test_centroid_limit(drawn, tmp_path, shift, passes):
-    # One of the 8 M1 units moved by 40 nm moves the M1 centroid by exactly one 5 nm grid step.
+M1_UNITS = json.loads((ROOT / "design/sky130/sizes.json").read_text())["devices"]["M1"]["count"]
+
+
+@pytest.mark.parametrize("steps, passes", [(1 - 1 / M1_UNITS, True), (1, False)])
+def test_centroid_limit(drawn, tmp_path, steps, passes):
+    # One of the M1 units moved by 5 nm times their count moves the M1 centroid by exactly one 5 nm grid step.
+    shift = round(5 * M1_UNITS * steps)
     result = check(edit("shift-m1", drawn, tmp_path / "shifted.gds", "--nm", str(shift)))
     if passes:
         assert result.returncode == 0, result.stdout + result.stderr
@@ -154,7 +159,8 @@ def test_moved_m1_unit_fails(tmp_path):
 # SWAPPED UNITS
 @pytest.mark.parametrize("patch, item", [
     ("r1_segments_swapped.patch", "R1a/R1b  centroid offset  1200.0 nm"),
-    ("m3_m5_units_swapped.patch", "M3-M6    centroid offset  2858.7 nm"),
+    # with the committed 12 M3 and 20 M5 units
+    ("m3_m5_units_swapped.patch", "M3-M6    centroid offset  1429.3 nm"),
 ])
 def test_swapped_units_fail(tmp_path, patch, item):
     result = check(draw_patched(CASES / patch, tmp_path))

@@ -426,3 +426,19 @@ def test_garbled_raw_file(tmp_path):
         gmid.read_plots(tmp_path / "dc.raw")
     with pytest.raises(gmid.GmidError, match="raw file is missing"):
         gmid.read_plots(tmp_path / "none.raw")
+
+
+# THE LOCAL MONOTONE CUBIC
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_local_pchip_equals_scipy(seed):
+    from scipy.interpolate import PchipInterpolator
+    rng = np.random.default_rng(seed)
+    x = np.sort(rng.uniform(0.0, 1.8, 40))
+    y = rng.normal(size=(3, 40))
+    y[1] = np.cumsum(np.abs(y[1]))      # rising, as ID/W
+    y[2, 10:14] = 1.0                   # a flat run, where the slope is held at zero
+    curve = gmid.Pchip(x, y)
+    for point in np.concatenate([rng.uniform(x[0], x[-1], 100), x]):
+        expected = [float(PchipInterpolator(x, row)(point)) for row in y]
+        assert curve(point) == pytest.approx(expected, rel=1e-12, abs=1e-12)
+        assert curve.one(1)(point) == pytest.approx(expected[1], rel=1e-12, abs=1e-12)

@@ -7,7 +7,7 @@ import pytest
 
 from gortunesizer.netlist import resistor_ohms
 from gortunesizer.simulate import SimulationError
-from gortunesizer.sizes import load
+from gortunesizer.sizes import HAND, load
 
 ROOT = Path(__file__).resolve().parent.parent
 STUDY = ROOT / "studies/sky130/noise_study"
@@ -26,8 +26,9 @@ XM5_1 d5 n3 t2 vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1
 """
 
 
-def test_carried_variant_is_the_committed_sizes():
-    assert study.variant_sizes(study.VARIANTS["carried"]) == load(ROOT / "design/sky130/sizes.json", "sky130")
+def test_carried_variant_is_the_kept_hand_sizes():
+    # the study's carried cell is the hand-carried file it keeps; design/sky130/sizes.json is the sizer's
+    assert study.variant_sizes(study.VARIANTS["carried"]) == load(STUDY / "carried_sizes.json", "sky130", HAND)
 
 
 def test_start_sizes_differ_from_the_carried_ones():

@@ -35,7 +35,7 @@ let gm_ac_us = real(i(Vshort)) * 1e6
 
 * BANDWIDTH WITH FREE OUTPUTS
 alter Rshort 1e12
-ac dec 20 1e5 1e9
+ac dec 20 1e5 1e10
 let gm_ac_us = ac1.gm_ac_us
 let gmf = (i(Vcp) - i(Vcn)) / 2
 let mag = abs(gmf)
@@ -76,7 +76,7 @@ if found = 1
   print gm_ac_us bw_mhz plateau_us
 else
   print gm_ac_us
-  echo ac: |Gm| never fell 3 dB below its plateau up to 1 GHz, so bw_mhz is not printed
+  echo ac: |Gm| never fell 3 dB below its plateau up to 10 GHz, so bw_mhz is not printed
 end
 .endc
 .end

@@ -542,13 +542,17 @@ lassign [res_array [dict get $devices R1a l] $resistor_segments 0.0 $y] x2 y2
 lappend widths $x2
 set nwell_bottom [expr {$y2 + 2.0}]
 set y [expr {$nwell_bottom + 0.3}]
+# the shared n-well spans the rows it holds only: past their taps Magic finds no tap for it (nwell.4)
+set shared_widths {}
 foreach units [list $tail1_units $load_units] {
     lassign [mos_array pfet $units 0.0 $y] x2 y2
     lappend widths $x2
+    lappend shared_widths $x2
     set y [expr {$y2 + 1.0}]
 }
 lassign [narrow_row $bias_units 0.0 $y] x2 y2
 lappend widths $x2
+lappend shared_widths $x2
 set y [expr {$y2 + 1.0}]
 set nwell_top [expr {$y2 + 0.3}]
 
@@ -560,7 +564,7 @@ foreach units [list $compensation_units $input_units] {
 }
 
 set width [tcl::mathfunc::max {*}$widths]
-rect nwell -0.3 $nwell_bottom [expr {$width + 0.3}] $nwell_top
+rect nwell -0.3 $nwell_bottom [expr {[tcl::mathfunc::max {*}$shared_widths] + 0.3}] $nwell_top
 
 # SPINES
 # One metal3 spine per net to the right of the arrays; every track of the net ends on it.

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 from gortunesizer.netlist import render, render_operating, resistor_length, resistor_ohms  # noqa: E402
 from gortunesizer.noise_split import generators, instance_path, point_at, read_raw  # noqa: E402
 from gortunesizer.simulate import SimulationError, run  # noqa: E402
-from gortunesizer.sizes import check, read  # noqa: E402
+from gortunesizer.sizes import HAND, check, read  # noqa: E402
 
 from variants import VARIANTS  # noqa: E402
 
@@ -28,7 +28,9 @@ SIZES = HERE / "start_sizes.json"
 # designed, so that a rerun simulates the cell of today. The tables of the study note were
 # run without it.
 COMPENSATION = ("M21", "M22", "M23", "M24", "M25", "M26")
-DESIGN = ROOT / "design/sky130/sizes.json"
+# the hand-carried cell as the study left it, with its compensation; design/sky130/sizes.json is the
+# sizer's since then (doc/sizer.md)
+DESIGN = HERE / "carried_sizes.json"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 BENCHES = ("tune", "dc", "noise", "ac", "cmfb", "cm")
 WORKERS = max(1, len(os.sched_getaffinity(0)))
@@ -42,7 +44,7 @@ def variant_sizes(variant, halved=False):
     table = read(SIZES)
     designed = read(DESIGN)["devices"]
     table["devices"].update({name: designed[name] for name in COMPENSATION})
-    sizes = check(table, "sky130", SIZES)
+    sizes = check(table, "sky130", SIZES, HAND)
     for key in ("vicm", "vcm"):
         sizes[key] = variant.get(key, sizes[key])
     sizes["references"].update(variant.get("references", {}))

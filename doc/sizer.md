@@ -1,0 +1,113 @@
+# The sizer and the SKY130 cell it sized
+
+`gortunesizer size sky130` reads `specs/sky130.toml` and the gm/ID tables of the five corners (`doc/gmid.md`), and nothing else. It writes `design/sky130/sizes.json` and `design/sky130/budgets.md`, whose first section lists every choice with the figure that decided it. `make` runs it before the netlist, the layout and `signoff run`, and CI fails where the files it writes differ from the committed ones. Until this change `sizes.json` held the hand-carried cell of the noise study. That file is kept as `studies/sky130/noise_study/carried_sizes.json`, and the study still reads it.
+
+## How it sizes
+
+Every figure below comes from `gortunesizer/budgets.py`: the cell's operating point solved with the tables' I-V laws, the noise of each device with the kit model's own gamma and flicker, the branch currents, and equation (10) from the large-signal transfer of the input pair, the diodes and the outer pair. No step runs a simulation.
+
+The sizer tries 12 inversion levels and lengths of M3 to M6: L of 1, 1.5 and 2 um, each at gm/ID 18, 16, 14 and 12 at tt and code 8. This is the main design variable of the architecture. For each of them it searches the degeneration voltage D = I5 / gm at code 15. D sets linearity, since both pairs are driven by the same D, and D rises in steps of 50 mV from 0.5 V to the first value that meets every held row. It is then bisected down to a 12.5 mV step. For one pair of knob and D the steps run in the issue's order, twice over, and then Ib1 and R1 once more:
+
+1. **Form and vicm.** The form is the spec's. M1 and M2 sit in wells tied to their sources, so their body factor is 1. vicm is the top of the input window, on a 10 mV step, because the target is vicm = vcm. The window is where tail 1 keeps 60 mV above VDSAT at ss_cold, and M1 keeps 60 mV at ss_hot and ff_hot after half the 150 mV input range is taken off its VSD.
+2. **Ib1 and r.** Ib1 is as large as the supply row allows, at ff_cold and code 15, with the spec's 5 uA allowance for the bias block's amplifier and 1 % below the row. The budget is linear in Ib1, so two points give it. Tail 2 at code 15 is D times the gm target, so r = Ib2 / Ib1 follows.
+3. **R1.** R1 is the length of four segments of 1.41 um that gives gm at code 15 of the target plus 9 % at the slowest corner. M1 is resized at each step of that search to keep the R1 share at 0.76 or more at every corner. M1 takes the shortest length whose gm/gds is 40 or more at tt, 5 fingers to a unit and at most 16 units.
+4. **DAC.** The base B is the largest that gives a span at tt 3 % over the row and gm at code 0 at the fastest corner 5 % under the target. The current at code 15 is held while B moves.
+5. **M3 to M6.** These take the knob's length and gm/ID at one density at mid-tune. The unit counts are the even pair whose ratio lies nearest Ib2 / Ib1 at code 8, with units 4.35 to 7.5 um wide.
+6. **R2.** R2 takes the fewest R1 segments that keep tail 2 30 mV above VDSAT at code 15 at the slow corners.
+7. **The other groups**, by rules whose reasons `gortunesizer/sizer.py` gives:
+   - the tails are 1:16 at L 1 um, at gm/ID 10.5 (PMOS) and 14.5 (NMOS);
+   - the cascodes run at gm/ID 15.5 at L 0.5 um, with an even finger count;
+   - the loads run at gm/ID 8.7 at L 1 um, 8 units to M20;
+   - the CMFB pairs run at gm/ID 20 at L 0.5 um;
+   - MC1 and MC2 sit on the cascode row's finger;
+   - every unit is at least 4.35 um wide, which the layout's seven source and drain tracks need.
+8. **CMFB compensation.** The Miller plates M21 to M24 take the narrowest width that gives the hand two-pole formulas of `doc/cmfb_sky130.md` 65 deg at tt and code 15. That is the row plus 15 deg, and extraction took 5 to 6 deg from the carried cell. Every gm and capacitance of those formulas is read from the tables. The plate capacitance per area is the tables' Cgg of a 4 um pfet in strong inversion at the least VDS.
+
+Each knob then keeps the least D that meets every held row:
+
+| row | what the sizer holds |
+|---|---|
+| supply current | 247.5 uA at most |
+| gm at code 15 | 109 uS at least at every corner |
+| gm at code 0 | 95 uS at most at every corner |
+| span at tt | 1.442 at least |
+| linearity | 0.9 % at most at every corner |
+| bandwidth | hand pole of n3 at ss_hot of 50 MHz or more |
+| stack | M5 and M7 keep 50 mV at every corner and code |
+| R1 share | 0.755 at least |
+
+The sizer then takes the knob with the least input noise at ss_hot. Row noise (45 nV/rtHz) is out of reach in this topology (`doc/noise_study_sky130.md`), so the sizer prints it as unmet with its best figure and the budgets that bind: the supply current, which holds Ib1, and the linearity error, which holds D. A spec that no knob meets stops the sizer with an error naming the row at which the furthest attempt failed. Every row before that one was met in that attempt. A spec, table, kit or corner that is missing, garbled or stale also stops it. Each of these errors has a test in `tests/test_sizer.py`, and the tests check that `sizes.json` and `budgets.md` stay as they were.
+
+### Where the margins come from
+
+Each margin is a gap that the carried cell showed between the budgets and the RC-extracted cell (`tests/test_budgets.py`, and the CI run at 59593d9):
+
+- **gm.** The budgets put gm 4 to 5 % above the schematic's. The carried cell's 107.6 uS at ss_hot and code 15 read 101.65 uS after extraction. The tool's first sized cell, at 7.5 % margin, read 102.2 uS on the schematic at ss_hot, so the margin was raised to 9 %.
+- **Linearity.** The budgets read 0.85 % at ff_cold where the extracted carried cell read 0.76 % at its worst.
+- **Supply current.** The budgets read about 1 % high.
+- **Bandwidth.** The hand pole of n3 lay under the ac bench's bandwidth on both cells: 87 against 118 MHz at tt on the carried schematic, and 73 against 159 MHz on the tool's (`misses:bandwidth_diode_pole`). The sizer therefore holds the hand pole to the row itself. With a factor of 1.2, three knobs met every row: L 1 um at gm/ID 18 and 16, and L 1.5 um at gm/ID 14. The least noise among them was at L 1 um, gm/ID 18: 101.2 nV/rtHz predicted, and 105.2 at ss_hot in a sign-off run of that cell outside the repository. That is more than the carried cell, because the shorter M3 to M6 carry more flicker noise.
+
+## What the tool chose
+
+From `design/sky130/budgets.md` (`gortunesizer size sky130`):
+
+- vicm 0.33 V, the top of the window 0.238 to 0.335 V.
+- Ib1 4.19 uA, with 247.4 uA predicted at ff_cold and code 15.
+- D 0.613 V, with a predicted worst linearity of 0.88 % at ff_cold. r is 1.634 at code 8.
+- R1 is four segments of 5.48 um, 6.16 kOhm at tt, for 109.0 uS at code 15 at ss_hot. The least share is 0.760, at ss_hot.
+- The DAC base is 24 units of 0.214 uA. The span at tt is 1.447, and gm at code 0 is 84.3 uS at ff_cold.
+- M3 to M6 run at L 1.5 um and gm/ID 18: 12 and 20 units of 4.70 um, with a predicted noise of 86.8 nV/rtHz at ss_hot. Four of the 12 knobs met every held row: L 1 um at gm/ID 18 (101.2 nV/rtHz) and 16 (113.4), and L 1.5 um at 18 (86.8) and 14 (103.6).
+- M1 and M2 take L 0.5 um and 16 units of 5 x 5.05 um, at gm/ID 17.3.
+- The Miller plates are 5 x 4.5 / 2 um, for a hand C_c of 155 fF, 66.9 deg by hand.
+
+### Sizes beside the hand-carried cell
+
+| group | hand-carried (noise study) | tool | why the tool differs |
+|---|---|---|---|
+| vicm | 0.30 V | 0.33 V | top of its window; the carried cell kept 88 mV on tail 1 at ss_cold |
+| Ib1, DAC | 4.0 uA; 20 + code units of 0.25 uA | 4.19 uA; 24 + code units of 0.214 uA | Ib1 takes what the supply row leaves; B is the largest that keeps the span and gm at code 0 in their margins |
+| M1, M2 | 8 units of 5 x 5 / 0.35 um | 16 units of 5 x 5.05 / 0.5 um | a share of 0.76 at every corner, where the carried cell had 0.756 at ss_hot; L 0.5 um is the shortest length that gave gm/gds of 40 at tt within 16 units |
+| M3 to M6 | 6 and 10 units of 7.5 / 1.5 um | 12 and 20 units of 4.7 / 1.5 um | the same length, at gm/ID 18 at mid-tune, with the ratio of counts 2 % from Ib2 / Ib1 (carried: 5 %) |
+| R1a, R1b | 4 x 5.9 um | 4 x 5.48 um | gm at code 15 of 109 uS at ss_hot by the budgets |
+| R2 | 2 segments | 2 segments | tail 2 keeps 30 mV at code 15 |
+| M7, M8 | 4 x 5 / 0.5 um | 4 x 5.2 / 0.5 um | gm/ID 15.5 |
+| M9, M10; M19, M20 | 8 units of 4 / 1 um; one each | 8 units of 4.35 / 1 um; one each | gm/ID 8.7, and the 4.35 um least unit |
+| tails | 4 / 1 um units | 4.35 / 1 um units | the least unit width |
+| M13 to M16 | 4 / 0.5 um | 4.55 / 0.5 um | gm/ID 20 |
+| MC1, MC2 | 5 / 0.5 um | 5.2 / 0.5 um | the cascode row's finger |
+| M21 to M24 | 5 x 4 / 2 um | 5 x 4.5 / 2 um | 65 deg by hand from the tables |
+
+## Rows after RC extraction
+
+Both columns come from `signoff run signoff/gm_sky130.toml` on the RC-extracted cell. The carried column is the CI run at 59593d9, the last commit before the sizer, with the hand-carried sizes. The tool column is the run of this change, with the sizes that `gortunesizer size sky130` wrote. Each figure is the worst over the five corners, at the corner named (the span at tt only). The margin is to the limit, as a share of it.
+
+| row | limit | hand-carried | margin | tool | margin |
+|---|---|---|---|---|---|
+| tune_low_end, gm at code 0 | at most 100 uS | 76.36 uS, ff_cold | 23.6 % | 79.71 uS, ff_cold | 20.3 % |
+| tune_high_end, gm at code 15 | at least 100 uS | 101.65 uS, ss_hot | 1.7 % | 103.82 uS, ss_hot | 3.8 % |
+| tune_span | at least 1.4 | 1.496 | 6.9 % | 1.443 | 3.1 % |
+| tune_monotonic | 1 | 1 | | 1 | |
+| linearity, equation (10) | at most 1 % | 0.763 %, ff_hot | 23.7 % | 0.793 %, ff_cold | 20.7 % |
+| noise at 1 MHz | at most 45 nV/rtHz | 95.65, ss_hot | unmet | 90.67, ss_hot | unmet |
+| bandwidth | at least 50 MHz | 94.5 MHz, ss_hot | 89 % | 2034 MHz, ss_hot (see below) | |
+| supply current | at most 250 uA | 244.85 uA, ff_cold | 2.1 % | 241.95 uA, ff_cold | 3.2 % |
+| CMFB phase margin | at least 50 deg | 60.54 deg, ss_hot | 10.5 deg | 60.27 deg, ss_hot | 10.3 deg |
+| cmfb_step_agreement | at most 2 | 1.155, ss_cold | | 1.078, tt | |
+| stretch: CM error | at most 25 mV | 3.26 mV, ss_cold | met | 2.46 mV, ss_cold | met |
+| stretch: PSRR at 1 MHz | at least 40 dB | 49.09 dB, ss_hot | met | 46.99 dB, ss_hot | met |
+| stretch: offset sigma | at most 2 mV | 4.99 mV, tt | missed | 4.32 mV, tt | missed |
+| stretch: dynamic range | at least 60 dB | 54.88 dB, ff_hot | missed | 56.18 dB, ff_hot | missed |
+| stretch: cascade margin | at least 0 mV | -403 mV, ss_cold | missed | -391 mV, ss_cold | missed |
+| cell area | | 12986 um^2 | | 22766 um^2 | |
+
+DRC, LVS, extraction, the layout check and the four planted faults pass on both cells. The tool's cell meets every row that the carried cell meets. It lowers the noise by 5 %, the offset sigma by 13 % and the cascade shortfall by 12 mV, and it raises the dynamic range by 1.3 dB. Against that, it takes 75 % more area (32 more units in M3 to M6, 16 more in M1 and M2) and gives up half the span margin and 2 dB of PSRR.
+
+**Bandwidth on the extracted cell.** |Gm| of the tool's extracted cell at ss_hot falls from its 47.9 uS plateau to 42.4 uS at 63 MHz (-1.1 dB) and to 36.9 uS at 158 MHz (-2.3 dB). From 250 MHz to 1 GHz it stays between 35.1 and 35.6 uS, 73 to 74 % of the plateau and just above the -3 dB level, and the -3 dB point comes only at 2.03 GHz. These points are from `ac_curve.txt` of the ac bench in the sign-off run. On the schematic the same bench reads 126 MHz at ss_hot (`python3 -m gortunesizer.simulate sky130 benches/sky130/ac.sp --corner ss_hot`). In both, |Gm| is within 3 dB of its plateau at 50 MHz, so the row is met. The figure on the extracted cell stands for that step in the curve, not for a pole. This change also moved the bench's sweep from 1 GHz to 10 GHz, because the tool's first sized cell at L 1 um stayed above -3 dB up to 1 GHz at three corners and gave no figure.
+
+## What stays open
+
+- Row noise is unmet on both cells; the tool's cell lowers it (the table above).
+- The bias block and the SG13G2 cell are not sized yet: `sizer:sizing` in `signoff/pending`.
+- The predictions with their equations, the check against ngspice and the invariants come with the next issue.
+- The D search rises in 50 mV steps, so a knob that meets every row only between two steps is passed over. For eight of the 12 knobs no D met every held row. Most of their attempts failed on an empty input window or on gm at code 15 (the list in `budgets.md`).
+- The choice of knob rests on the predicted noise. For the chosen cell the prediction, 86.8 nV/rtHz at ss_hot, lies 1.7 % under the schematic's 88.3 (`python3 -m gortunesizer.simulate sky130 benches/sky130/noise.sp --corner ss_hot`) and 4.3 % under the extracted cell's 90.7. Knobs whose predictions lie closer than that are not told apart.
