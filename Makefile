@@ -24,11 +24,12 @@ $(VENV)/installed: pyproject.toml
 	    cp pyproject.toml $@; fi
 
 # SIZING
-# every run sizes the cell again from specs/$(KIT).toml and the gm/ID tables of its kit; sizes.json and
-# budgets.md are rewritten only where they change
+# every run sizes the cell again from specs/$(KIT).toml and the gm/ID tables of its kit and predicts its
+# figures; sizes.json, budgets.md and predicted.md are rewritten only where they change
 size: venv
 	$(PYTHON) -m gortunesizer.gmid $(KIT)
 	$(VENV)/bin/gortunesizer size $(KIT)
+	$(VENV)/bin/gortunesizer predict $(KIT)
 
 # NETLIST AND LAYOUT
 netlist: design/$(KIT)/gm_cell.spice design/$(KIT)/nodeset.spice

@@ -28,12 +28,12 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
      - The supply current passes 250 uA at ff_cold and code 15.
      - high
      - Fixed for the cell with its bias stand-in. The mirrors into the cell run at 1:16. The sizer spends the supply row on Ib1 at ff_cold and code 15, holding the spec's 5 uA allowance for the bias block's amplifier and 1 % below the row: 247.4 uA by the budgets (``design/sky130/budgets.md``) and 241.9 uA on the RC-extracted cell, which leaves 8.1 uA for that amplifier.
-     - tune.idd_max_ua at ff_cold (241.9 uA), ``tests/test_tune.py`` (the branches add up to the vdd current), and ``tests/test_budgets.py`` (the sizer's branch table against the schematic at ff_cold, code 15)
+     - tune.idd_max_ua at ff_cold (241.9 uA), ``tests/test_tune.py`` (the branches add up to the vdd current), and ``tests/test_budgets.py::test_branch_currents_against_the_schematic`` (the sizer's branch table against the schematic at ff_cold, code 15), and the supply row of ``gortunesizer check sky130`` (``tests/test_invariants.py::test_prediction_check_passes``)
    * - DR-4
      - R1 is only part of the degeneration, so r1_halved is caught at one corner only.
      - high
-     - Fixed. The sizer sizes M1 for an R1 share of 0.76 or more at every corner and code 15, and prints the margin by which the r1_halved fault fails row 1: by the budgets the share is 0.760 at ss_hot and up to 0.790 at ff_cold, and gm at code 0 with R1 halved is 22.4 uS over the target at ss_hot, the least (``design/sky130/budgets.md``). The hand-carried cell had 0.756 at ss_hot. The r1_halved patch halves R1a and R1b only. The 1/R1 invariant test is open with the predictor.
-     - the r1_halved fault, caught at all five corners (on the first cut, gm at code 0 from 108.9 uS at ss_hot to 128.8 uS at ff_cold on the RC-extracted cell; on the carried cell from 109.0 uS at ss_hot to 125.0 uS at ff_cold), and ``tests/test_tune.py`` (R1 share at ss_hot and ff_hot, ``tests/cases/branch_currents.sp`` at code 0)
+     - Fixed. The sizer sizes M1 for an R1 share of 0.76 or more at every corner and code 15, and prints the margin by which the r1_halved fault fails row 1: by the budgets the share is 0.760 at ss_hot and up to 0.790 at ff_cold, and gm at code 0 with R1 halved is 22.4 uS over the target at ss_hot, the least (``design/sky130/budgets.md``). The hand-carried cell had 0.756 at ss_hot. The r1_halved patch halves R1a and R1b only. With R1a and R1b doubled, gm at code 8 at tt falls to 0.579 of itself on the schematic, within 5 % of the 0.563 that equation (1) with its 2/gm1 term gives. The literal 0.5 is missed, and ``misses:r1_literal_half`` lists it.
+     - the r1_halved fault, caught at all five corners (on the first cut, gm at code 0 from 108.9 uS at ss_hot to 128.8 uS at ff_cold on the RC-extracted cell; on the carried cell from 109.0 uS at ss_hot to 125.0 uS at ff_cold), and ``tests/test_tune.py`` (R1 share at ss_hot and ff_hot, ``tests/cases/branch_currents.sp`` at code 0), and ``tests/test_invariants.py::test_gm_follows_equation_1_when_r1_doubles``
    * - DR-5
      - Holding each output at vcm opens the CMFB loop, so idd and the common-mode error read false.
      - high
@@ -42,13 +42,13 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
    * - DR-6
      - An inverted gain ratio escapes where Ib2 equals Ib1 at mid-tune.
      - medium
-     - Open. The predictor is not built yet, and its fault stays pending.
-     - open: the sizer step of the plan
+     - Fixed. ``gortunesizer check sky130`` holds predicted gm at codes 0, 8 and 15 at tt against the tune bench, each within 15 % on its own, apart from the six rows. The ``gain_ratio_inverted`` patch makes the predictor take gm3 / gm5. In the fault run and in ``tests/test_predict.py`` the check then fails on the gm-at-codes item for all three codes, and on the tuning range as well.
+     - the gain_ratio_inverted fault (``signoff/gm_sky130.toml``), and ``tests/test_predict.py::test_inverted_gain_ratio_is_caught``
    * - DR-7
      - AC gm taken from the load capacitors misses the DC gm.
      - medium
      - Fixed. The ac bench takes gm_ac_us at 1 kHz through the differential short, then opens the short and takes only the shape of the curve from the load capacitors. gm_ac_us and gm_dc_us agree within 0.001 % at every corner (92.724 against 92.725 uS at tt), while the plateau of the load-capacitor curve reads 75.3 uS.
-     - the ac and dc benches
+     - the ac and dc benches, and ``tests/test_invariants.py::test_ac_gm_equals_dc_gm`` (within 2 % at tt and ss_hot)
    * - DR-8
      - CI may run past its time on 2 cores.
      - medium
@@ -58,7 +58,7 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
      - Weak-inversion formulas understate D, the tuning law and the top current.
      - medium
      - In part. The tuning law is taken from simulation, and gm at code 8 is held against equation (6) with a window for 1/gm1 and moderate inversion. The budgets (``gortunesizer/budgets.py``) take gm, equation (10) and the branch currents from the gm/ID tables' own I-V laws rather than from weak-inversion formulas. On the carried cell's schematic they land 4.2 % above the dc bench on gm(0) at tt and ff_cold, 8 % and 12 % above it on the error of equation (10), and within 1 % of the supply current at ff_cold and code 15. ``gortunesizer size`` chooses D as the least that keeps the worst predicted linearity under 0.9 %, and the DAC base from the span at tt and the spread of gm at code 0 over corners (``doc/sizer.md``).
-     - ``tests/test_tune.py`` (gm at code 8 is 0.77 of equation (6) at tt), ``tests/test_budgets.py``
+     - ``tests/test_tune.py`` (gm at code 8 is 0.77 of equation (6) at tt), ``tests/test_budgets.py``, and ``tests/test_invariants.py::test_prediction_check_passes`` (gm at codes 0, 8 and 15 and the span against the tune bench)
    * - DR-10
      - No release could be cut under the pending rule.
      - medium

@@ -50,7 +50,12 @@ if length(shorted) = 48
   end
   let idd_max_ua = idd[15] * 1e6
   let vocm_err_mv = vecmax(abs(vocm - vcm_c)) * 1e3
+  * gm at the three codes that gortunesizer check holds against the predictions
+  let gm_code0_us = gm[0] * 1e6
+  let gm_code8_us = gm[8] * 1e6
+  let gm_code15_us = gm[15] * 1e6
   print gm_min_us gm_max_us gm_ratio gm_monotonic idd_max_ua vocm_err_mv
+  print gm_code0_us gm_code8_us gm_code15_us
 else
   echo tune: the sweep did not give 16 codes at 3 inputs and prints no figure
 end

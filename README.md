@@ -25,6 +25,8 @@ The project also needs these tools on the PATH, which the set-up does not instal
 |---|---|---|
 | gm/ID tables | `make tables`, which runs `python3 -m gortunesizer.gmid sky130 sg13g2` (every corner, one model load each, in parallel; also run by `make test`) | `build/gmid/KIT/CORNER.npz`, see `doc/gmid.md` |
 | sizes | `gortunesizer size sky130 [--spec FILE] [--jobs N] [--dry-run]`, also `make size` (reads only `specs/sky130.toml` and the gm/ID tables; prints each choice with the figure that decided it, see `doc/sizer.md`) | `design/sky130/sizes.json`, and `design/sky130/budgets.md` with the choices |
+| predictions | `gortunesizer predict sky130`, also run by `make size` (every figure from the sizes and the gm/ID tables, with its equation of the bipolar paper and its corner; no simulation) | `design/sky130/predicted.md` |
+| prediction check | `gortunesizer check sky130 [--jobs N]` (the benches on the schematic netlist at tt and at each row's binding corner, predicted against simulated; fails when fewer than five of the six binding rows, or gm at any of codes 0, 8 and 15 at tt, lie within 15 %) | a table and `check: PASS` or `check: FAIL: ...` |
 | budgets of a sizes file | `python3 -m gortunesizer.budgets sky130 [--sizes FILE]` (the cell's operating point from the gm/ID tables alone: noise at ss_hot, supply current at ff_cold, headroom at ss_cold, R1 share and the halved R1; printed only) | the budget sections of `budgets.md` |
 | netlist | `python3 -m gortunesizer.netlist sky130` | `design/sky130/gm_cell.spice`, `design/sky130/operating.spice` |
 | starting guesses | `python3 -m gortunesizer.nodeset sky130` (one operating point of the schematic at tt, code 8) | `design/sky130/nodeset.spice` |
@@ -58,7 +60,7 @@ Each bench drives the inputs at vicm through `Ep` and `En` from one source `Vid`
 
 | bench | figures | how |
 |---|---|---|
-| `tune.sp` | gm_min_us, gm_max_us, gm_ratio, gm_monotonic, idd_max_ua, vocm_err_mv | one DC sweep of the code current and v_id = -10, 0, +10 mV, through the differential short |
+| `tune.sp` | gm_min_us, gm_max_us, gm_ratio, gm_monotonic, idd_max_ua, vocm_err_mv, and gm_code0_us, gm_code8_us, gm_code15_us for the prediction check | one DC sweep of the code current and v_id = -10, 0, +10 mV, through the differential short |
 | `dc.sp` | lin_err_pct, gm_dc_us | gm(0) from +-1 mV, equation (10) over 5 mV to 150 mV of \|v_id\| at code 8, with the current at v_id = 0 taken out of the numerator |
 | `ac.sp` | gm_ac_us, bw_mhz | gm_ac at 1 kHz through the short (1 mOhm), then the short opened to 1 TOhm and \|Gm\| = \|i(Cp) - i(Cn)\| / 2 with 0.5 pF per output; bw_mhz is the first -3 dB point above the plateau (largest \|Gm\| from 100 kHz to 10 MHz) |
 | `noise.sp` | vn_1mhz_nv | `.noise` on i_out through the short, input-referred to Vid, flicker included |

@@ -104,10 +104,31 @@ DRC, LVS, extraction, the layout check and the four planted faults pass on both 
 
 **Bandwidth on the extracted cell.** |Gm| of the tool's extracted cell at ss_hot falls from its 47.9 uS plateau to 42.4 uS at 63 MHz (-1.1 dB) and to 36.9 uS at 158 MHz (-2.3 dB). From 250 MHz to 1 GHz it stays between 35.1 and 35.6 uS, 73 to 74 % of the plateau and just above the -3 dB level, and the -3 dB point comes only at 2.03 GHz. These points are from `ac_curve.txt` of the ac bench in the sign-off run. On the schematic the same bench reads 126 MHz at ss_hot (`python3 -m gortunesizer.simulate sky130 benches/sky130/ac.sp --corner ss_hot`). In both, |Gm| is within 3 dB of its plateau at 50 MHz, so the row is met. The figure on the extracted cell stands for that step in the curve, not for a pole. This change also moved the bench's sweep from 1 GHz to 10 GHz, because the tool's first sized cell at L 1 um stayed above -3 dB up to 1 GHz at three corners and gave no figure.
 
+## Predicted against simulated
+
+`gortunesizer predict sky130` writes `design/sky130/predicted.md`. Each figure there comes from the sizes and the tables alone and names its equation and its corner. `gortunesizer check sky130` runs the project's benches on the schematic netlist at tt and at the corner where each prediction binds, and holds each prediction against ngspice:
+
+| row | figure | corner | predicted | simulated | error |
+|---|---|---|---|---|---|
+| gm at codes | gm at code 0 | tt | 79.93 uS | 78.07 uS | +2.4 % |
+| gm at codes | gm at code 8 | tt | 100.3 uS | 97.61 uS | +2.8 % |
+| gm at codes | gm at code 15 | tt | 115.6 uS | 113.0 uS | +2.3 % |
+| tuning range | gm at code 0 | ff_cold | 84.26 uS | 82.39 uS | +2.3 % |
+| tuning range | gm at code 15 | ss_hot | 109.0 uS | 107.0 uS | +1.9 % |
+| tuning range | span | tt | 1.447 | 1.448 | -0.1 % |
+| linearity | equation (10) error | ff_cold | 0.884 % | 0.888 % | -0.5 % |
+| noise | input noise at 1 MHz | ss_hot | 86.84 nV/rtHz | 88.29 nV/rtHz | -1.6 % |
+| bandwidth | -3 dB bandwidth | ss_hot | 62.62 MHz | 126.4 MHz | -50.5 %, miss |
+| supply current | at code 15 | ff_cold | 242.4 uA | 241.6 uA | +0.3 % |
+| CMFB phase margin | phase margin | ss_cold | 67.13 deg | 67.59 deg | -0.7 % |
+
+Five of the six rows lie within 15 %, and so does gm at each of the three codes, so the check passes (`tests/test_invariants.py::test_prediction_check_passes`). The miss is the bandwidth. The predictor takes the pole of n3 from gm3 and the gate capacitances of the tables, and the ac bench reads twice that. The same gap stands as `misses:bandwidth_diode_pole`, where the hand sum of n3 from the schematic's own operating point falls short by about the same factor (2.18 at tt). That points at what a single pole of n3 leaves out rather than at the tables, but the cause is not found yet. The dynamic range of equation (12) is predicted as 56.5 dB at ff_hot, from 220 mV rms at 1 % THD over 332 uV rms. The sign-off run of the extracted cell read 56.2 dB at ff_hot (221 mV rms over 343 uV rms). It is not one of the six rows.
+
+Under the planted fault `tests/faults/gain_ratio_inverted.patch`, the predictor takes gm3 / gm5 in place of gm5 / gm3. The check then finds gm at all three codes off by more than 15 %, and the tuning range row as well. It exits with `check: FAIL: gm at codes`, in the fault run of `signoff run` and in `tests/test_predict.py`.
+
 ## What stays open
 
 - Row noise is unmet on both cells; the tool's cell lowers it (the table above).
 - The bias block and the SG13G2 cell are not sized yet: `sizer:sizing` in `signoff/pending`.
-- The predictions with their equations, the check against ngspice and the invariants come with the next issue.
 - The D search rises in 50 mV steps, so a knob that meets every row only between two steps is passed over. For eight of the 12 knobs no D met every held row. Most of their attempts failed on an empty input window or on gm at code 15 (the list in `budgets.md`).
 - The choice of knob rests on the predicted noise. For the chosen cell the prediction, 86.8 nV/rtHz at ss_hot, lies 1.7 % under the schematic's 88.3 (`python3 -m gortunesizer.simulate sky130 benches/sky130/noise.sp --corner ss_hot`) and 4.3 % under the extracted cell's 90.7. Knobs whose predictions lie closer than that are not told apart.
