@@ -172,8 +172,8 @@ def report(kit, figures):
              "do not edit -->", "", f"# Predicted figures of gm_cell on {kit}", "",
              "Equations of *Tunable bipolar OTA and OTA-C filter* in the cell's terms: (1) gm_L = 1 / (R1 + 2/gm1) "
              "with R1 = R1a + R1b; (5) gm = gm_L gm5 / gm3; (6) gm = (1 / R1)(I5 / I0); (10) the linearity error; "
-             "(12) DR = 20 log(V_max / v_n). Every figure comes from the sizes and the gm/ID tables; none is "
-             "simulated.", "", "| figure | corner | predicted | equation |", "|---|---|---|---|"]
+             "(12) DR = 20 log(V_max / v_n). M1 and M2 sit in wells tied to their sources, so the body factor "
+             "of equation (1) is 1. Every figure comes from the sizes and the gm/ID tables; none is simulated.", "", "| figure | corner | predicted | equation |", "|---|---|---|---|"]
     for name, figure in figures.items():
         lines.append(f"| {name} | {figure['corner']} | {figure['value']:.4g} {figure['unit']} | {figure['equation']} |")
     return "\n".join(lines) + "\n"
