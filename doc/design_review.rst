@@ -22,13 +22,13 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
    * - DR-2
      - The noise row is not closed by strong inversion and area of M3 to M6.
      - high
-     - Studied, not closed. ``doc/noise_study_sky130.md`` records the inversion level of M3 to M6, their equal source degeneration, the series form, the level shift and further ideas. The cell that ``gortunesizer size`` sized gives 78.6 to 90.7 nV/rtHz on the RC-extracted cell, worst at ss_hot, and the hand-carried cell gave 82.2 to 95.6 (104.4 to 118.8 before it). The sizer takes the least predicted noise among the levels and lengths of M3 to M6 that meet every other row. The best schematic figure, 41.5 nV/rtHz at ss_hot, came with source degeneration and missed the top of the tuning range and the linearity row. The row stays in ``signoff/pending``, and ``doc/noise_sky130.md`` gives the split by device.
+     - Studied, not closed. ``doc/noise_study_sky130.md`` records the inversion level of M3 to M6, their equal source degeneration, the series form, the level shift and further ideas. The cell that ``gortunesizer size`` sized gives 78.6 to 90.7 nV/rtHz on the RC-extracted cell (CI run at 2bf5788), worst at ss_hot, and the hand-carried cell gave 82.2 to 95.6 (104.4 to 118.8 before it). The sizer takes the least predicted noise among the levels and lengths of M3 to M6 that meet every other row. The best schematic figure, 41.5 nV/rtHz at ss_hot, came with source degeneration and missed the top of the tuning range and the linearity row. The row stays in ``signoff/pending``, and ``doc/noise_sky130.md`` gives the split by device.
      - the noise bench at ss_hot, and ``python3 studies/sky130/noise_study/run_study.py``
    * - DR-3
      - The supply current passes 250 uA at ff_cold and code 15.
      - high
-     - Fixed for the cell with its bias stand-in. The mirrors into the cell run at 1:16. The sizer spends the supply row on Ib1 at ff_cold and code 15, holding the spec's 5 uA allowance for the bias block's amplifier and 1 % below the row: 247.4 uA by the budgets (``design/sky130/budgets.md``) and 241.9 uA on the RC-extracted cell, which leaves 8.1 uA for that amplifier.
-     - tune.idd_max_ua at ff_cold (241.9 uA), ``tests/test_tune.py`` (the branches add up to the vdd current), and ``tests/test_budgets.py::test_branch_currents_against_the_schematic`` (the sizer's branch table against the schematic at ff_cold, code 15), and the supply row of ``gortunesizer check sky130`` (``tests/test_invariants.py::test_prediction_check_passes``)
+     - Fixed for the cell with its bias stand-in. The mirrors into the cell run at 1:16. The sizer spends the supply row on Ib1 at ff_cold and code 15, holding the spec's 5 uA allowance for the bias block's amplifier and 1 % below the row: 247.4 uA by the budgets (``design/sky130/budgets.md``) and 241.9 uA on the RC-extracted cell (CI run at 2bf5788), which leaves 8.1 uA for that amplifier.
+     - tune.idd_max_ua at ff_cold (241.9 uA, CI run at 2bf5788), ``tests/test_tune.py`` (the branches add up to the vdd current), and ``tests/test_budgets.py::test_branch_currents_against_the_schematic`` (the sizer's branch table against the schematic at ff_cold, code 15), and the supply row of ``gortunesizer check sky130`` (``tests/test_invariants.py::test_prediction_check_passes``)
    * - DR-4
      - R1 is only part of the degeneration, so r1_halved is caught at one corner only.
      - high

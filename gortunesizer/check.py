@@ -7,7 +7,6 @@ codes 0, 8 and 15 at tt is each within on its own (the gm-at-codes item of the a
 
 import concurrent.futures
 import os
-from pathlib import Path
 
 from . import predict as predictor
 from .corners import ROOT

@@ -61,7 +61,7 @@ def main(argv=None):
     sizing = commands.add_parser("size", help="size gm_cell from specs/KIT.toml and the gm/ID tables")
     sizing.add_argument("kit")
     sizing.add_argument("--spec", help="spec file (default: specs/KIT.toml)")
-    sizing.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1),
+    sizing.add_argument("--jobs", type=int, default=min(8, len(os.sched_getaffinity(0))),
                         help="worker processes, one inversion level and length of M3 to M6 each")
     sizing.add_argument("--dry-run", action="store_true", help="print the choices and write nothing")
     predicting = commands.add_parser("predict", help="write design/KIT/predicted.md from the sizes and the tables")
@@ -73,9 +73,6 @@ def main(argv=None):
     if getattr(args, "jobs", None) is not None and args.jobs < 1:
         parser.error("--jobs must be 1 or more")
     try:
-        if args.kit not in predictor.budgets.MODELS and args.command != "size":
-            raise predictor.PredictError(f"kit '{args.kit}': gm_cell is sized and predicted on "
-                                         f"{', '.join(predictor.budgets.MODELS)} only")
         return {"size": size, "predict": predict_command, "check": check_command}[args.command](args)
     except ERRORS as error:
         print(f"error: {error}", file=sys.stderr)

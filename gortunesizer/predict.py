@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import budgets, gmid, sizer
+from . import budgets, sizer
 from .corners import ROOT
 from .sizes import load as load_sizes
 from .spec import load as load_spec
@@ -102,6 +102,8 @@ def poles(spec, sizes, corner, code=8):
 # ALL FIGURES
 def predict(kit, sizes_path=None):
     """Every predicted figure: name -> value, unit, corner, equation."""
+    if kit not in budgets.MODELS:
+        raise PredictError(f"kit '{kit}': gm_cell is sized and predicted on {', '.join(budgets.MODELS)} only")
     sizes_path = Path(sizes_path or ROOT / f"design/{kit}/sizes.json")
     sizes = load_sizes(sizes_path, kit)
     spec = load_spec(kit)
@@ -181,10 +183,9 @@ def report(kit, figures):
 
 def write(kit, figures):
     path = ROOT / f"design/{kit}/predicted.md"
-    text = report(kit, figures)
-    if not path.exists() or path.read_text() != text:
-        part = path.with_suffix(".md.part")
-        part.write_text(text)
-        part.replace(path)
-        return True
-    return False
+    part = path.with_suffix(".md.part")
+    try:
+        part.write_text(report(kit, figures))
+        return sizer.replace_if_changed(part, path)
+    finally:
+        part.unlink(missing_ok=True)

@@ -12,9 +12,9 @@ import os
 from pathlib import Path
 
 from . import budgets, cmfb_hand, gmid
-from .corners import ROOT, KitError
+from .corners import ROOT
 from .sizes import RESISTORS, TRANSISTORS, check as check_sizes
-from .spec import SpecError, load as load_spec, path_of
+from .spec import load as load_spec, path_of
 
 # MARGINS, each the gap between a budget and the RC-extracted cell that the carried cell showed
 # (tests/test_budgets.py and the CI run of the carried cell; doc/sizer.md gives the figures)
@@ -239,7 +239,7 @@ def _core(spec, p, figures):
     figures["ratio_8"] = ratio
 
 
-def _currents(spec, p):
+def _currents(spec, p, figures=None):
     """i0 at code 15 at every corner: Ib1 follows vref over Rb, so it moves with the corner."""
     sizes = assemble(spec, p)
     return {corner: _op(spec, sizes, corner, 15)["i0"] for corner in CORNERS}
@@ -320,6 +320,9 @@ def _r1(spec, p, figures, currents):
     # the 0.01 um step rounds gm; keep the longest length that clears the target at every corner
     while least < target:
         p["r1_l"] = _round(p["r1_l"] - 0.01, 0.01)
+        if p["r1_l"] < 1.0:
+            raise Infeasible("tune_high_end", f"gm at code 15 reaches only {least * 1e6:.1f} uS at {slowest} "
+                             "with R1 at its shortest segment")
         placed = _input(spec, p, figures, currents)
         slowest, least = _gm15(spec, assemble(spec, p))
     p["slowest"] = slowest
@@ -432,7 +435,7 @@ def _plates(spec, p, figures):
             p["plate_w"] = width
             figures["cmfb"] = hand
             return
-    raise Infeasible("cmfb_phase_margin", f"no plate width up to 20 um gives {need:g} deg by hand")
+    raise Infeasible("cmfb_phase_margin", f"no plate width up to 20 um gives {need:g} deg in the two-pole formulas")
 
 
 def cmfb_loop(spec, sizes, corner, code, point=None):
@@ -539,14 +542,14 @@ def _passes(spec, p, d_volts, i5_top):
     for loop in range(PASSES):
         step(1, _ib1)
         step(1, _core)
-        currents = step(2, lambda *_: _currents(spec, p))
+        currents = step(2, _currents)
         step(2, _r1, currents)
         step(3, _r2)
         step(4, _window)
         step(5, _base)
     step(1, _ib1)
     step(1, _core)
-    step(2, _r1, _currents(spec, p))
+    step(2, _r1, step(2, _currents))
     if not figures["placed"]:
         raise Infeasible("tune_low_end", f"no length of M1 keeps the R1 share at {SHARE:g} with gm/gds of "
                          f"{INPUT_GAIN:g} (design review DR-4)", 6)
@@ -561,7 +564,6 @@ def _passes(spec, p, d_volts, i5_top):
 
 def _evaluate(spec, sizes, figures):
     """The rows the sizer holds, from the budgets."""
-    kit = spec["kit"]
     figures["lin_corner"], figures["lin_pct"] = _linearity(spec, sizes)
     figures["bandwidth_mhz"] = bandwidth(spec, sizes) / 1e6
     figures["stack_margin"], figures["stack_where"] = _stack(spec, sizes)
@@ -794,6 +796,15 @@ def render(sizes):
     return "\n".join(lines + ["}", ""])
 
 
+def replace_if_changed(part, final):
+    """Moves a written part over its file, unless the file already holds the same text: a file that would
+    not change is left alone, so that make keeps what was built from it."""
+    if final.exists() and final.read_bytes() == part.read_bytes():
+        return False
+    os.replace(part, final)
+    return True
+
+
 def write(kit, sizes, lines):
     """sizes.json and budgets.md, each written whole or not at all."""
     check_sizes(json.loads(json.dumps(sizes)), kit, "sizes")
@@ -802,14 +813,8 @@ def write(kit, sizes, lines):
     try:
         temporary.write_text(render(sizes))
         report_part.write_text(budgets.report(kit, temporary, choices=lines))
-        # a file that would not change is left alone, so that make keeps what was built from it
-        changed = []
-        for part, name in ((temporary, "sizes.json"), (report_part, "budgets.md")):
-            final = folder / name
-            if not final.exists() or final.read_bytes() != part.read_bytes():
-                os.replace(part, final)
-                changed.append(name)
-        return changed
+        return [name for part, name in ((temporary, "sizes.json"), (report_part, "budgets.md"))
+                if replace_if_changed(part, folder / name)]
     finally:
         for part in (temporary, report_part):
             part.unlink(missing_ok=True)

@@ -1,7 +1,6 @@
 """The four invariants of the architecture (The sizing tool, Invariants), on the cell that gortunesizer size wrote."""
 
 import copy
-import json
 from pathlib import Path
 
 import pytest

@@ -42,10 +42,10 @@ The sizer then takes the knob with the least input noise at ss_hot. Row noise (4
 
 Each margin is a gap that the carried cell showed between the budgets and the RC-extracted cell (`tests/test_budgets.py`, and the CI run at 59593d9):
 
-- **gm.** The budgets put gm 4 to 5 % above the schematic's. The carried cell's 107.6 uS at ss_hot and code 15 read 101.65 uS after extraction. The tool's first sized cell, at 7.5 % margin, read 102.2 uS on the schematic at ss_hot, so the margin was raised to 9 %.
+- **gm.** The budgets put gm 4 to 5 % above the schematic's. The carried cell's 107.6 uS at ss_hot and code 15 read 101.65 uS after extraction. The tool's first sized cell, at 7.5 % margin, read 102.2 uS on the schematic at ss_hot (the tune bench at ss_hot on that cell's netlist, in a copy of the tree outside the repository), so the margin was raised to 9 %.
 - **Linearity.** The budgets read 0.85 % at ff_cold where the extracted carried cell read 0.76 % at its worst.
 - **Supply current.** The budgets read about 1 % high.
-- **Bandwidth.** The hand pole of n3 lay under the ac bench's bandwidth on both cells: 87 against 118 MHz at tt on the carried schematic, and 73 against 159 MHz on the tool's (`misses:bandwidth_diode_pole`). The sizer therefore holds the hand pole to the row itself. With a factor of 1.2, three knobs met every row: L 1 um at gm/ID 18 and 16, and L 1.5 um at gm/ID 14. The least noise among them was at L 1 um, gm/ID 18: 101.2 nV/rtHz predicted, and 105.2 at ss_hot in a sign-off run of that cell outside the repository. That is more than the carried cell, because the shorter M3 to M6 carry more flicker noise.
+- **Bandwidth.** The hand pole of n3 lay under the ac bench's bandwidth on both cells: 87 against 118 MHz at tt on the carried schematic, and 73 against 159 MHz on the tool's (`tests/test_benches.py::test_bandwidth_against_diode_pole`, `misses:bandwidth_diode_pole`). The sizer therefore holds the hand pole to the row itself. With a factor of 1.2, three knobs met every row: L 1 um at gm/ID 18 and 16, and L 1.5 um at gm/ID 14. The least noise among them was at L 1 um, gm/ID 18: 101.2 nV/rtHz predicted, and 105.2 at ss_hot in a sign-off run of that cell outside the repository. That is more than the carried cell, because the shorter M3 to M6 carry more flicker noise.
 
 ## What the tool chose
 
@@ -58,7 +58,7 @@ From `design/sky130/budgets.md` (`gortunesizer size sky130`):
 - The DAC base is 24 units of 0.214 uA. The span at tt is 1.447, and gm at code 0 is 84.3 uS at ff_cold.
 - M3 to M6 run at L 1.5 um and gm/ID 18: 12 and 20 units of 4.70 um, with a predicted noise of 86.8 nV/rtHz at ss_hot. Four of the 12 knobs met every held row: L 1 um at gm/ID 18 (101.2 nV/rtHz) and 16 (113.4), and L 1.5 um at 18 (86.8) and 14 (103.6).
 - M1 and M2 take L 0.5 um and 16 units of 5 x 5.05 um, at gm/ID 17.3.
-- The Miller plates are 5 x 4.5 / 2 um, for a hand C_c of 155 fF, 66.9 deg by hand.
+- The Miller plates are 5 x 4.5 / 2 um, for a C_c of 155 fF and 66.9 deg in the two-pole formulas, with their figures from the tables (tt, code 15).
 
 ### Sizes beside the hand-carried cell
 
@@ -75,11 +75,11 @@ From `design/sky130/budgets.md` (`gortunesizer size sky130`):
 | tails | 4 / 1 um units | 4.35 / 1 um units | the least unit width |
 | M13 to M16 | 4 / 0.5 um | 4.55 / 0.5 um | gm/ID 20 |
 | MC1, MC2 | 5 / 0.5 um | 5.2 / 0.5 um | the cascode row's finger |
-| M21 to M24 | 5 x 4 / 2 um | 5 x 4.5 / 2 um | 65 deg by hand from the tables |
+| M21 to M24 | 5 x 4 / 2 um | 5 x 4.5 / 2 um | 65 deg in the two-pole formulas, figures from the tables |
 
 ## Rows after RC extraction
 
-Both columns come from `signoff run signoff/gm_sky130.toml` on the RC-extracted cell. The carried column is the CI run at 59593d9, the last commit before the sizer, with the hand-carried sizes. The tool column is the run of this change, with the sizes that `gortunesizer size sky130` wrote. Each figure is the worst over the five corners, at the corner named (the span at tt only). The margin is to the limit, as a share of it.
+Both columns come from `signoff run signoff/gm_sky130.toml` on the RC-extracted cell. The carried column is the CI run at 59593d9, the last commit before the sizer, with the hand-carried sizes. The tool column is the CI run at 3994d78, with the sizes that `gortunesizer size sky130` wrote; the CI run at 2bf5788 gave the same figures. Each figure is the worst over the five corners, at the corner named (the span at tt only). The margin is to the limit, as a share of it.
 
 | row | limit | hand-carried | margin | tool | margin |
 |---|---|---|---|---|---|
@@ -102,7 +102,7 @@ Both columns come from `signoff run signoff/gm_sky130.toml` on the RC-extracted 
 
 DRC, LVS, extraction, the layout check and the four planted faults pass on both cells. The tool's cell meets every row that the carried cell meets. It lowers the noise by 5 %, the offset sigma by 13 % and the cascade shortfall by 12 mV, and it raises the dynamic range by 1.3 dB. Against that, it takes 75 % more area (32 more units in M3 to M6, 16 more in M1 and M2) and gives up half the span margin and 2 dB of PSRR.
 
-**Bandwidth on the extracted cell.** |Gm| of the tool's extracted cell at ss_hot falls from its 47.9 uS plateau to 42.4 uS at 63 MHz (-1.1 dB) and to 36.9 uS at 158 MHz (-2.3 dB). From 250 MHz to 1 GHz it stays between 35.1 and 35.6 uS, 73 to 74 % of the plateau and just above the -3 dB level, and the -3 dB point comes only at 2.03 GHz. These points are from `ac_curve.txt` of the ac bench in the sign-off run. On the schematic the same bench reads 126 MHz at ss_hot (`python3 -m gortunesizer.simulate sky130 benches/sky130/ac.sp --corner ss_hot`). In both, |Gm| is within 3 dB of its plateau at 50 MHz, so the row is met. The figure on the extracted cell stands for that step in the curve, not for a pole. This change also moved the bench's sweep from 1 GHz to 10 GHz, because the tool's first sized cell at L 1 um stayed above -3 dB up to 1 GHz at three corners and gave no figure.
+**Bandwidth on the extracted cell.** |Gm| of the tool's extracted cell at ss_hot falls from its 47.9 uS plateau to 42.4 uS at 63 MHz (-1.1 dB) and to 36.9 uS at 158 MHz (-2.3 dB). From 250 MHz to 1 GHz it stays between 35.1 and 35.6 uS, 73 to 74 % of the plateau and just above the -3 dB level, and the -3 dB point comes only at 2.03 GHz. These points are from `ac_curve.txt` of the ac bench in a `signoff run signoff/gm_sky130.toml` of these sizes in a copy of the tree, whose bandwidth figure (2033.9 MHz at ss_hot) equals that of the CI runs at 3994d78 and 2bf5788. On the schematic the same bench reads 126 MHz at ss_hot (`python3 -m gortunesizer.simulate sky130 benches/sky130/ac.sp --corner ss_hot`). In both, |Gm| is within 3 dB of its plateau at 50 MHz, so the row is met. The figure on the extracted cell stands for that step in the curve, not for a pole. This change also moved the bench's sweep from 1 GHz to 10 GHz, because the tool's first sized cell at L 1 um stayed above -3 dB up to 1 GHz at three corners and gave no figure.
 
 ## Predicted against simulated
 
