@@ -20,14 +20,35 @@ LAYERS = {
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
 }
 LABELS = [(70, 5), (70, 20)]
-NEEDED_PINS = ["inp", "inn", "outp", "outn", "cmfb_i", "vdd", "vss"]
+NEEDED_PINS = ["inp", "inn", "outp", "outn", "vcm", "cmfb_o", "cmfb_i", "ib1", "ib2", "ibc", "vdd", "vss"]
 
-# array name and the devices that must share one centroid
-ARRAYS = [
-    ("M1/M2", ["M1", "M2"]),
-    ("M3-M6", ["M3", "M4", "M5", "M6"]),
-    ("M9/M10", ["M9", "M10"]),
-    ("R1a/R1b", ["R1a", "R1b"]),
+
+@dataclass
+class Row:
+    name: str
+    groups: dict = field(default_factory=dict)    # label -> roles that share one centroid
+    mirrored: list = field(default_factory=list)  # pairs of roles placed as mirror images about the row's axis
+    others: list = field(default_factory=list)    # roles that only help find the row and its axis
+
+    @property
+    def roles(self):
+        return [role for roles in self.groups.values() for role in roles] + \
+            [role for pair in self.mirrored for role in pair] + self.others
+
+
+# Each device of M7/M8, M13 to M16, M17/M18, M19/M20 and M21 to M24 is one unit, so a row can
+# hold those pairs as mirror images at best, never on one centroid.
+ROWS = [
+    Row("M1/M2", {"M1": ["M1"], "M2": ["M2"]}),
+    Row("M3-M6", {role: [role] for role in ("M3", "M4", "M5", "M6")}),
+    Row("M9/M10", {"M9": ["M9"], "M10": ["M10"]}, [("M19", "M20")]),
+    Row("R1a/R1b", {"R1a": ["R1a"], "R1b": ["R1b"]}),
+    Row("M11/MB1", {"M11": ["M11"], "MB1": ["MB1"]}),
+    Row("M12/MB2", {"M12": ["M12"], "MB2": ["MB2"], "M17+M18": ["M17", "M18"]}, [("M17", "M18")]),
+    Row("M13-M16", {"M13+M15": ["M13", "M15"], "M14+M16": ["M14", "M16"]}, [("M13", "M15"), ("M14", "M16")]),
+    Row("M7/M8", {}, [("M7", "M8")], ["MC1", "MC2"]),
+    Row("M21-M24", {}, [("M21", "M22"), ("M23", "M24")]),
+    Row("M25/M26", {}, [], ["M25", "M26"]),
 ]
 
 
@@ -253,6 +274,16 @@ def chain(start, resistors, terminal_count, pins, role):
             return segments, net
 
 
+def nets_of(devices):
+    return set().union(*(device.source_drain for device in devices))
+
+
+def only_net(nets, what):
+    if len(nets) != 1:
+        raise LayoutError(f"{what}: found nets {sorted(nets)}, expected one")
+    return next(iter(nets))
+
+
 def name_devices(extraction):
     devices = extraction.devices
     pins = extraction.pins
@@ -288,6 +319,54 @@ def name_devices(extraction):
     take(pfets, "M10", lambda d: d.nets["G"] == pins["cmfb_i"] and pins["outn"] in d.source_drain,
          "no pfet has its gate on cmfb_i and its drain on outn")
 
+    # cascodes and their bias diodes
+    take(nfets, "M7", lambda d: d.nets["G"] == pins["ibc"] and pins["outp"] in d.source_drain,
+         "no nfet has its gate on ibc and its drain on outp")
+    take(nfets, "M8", lambda d: d.nets["G"] == pins["ibc"] and pins["outn"] in d.source_drain,
+         "no nfet has its gate on ibc and its drain on outn")
+    mc1 = take(nfets, "MC1", lambda d: d.nets["G"] == pins["ibc"] and pins["ibc"] in d.source_drain,
+               "no nfet diode on ibc")
+    nbc = only_net(nets_of(mc1) - {pins["ibc"]}, "MC1 source")
+    take(nfets, "MC2", lambda d: d.nets["G"] == nbc and nbc in d.source_drain, f"no nfet diode on {nbc}, the MC1 source")
+
+    # common-mode pairs
+    m13 = take(nfets, "M13", lambda d: d.nets["G"] == pins["outp"], "no nfet has its gate on outp")
+    m15 = take(nfets, "M15", lambda d: d.nets["G"] == pins["outn"], "no nfet has its gate on outn")
+    m14 = take(nfets, "M14", lambda d: d.nets["G"] == pins["vcm"] and d.source_drain & nets_of(m13),
+               "no nfet has its gate on vcm and a source shared with M13")
+    take(nfets, "M16", lambda d: d.nets["G"] == pins["vcm"] and d.source_drain & nets_of(m15),
+         "no nfet has its gate on vcm and a source shared with M15")
+
+    # tail 2 and the common-mode tails
+    take(nfets, "MB2", lambda d: d.nets["G"] == pins["ib2"] and pins["ib2"] in d.source_drain, "no nfet diode on ib2")
+    take(nfets, "M17", lambda d: d.nets["G"] == pins["ib2"] and d.source_drain & nets_of(m13) - {pins["vss"]},
+         "no nfet on ib2 feeds the source of M13")
+    take(nfets, "M18", lambda d: d.nets["G"] == pins["ib2"] and d.source_drain & nets_of(m15) - {pins["vss"]},
+         "no nfet on ib2 feeds the source of M15")
+    take(nfets, "M12", lambda d: d.nets["G"] == pins["ib2"], "no nfet mirrors ib2 into tail 2")
+
+    # tail 1
+    take(pfets, "MB1", lambda d: d.nets["G"] == pins["ib1"] and pins["ib1"] in d.source_drain, "no pfet diode on ib1")
+    take(pfets, "M11", lambda d: d.nets["G"] == pins["ib1"], "no pfet mirrors ib1 into tail 1")
+
+    # common-mode diodes
+    x = only_net(nets_of(m13) - nets_of(m14), "M13 drain, apart from the source it shares with M14")
+    take(pfets, "M19", lambda d: d.nets["G"] == x and x in d.source_drain, f"no pfet diode on {x}, the M13 drain")
+    take(pfets, "M20", lambda d: d.nets["G"] == pins["cmfb_o"] and pins["cmfb_o"] in d.source_drain,
+         "no pfet diode on cmfb_o")
+
+    # Miller plates and their gate bias
+    m21 = take(pfets, "M21", lambda d: d.source_drain == {pins["outp"]}, "no pfet plate on outp")
+    m22 = take(pfets, "M22", lambda d: d.source_drain == {pins["outn"]}, "no pfet plate on outn")
+    take(pfets, "M23", lambda d: d.source_drain == {pins["cmfb_i"]} and d.nets["G"] == m21[0].nets["G"],
+         "no pfet plate on cmfb_i shares the gate of M21")
+    take(pfets, "M24", lambda d: d.source_drain == {pins["cmfb_i"]} and d.nets["G"] == m22[0].nets["G"],
+         "no pfet plate on cmfb_i shares the gate of M22")
+    take(pfets, "M25", lambda d: d.nets["G"] == pins["vss"] and m21[0].nets["G"] in d.source_drain,
+         "no pfet with its gate on vss holds the gate of M21")
+    take(pfets, "M26", lambda d: d.nets["G"] == pins["vss"] and m22[0].nets["G"] in d.source_drain,
+         "no pfet with its gate on vss holds the gate of M22")
+
 
 # ARRAYS
 def members_of(extraction, keys):
@@ -313,6 +392,16 @@ def units_of(members):
         key = device.island if device.kind != "resistor" and device.island >= 0 else f"device {id(device)}"
         groups[key].append(device)
     return sorted(groups.values(), key=lambda unit: sum(device.x for device in unit) / len(unit))
+
+
+def axis_of(extraction, units):
+    """Middle of the row from the outer edge of its first unit to that of its last."""
+    edges = []
+    for unit in (units[0], units[-1]):
+        for device in unit:
+            box = extraction.islands[device.island].bbox().to_dtype(extraction.dbu) if device.island >= 0 else device.box
+            edges += [box.left, box.right]
+    return (min(edges) + max(edges)) / 2.0
 
 
 def centroid(devices):
@@ -361,22 +450,35 @@ def dummy_problem(unit, kind, rail_net, size, fingers):
 
 def check_dummies(name, units, keys, rail_net):
     kind = keys[0].kind
-    size = Counter((round(device.width, 3), round(device.length, 3)) for device in keys).most_common(1)[0][0]
-    key_units = [unit for unit in units if any(device in keys for device in unit)]
-    fingers = Counter(len(unit) for unit in key_units).most_common(1)[0][0]
-
     found = 0
     detail = []
-    for side, unit in (("left", units[0]), ("right", units[-1])):
-        problem = dummy_problem(unit, kind, rail_net, size, fingers)
-        if problem:
-            detail.append(f"{side} end: {problem}")
-        else:
-            found += 1
-    if len(units) < 2:
-        found = 0
-        detail.append("array has a single unit")
+    if len(units) < 3:
+        detail.append(f"array has {len(units)} unit{'s' if len(units) != 1 else ''}, too few for two dummies")
+    else:
+        # a dummy continues the unit beside it
+        for side, unit, neighbour in (("left", units[0], units[1]), ("right", units[-1], units[-2])):
+            size = (neighbour[0].width, neighbour[0].length)
+            problem = dummy_problem(unit, kind, rail_net, size, len(neighbour))
+            if problem:
+                detail.append(f"{side} end: {problem}")
+            else:
+                found += 1
     return Item(name, "end dummies", f"{found} of 2", "2", found == 2, detail)
+
+
+def check_mirror(name, pairs, axis):
+    """Each pair's centroid on the axis of the row, so that both units see mirrored surroundings."""
+    worst = 0.0
+    detail = []
+    for (role_a, devices_a), (role_b, devices_b) in pairs:
+        (xa, ya), (xb, yb) = centroid(devices_a), centroid(devices_b)
+        off = max(abs(centroid(devices_a + devices_b)[0] - axis), abs(ya - yb))
+        worst = max(worst, off)
+        if round(off * 1000.0, 3) >= GRID * 1000.0:
+            detail.append(f"{role_a} at ({xa:.4f}, {ya:.4f}) um and {role_b} at ({xb:.4f}, {yb:.4f}) um "
+                          f"about the axis x = {axis:.4f} um")
+    worst_nm = round(worst * 1000.0, 3)
+    return Item(name, "mirror symmetry", f"{worst_nm:.1f} nm", f"< {GRID * 1000.0:.0f} nm", not detail, detail)
 
 
 def check_ring(name, extraction, units):
@@ -439,17 +541,23 @@ def check(path):
     extraction = Extraction(layout, top)
     name_devices(extraction)
 
+    def named(roles):
+        return [device for device in extraction.devices if device.role in roles]
+
     items = []
-    for name, roles in ARRAYS:
-        groups = {role: [device for device in extraction.devices if device.role == role] for role in roles}
-        keys = [device for devices in groups.values() for device in devices]
+    for row in ROWS:
+        keys = named(row.roles)
         if len({device.kind for device in keys}) != 1:
-            raise LayoutError(f"array {name} mixes device types")
+            raise LayoutError(f"array {row.name} mixes device types")
         units = units_of(members_of(extraction, keys))
 
-        items.append(check_centroids(name, groups))
-        items.append(check_dummies(name, units, keys, extraction.pins[rail_of(keys[0].kind)]))
-        items.append(check_ring(name, extraction, units))
+        if row.groups:
+            items.append(check_centroids(row.name, {label: named(roles) for label, roles in row.groups.items()}))
+        if row.mirrored:
+            pairs = [((a, named([a])), (b, named([b]))) for a, b in row.mirrored]
+            items.append(check_mirror(row.name, pairs, axis_of(extraction, units)))
+        items.append(check_dummies(row.name, units, keys, extraction.pins[rail_of(keys[0].kind)]))
+        items.append(check_ring(row.name, extraction, units))
     return items
 
 

@@ -14,9 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout/sky130/gm_cell.tcl"
 CHECK = ROOT / "layout/check_layout.py"
 EDITS = ROOT / "tests/cases/gm_cell_edits.py"
-FAULT = ROOT / "tests/faults/m1_unit_moved.patch"
+FAULTS = ROOT / "tests/faults"
 CASES = ROOT / "tests/cases"
-ITEMS = 12
+ITEMS = 32
 
 
 @functools.cache
@@ -93,6 +93,33 @@ def test_centroid_limit(drawn, tmp_path, steps, passes):
         assert result.stdout.splitlines()[-1] == "layout check: FAIL (1 item)"
 
 
+# The cascode row is the bottom row: dummy, MC1, M7, M8, MC2, dummy. Moving M7 by 10 nm moves
+# the M7/M8 pair off the row's axis by exactly one 5 nm grid step.
+@pytest.mark.parametrize("nm, passes", [(5, True), (10, False)])
+def test_mirror_limit(drawn, tmp_path, nm, passes):
+    result = check(edit("shift-units", drawn, tmp_path / "shifted.gds", "--row", "-1", "--units", "2", "--nm", str(nm)))
+    if passes:
+        assert result.returncode == 0, result.stdout + result.stderr
+    else:
+        assert result.returncode == 1, result.stdout + result.stderr
+        failed = failed_items(result)
+        assert len(failed) == 1 and failed[0].startswith("M7/M8    mirror symmetry  5.0 nm"), result.stdout
+        assert "M7 at" in failed[0] and "M8 at" in failed[0]
+
+
+# The compensation row, second from the top: dummy, M21, M23, M24, M22, dummy.
+@pytest.mark.parametrize("m21_nm, m23_nm", [(10, 30), (30, 10)])
+def test_mirror_takes_the_worse_pair_in_both_orders(drawn, tmp_path, m21_nm, m23_nm):
+    first = edit("shift-units", drawn, tmp_path / "first.gds", "--row", "1", "--units", "1", "--nm", str(m21_nm))
+    both = edit("shift-units", first, tmp_path / "both.gds", "--row", "1", "--units", "2", "--nm", str(m23_nm))
+    result = check(both)
+    assert result.returncode == 1, result.stdout + result.stderr
+    failed = failed_items(result)
+    worst = max(m21_nm, m23_nm) / 2
+    assert len(failed) == 1 and failed[0].startswith(f"M21-M24  mirror symmetry  {worst:.1f} nm"), result.stdout
+    assert "M21 at" in failed[0] and "M23 at" in failed[0]
+
+
 def test_missing_dummy_fails(drawn, tmp_path):
     result = check(edit("drop-dummy", drawn, tmp_path / "no_dummy.gds"))
     assert result.returncode == 1, result.stdout + result.stderr
@@ -150,7 +177,7 @@ def test_missing_input_pair_fails(drawn, tmp_path):
 
 # REVIEW CASE R3-3
 def test_moved_m1_unit_fails(tmp_path):
-    result = check(draw_patched(FAULT, tmp_path))
+    result = check(draw_patched(FAULTS / "m1_unit_moved.patch", tmp_path))
     assert result.returncode == 1, result.stdout + result.stderr
     failed = failed_items(result)
     assert len(failed) == 1 and failed[0].startswith("M1/M2    centroid offset"), result.stdout
@@ -168,3 +195,24 @@ def test_swapped_units_fail(tmp_path, patch, item):
     failed = failed_items(result)
     assert len(failed) == 1 and failed[0].startswith(item), result.stdout
     assert result.stdout.splitlines()[-1] == "layout check: FAIL (1 item)"
+
+
+# PLANTED INPUTS
+# the left dummy of the tail-2 row, which passed DRC, LVS and the earlier layout check, and one
+# side of the ring around the common-mode pairs
+@pytest.mark.parametrize("patch, items", [
+    (FAULTS / "tail2_dummy_dropped.patch",
+     [("M12/MB2  mirror symmetry  1090.0 nm", "M17 at"),
+      ("M12/MB2  end dummies      1 of 2", "left end: unit of M12, not a dummy")]),
+    (CASES / "cmfb_ring_side_dropped.patch",
+     [("M13-M16  guard ring       open, gap > 1 um", "no tap ring encloses the array")]),
+])
+def test_planted_inputs_fail_their_row(tmp_path, patch, items):
+    result = check(draw_patched(patch, tmp_path))
+    print(result.stdout)
+    assert result.returncode == 1, result.stdout + result.stderr
+    failed = failed_items(result)
+    assert len(failed) == len(items), result.stdout
+    for line, (start, detail) in zip(failed, items):
+        assert line.startswith(start) and detail in line, result.stdout
+    assert result.stdout.splitlines()[-1] == f"layout check: FAIL ({len(items)} item{'s' if len(items) > 1 else ''})"

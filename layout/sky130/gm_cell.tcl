@@ -359,10 +359,11 @@ proc res_array {l segments x0 y0} {
 # NARROW ROW
 # Units too narrow for tracks across their diffusion (M25, M26) are placed end to end in an
 # n-tap ring. Each source and drain pad is taken out sideways and down to a metal2 track of its
-# own below the row, and the gate to a track on the lower gate pad.
+# own below the row, and the gate to a track on the lower gate pad. A dummy takes its drain and
+# gate down to the rail track instead, because the gate track of the row carries vss.
 proc narrow_row {units x0 y0} {
     global terminals
-    set count [llength $units]
+    set count [llength [lsearch -all -exact -index 0 -not $units DUMMY]]
     set bottom [expr {$y0 + 0.17 + 0.5 + 0.16}]
     set gate_y [expr {$bottom + 0.6 * ($count + 1)}]
     set cy [expr {$gate_y + 0.53}]
@@ -372,7 +373,12 @@ proc narrow_row {units x0 y0} {
     foreach unit $units {
         lassign $unit device w l nf
         if {$nf != 1} {fail "narrow row: $device must have one finger"}
-        lassign [dict get $terminals $device] drain gate source
+        set dummy [expr {$device eq "DUMMY"}]
+        if {$dummy} {
+            lassign {vdd vdd vdd} drain gate source
+        } else {
+            lassign [dict get $terminals $device] drain gate source
+        }
         # the ring's tap joins the source track, so the source must be the well's rail
         if {$source ne "vdd"} {fail "narrow row: $device has its source on $source, not on vdd"}
         set half [expr {($l + 0.29) / 2.0}]
@@ -380,7 +386,7 @@ proc narrow_row {units x0 y0} {
         place [unit_cell pfet $w $l $nf] $cx $cy
 
         # source left, drain right, each on its own track
-        set drain_y [expr {$bottom + 0.6 * $index}]
+        set drain_y [expr {$dummy ? $rail_y : $bottom + 0.6 * $index}]
         foreach {pad side net ty} [list [expr {$cx - $half}] -1 $source $rail_y [expr {$cx + $half}] 1 $drain $drain_y] {
             set out [expr {$pad + $side * 0.6}]
             rect metal1 [expr {min($pad - $side * 0.115, $out + $side * 0.16)}] [expr {$cy - 0.21}] \
@@ -389,10 +395,16 @@ proc narrow_row {units x0 y0} {
             via1 $out $ty
             track $net $ty $out $out
         }
-        via1 $cx $gate_y
-        track $gate $gate_y $cx $cx
+        if {$dummy} {
+            rect metal1 [expr {$cx - 0.16}] [expr {$rail_y - 0.16}] [expr {$cx + 0.16}] [expr {$gate_y + 0.16}]
+            via1 $cx $rail_y
+            track vdd $rail_y $cx $cx
+        } else {
+            via1 $cx $gate_y
+            track $gate $gate_y $cx $cx
+            incr index
+        }
         set x [expr {$cx + $half + 0.6 + 0.16 + 1.0}]
-        incr index
     }
     set x2 [expr {$x - 1.0 + 0.5 + 0.17}]
     set y2 [expr {$cy + 0.71 + 0.5 + 0.17}]
@@ -472,8 +484,8 @@ set load_units [concat [list [dummy_like M9] [units_of M19]] [mirror $half] [lis
 
 set cmfb_units [list [dummy_like M13] [units_of M13] [units_of M14] [units_of M16] [units_of M15] [dummy_like M13]]
 # Miller capacitors of the common-mode loop, each in a well of its own, and their gate bias
-set compensation_units [list [units_of M21] [units_of M23] [units_of M24] [units_of M22]]
-set bias_units [list [units_of M25] [units_of M26]]
+set compensation_units [list [dummy_like M21] [units_of M21] [units_of M23] [units_of M24] [units_of M22] [dummy_like M21]]
+set bias_units [list [dummy_like M25] [units_of M25] [units_of M26] [dummy_like M25]]
 set cascode_units [list [dummy_like MC1] [units_of MC1] [units_of M7] [units_of M8] [units_of MC2] [dummy_like MC1]]
 
 # R1a, R1b segments ABBA, R2 beside them, dummies outside

@@ -6,12 +6,16 @@ TAP = db.LayerInfo(65, 44)
 GRID = 0.005    # um
 
 
-def input_row(top):
-    """Unit instances of the input array, the top row of the cell, left to right."""
+def row(top, index):
+    """Unit instances of one row, counted from the top row of the cell, left to right."""
     rows = {}
     for instance in top.each_inst():
         rows.setdefault(instance.trans.disp.y, []).append(instance)
-    return sorted(rows[max(rows)], key=lambda instance: instance.trans.disp.x)
+    return sorted(rows[sorted(rows, reverse=True)[index]], key=lambda instance: instance.trans.disp.x)
+
+
+def input_row(top):
+    return row(top, 0)
 
 
 # EDITS
@@ -19,6 +23,13 @@ def shift_m1(layout, top, nm):
     # The row starts with a dummy and then an M1 unit.
     step = round(nm / 1000.0 / layout.dbu)
     input_row(top)[1].transform(db.Trans(db.Vector(step, 0)))
+
+
+def shift_units(layout, top, nm, row_index, units):
+    step = round(nm / 1000.0 / layout.dbu)
+    instances = row(top, row_index)
+    for unit in units:
+        instances[unit].transform(db.Trans(db.Vector(step, 0)))
 
 
 def drop_dummy(layout, top, _):
@@ -60,16 +71,23 @@ EDITS = {"shift-m1": shift_m1, "drop-dummy": drop_dummy, "drop-input-pair": drop
 
 def main():
     parser = argparse.ArgumentParser(description="Writes an edited copy of a gm_cell GDS.")
-    parser.add_argument("edit", choices=sorted(EDITS))
+    parser.add_argument("edit", choices=sorted([*EDITS, "shift-units"]))
     parser.add_argument("source")
     parser.add_argument("target")
     parser.add_argument("--nm", type=float, default=5.0, help="shift or gap width")
+    parser.add_argument("--row", type=int, help="shift-units: row counted from the top, -1 for the bottom row")
+    parser.add_argument("--units", type=int, nargs="+", help="shift-units: unit positions in the row, from the left")
     arguments = parser.parse_args()
 
     layout = db.Layout()
     layout.read(arguments.source)
     top = layout.cell("gm_cell")
-    EDITS[arguments.edit](layout, top, arguments.nm)
+    if arguments.edit == "shift-units":
+        if arguments.row is None or not arguments.units:
+            parser.error("shift-units needs --row and --units")
+        shift_units(layout, top, arguments.nm, arguments.row, arguments.units)
+    else:
+        EDITS[arguments.edit](layout, top, arguments.nm)
     layout.write(arguments.target)
 
 

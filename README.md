@@ -31,7 +31,7 @@ The project also needs these tools on the PATH, which the set-up does not instal
 | netlist | `python3 -m gortunesizer.netlist sky130` | `design/sky130/gm_cell.spice`, `design/sky130/operating.spice` |
 | starting guesses | `python3 -m gortunesizer.nodeset sky130` (one operating point of the schematic at tt, code 8) | `design/sky130/nodeset.spice` |
 | layout | `make layout` (Magic, `layout/sky130/gm_cell.tcl`) | `build/sky130/gm_cell.gds` |
-| layout check | `make check-layout` (`layout/check_layout.py` in KLayout's Python, `$PYTHON_EXE`), also run by `make` before sign-off, which stops on a failure | one line per array and item, then `layout check: PASS` or `FAIL` |
+| layout check | `make check-layout` (`layout/check_layout.py` in KLayout's Python, `$PYTHON_EXE`), also run by `make` before sign-off, which stops on a failure; the rows and what is held in each are in `doc/layout_sky130.md` | one line per row and item, then `layout check: PASS` or `FAIL` |
 | one bench on the schematic | `python3 -m gortunesizer.simulate sky130 benches/sky130/tune.sp --corner ss_hot` | figures as `name = number` |
 | common-mode loop from hand formulas | `python3 -m gortunesizer.cmfb_hand sky130 [--corner tt]` (schematic operating point, codes 0 and 15) | crossing, second pole and phase margin of `doc/cmfb_sky130.md` |
 | form study | `python3 studies/sky130/form_study/run_study.py` (schematic, four corners) | tables of `doc/form_study_sky130.md`, runs in `build/form_study/` |
