@@ -96,28 +96,39 @@ def units(group):
     return len(re.findall(rf"^X{group}_\d+ ", SCHEMATIC.read_text(), re.M))
 
 
-# listed in signoff/pending as misses:bandwidth_diode_pole
-@pytest.mark.xfail(strict=True, reason="bw_mhz reads 2.18 times the hand pole of n3 on the sized cell")
-def test_bandwidth_against_diode_pole(runs):
-    figures, _ = runs("ac", BENCHES / "ac.sp")
-    unit, _ = runs("poles", CASES / "gm_poles.sp")
+def group_counts():
     m1, m3, m5 = units("M1"), units("M3"), units("M5")
     counts = json.loads((ROOT / "design/sky130/sizes.json").read_text())["devices"]
     assert (m1, m3, m5) == tuple(counts[name]["count"] for name in ("M1", "M3", "M5"))
+    return m1, m3, m5
+
+
+def n3_pole(unit):
+    m1, m3, m5 = group_counts()
 
     # The gate-drain overlap of M3 joins n3 to itself and is left out.
     conductance = m3 * (unit["m3_gm"] + unit["m3_gds"]) + m1 * unit["m1_gds"]
     capacitance = (m3 * (unit["m3_cgg"] + unit["m3_cgso"] + unit["m3_cgbo"] + unit["m3_capbd"])
                    + m5 * (unit["m5_cgg"] + unit["m5_cgso"] + unit["m5_cgdo"] + unit["m5_cgbo"])
                    + m1 * (unit["m1_capbd"] + unit["m1_cgdo"]))
-    diode_mhz = conductance / (2 * math.pi * capacitance) / 1e6
+    print(f"n3: {conductance * 1e6:.1f} uS over {capacitance * 1e15:.1f} fF")
+    return conductance / (2 * math.pi * capacitance) / 1e6
+
+
+# listed in signoff/pending as misses:bandwidth_diode_pole
+@pytest.mark.xfail(strict=True, reason="bw_mhz reads 2.18 times the hand pole of n3 on the sized cell")
+def test_bandwidth_against_diode_pole(runs):
+    figures, _ = runs("ac", BENCHES / "ac.sp")
+    unit, _ = runs("poles", CASES / "gm_poles.sp")
+    _, _, m5 = group_counts()
+    diode_mhz = n3_pole(unit)
 
     # cascode source d5: M7 with its body effect against the drains of M5 and the source of M7
     cascode = unit["m7_gm"] + unit["m7_gmbs"]
     loading = m5 * (unit["m5_capbd"] + unit["m5_cgdo"]) + unit["m7_cgg"] + unit["m7_cgso"] + unit["m7_capbs"]
     cascode_mhz = cascode / (2 * math.pi * loading) / 1e6
 
-    print(f"n3: {conductance * 1e6:.1f} uS over {capacitance * 1e15:.1f} fF, pole {diode_mhz:.1f} MHz")
+    print(f"n3 pole {diode_mhz:.1f} MHz")
     print(f"d5: {cascode * 1e6:.1f} uS over {loading * 1e15:.1f} fF, pole {cascode_mhz:.1f} MHz")
     print(f"bw_mhz {figures['bw_mhz']:.1f} MHz, ratio to the n3 pole {figures['bw_mhz'] / diode_mhz:.3f}")
 
@@ -126,6 +137,45 @@ def test_bandwidth_against_diode_pole(runs):
     # fails a bandwidth off by 2 either way.
     assert cascode_mhz > 5 * diode_mhz
     assert 0.8 <= figures["bw_mhz"] / diode_mhz <= 1.25
+
+
+# EXCESS PHASE
+def test_excess_phase_against_n3_pole_and_pair_zero(runs):
+    figures, _ = runs("ac", BENCHES / "ac.sp")
+    unit, _ = runs("poles", CASES / "gm_poles.sp")
+    m1, _, _ = group_counts()
+    pole_mhz = n3_pole(unit)
+
+    # degenerated half of the input pair, c1 at ground for the differential signal
+    r1 = unit["r1_drop"] / (m1 * abs(unit["m1_id"]))
+    gm, gds = m1 * unit["m1_gm"], m1 * unit["m1_gds"]
+    total = 1 / r1 + gm + gds
+    follower = gm / total
+    channel = (gm + gds) / total
+    pair_gm = gm / (1 + (gm + gds) * r1)
+
+    # Whatever reaches n3 from M1 is its gate current less the current that R1 takes from s1.
+    # Expanded to first order in frequency, the part in quadrature is a capacitance Cf whose
+    # current leads the gate while the resistive current falls, so the zero lies in the right
+    # half-plane. The charges are dQ/dV as ngspice gives them, so cdg, csg and cbg are negative.
+    source_charge = m1 * (unit["m1_cgso"] + unit["m1_cgbo"] - unit["m1_csg"] - unit["m1_cbg"])
+    feedthrough = (m1 * (unit["m1_cgdo"] - (1 - follower) * unit["m1_cdg"] + follower * unit["m1_cdd"]
+                         + follower * (1 - channel) * unit["m1_capbd"])
+                   + channel * (1 - follower) * source_charge)
+    zero_mhz = pair_gm / (2 * math.pi * feedthrough) / 1e6
+
+    hand = math.degrees(math.atan(10 / pole_mhz) + math.atan(10 / zero_mhz))
+    left_half = math.degrees(math.atan(10 / pole_mhz) - math.atan(10 / zero_mhz))
+    print(f"s1: R1 {r1 / 1e3:.3f} kOhm, follower gain {follower:.4f}, Gm1 {pair_gm * 1e6:.2f} uS")
+    print(f"Cf {feedthrough * 1e15:.1f} fF, of which {source_charge * channel * (1 - follower) * 1e15:.1f} fF "
+          f"through the gate charge at s1")
+    print(f"n3 pole {pole_mhz:.1f} MHz, zero {zero_mhz:.1f} MHz")
+    print(f"excess phase at 10 MHz: bench {figures['exph_10mhz_deg']:.2f} deg, hand {hand:.2f} deg "
+          f"(with the zero in the left half-plane {left_half:.2f} deg)")
+
+    # Cf off by 2 either way, or the zero in the left half-plane, falls outside 20 %.
+    assert feedthrough > 0
+    assert figures["exph_10mhz_deg"] == pytest.approx(hand, rel=0.2)
 
 
 # PHASE MARGIN
@@ -294,7 +344,11 @@ FAILURES = [
     ("dc_short_sweep", "dc.sp", False,
      [("dc Vid -0.15 0.15 0.005", "dc Vid -0.15 0.1 0.005")], ("lin_err_pct", "gm_dc_us")),
     ("ac_no_rolloff", "ac.sp", False,
-     [("ac dec 20 1e5 1e10", "ac dec 20 1e5 1e8")], ("bw_mhz", "plateau_us")),
+     [("ac dec 20 1e5 1e10", "ac dec 20 1e5 1e8")], ("bw_mhz", "plateau_us", "shelf_pct")),
+    ("ac_no_1db_point", "ac.sp", False,
+     [("ac dec 20 1e5 1e10", "ac dec 20 1e5 3e7")], ("bw_mhz", "plateau_us", "bw1db_mhz", "shelf_pct")),
+    ("ac_short_sweep_below_10mhz", "ac.sp", False,
+     [("ac dec 20 1e3 1e8", "ac dec 20 1e3 5e6")], ("exph_10mhz_deg",)),
     ("cmfb_no_crossing", "cmfb.sp", False,
      [("ac dec 20 1e3 1e10", "ac dec 20 1e3 1e7")], ("pm_deg", "ugf_mhz")),
     ("psrr_no_supply_signal", "psrr.sp", False,

@@ -1,4 +1,4 @@
-* gm_cell small-signal parameters at mid-tune for the hand poles of the diode node n3 and the cascode node d5
+* gm_cell small-signal parameters at mid-tune for the hand poles of n3 and d5 and the zero of the input pair
 .include design/sky130/operating.spice
 
 * SUPPLY, INPUTS AND COMMON MODE
@@ -24,7 +24,15 @@ Cn outn 0 0.5p
 .control
 * One unit of each group; the test multiplies by the unit counts of the schematic.
 op
+let m1_id = @m.xdut.xm1_1.msky130_fd_pr__pfet_01v8[id]
+let m1_gm = @m.xdut.xm1_1.msky130_fd_pr__pfet_01v8[gm]
 let m1_gds = @m.xdut.xm1_1.msky130_fd_pr__pfet_01v8[gds]
+let m1_cdg = @m.xdut.xm1_1.msky130_fd_pr__pfet_01v8[cdg]
+let m1_cdd = @m.xdut.xm1_1.msky130_fd_pr__pfet_01v8[cdd]
+let m1_csg = @m.xdut.xm1_1.msky130_fd_pr__pfet_01v8[csg]
+let m1_cbg = @m.xdut.xm1_1.msky130_fd_pr__pfet_01v8[cbg]
+let m1_cgso = @m.xdut.xm1_1.msky130_fd_pr__pfet_01v8[cgso]
+let m1_cgbo = @m.xdut.xm1_1.msky130_fd_pr__pfet_01v8[cgbo]
 let m1_capbd = @m.xdut.xm1_1.msky130_fd_pr__pfet_01v8[capbd]
 let m1_cgdo = @m.xdut.xm1_1.msky130_fd_pr__pfet_01v8[cgdo]
 let m3_gm = @m.xdut.xm3_1.msky130_fd_pr__nfet_01v8[gm]
@@ -43,6 +51,8 @@ let m7_gmbs = @m.xdut.xm7.msky130_fd_pr__nfet_01v8[gmbs]
 let m7_cgg = @m.xdut.xm7.msky130_fd_pr__nfet_01v8[cgg]
 let m7_cgso = @m.xdut.xm7.msky130_fd_pr__nfet_01v8[cgso]
 let m7_capbs = @m.xdut.xm7.msky130_fd_pr__nfet_01v8[capbs]
+let r1_drop = v(xdut.c1) - v(xdut.s1)
+print m1_id m1_gm m1_cdg m1_cdd m1_csg m1_cbg m1_cgso m1_cgbo r1_drop
 print m1_gds m1_capbd m1_cgdo m3_gm m3_gds m3_cgg m3_cgso m3_cgbo m3_capbd
 print m5_cgg m5_cgso m5_cgdo m5_cgbo m5_capbd m7_gm m7_gmbs m7_cgg m7_cgso m7_capbs
 .endc

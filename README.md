@@ -62,7 +62,7 @@ Each bench drives the inputs at vicm through `Ep` and `En` from one source `Vid`
 |---|---|---|
 | `tune.sp` | gm_min_us, gm_max_us, gm_ratio, gm_monotonic, idd_max_ua, vocm_err_mv, and gm_code0_us, gm_code8_us, gm_code15_us for the prediction check | one DC sweep of the code current and v_id = -10, 0, +10 mV, through the differential short |
 | `dc.sp` | lin_err_pct, gm_dc_us | gm(0) from +-1 mV, equation (10) over 5 mV to 150 mV of \|v_id\| at code 8, with the current at v_id = 0 taken out of the numerator |
-| `ac.sp` | gm_ac_us, bw_mhz | gm_ac at 1 kHz through the short (1 mOhm), then the short opened to 1 TOhm and \|Gm\| = \|i(Cp) - i(Cn)\| / 2 with 0.5 pF per output; bw_mhz is the first -3 dB point above the plateau (largest \|Gm\| from 100 kHz to 10 MHz) |
+| `ac.sp` | gm_ac_us, exph_1mhz_deg, exph_10mhz_deg, bw_mhz, plateau_us, bw1db_mhz, shelf_pct | a sweep from 1 kHz to 100 MHz through the short (1 mOhm) gives gm_ac at 1 kHz and the excess phase, the lag of i(Vshort) behind its phase at 1 kHz, interpolated in log frequency at 1 and 10 MHz; then the short is opened to 1 TOhm and \|Gm\| = \|i(Cp) - i(Cn)\| / 2 with 0.5 pF per output. bw_mhz and bw1db_mhz are the first -3 dB and -1 dB points above the plateau (largest \|Gm\| from 100 kHz to 10 MHz, plateau_us), and shelf_pct is the least \|Gm\| from the -1 dB point to 1 GHz as a share of the plateau |
 | `noise.sp` | vn_1mhz_nv | `.noise` on i_out through the short, input-referred to Vid, flicker included |
 | `cmfb.sp` | pm_deg, ugf_mhz, step_ratio | Tian probe in the cmfb_o to cmfb_i join, 0.5 pF per output, codes 0 and 15, the worse printed; then a 20 mV vcm step at each code, whose overshoot the post command `python3 -m gortunesizer.cmfb_step` holds against the two-pole overshoot of the probe's phase margin (row `cmfb_step_agreement` of `signoff/gm_sky130.toml`, at most a factor of 2) |
 | `psrr.sp` | psrr_1mhz_db | equation (15) at 1 MHz: v(out) per v_id over v(out) per vdd, 0.5 pF per output, the worse of outp and outn |
@@ -70,7 +70,7 @@ Each bench drives the inputs at vicm through `Ep` and `En` from one source `Vid`
 | `dr.sp` | dr_db | equation (12): the rms input at 1 MHz whose THD is 1 % (transients at 100 mV to 600 mV peak, log-log interpolation), over the input noise from 1 kHz to 20 MHz |
 | `cm.sp` | cascade_mv | vcm range (output common mode within 25 mV of vcm, \|VDS\| >= \|VDSAT\| in replicas of M5 to M10), vicm range (gm within 2 % of its value at the nominal vicm), both 0.1 V inside the rails; the figure is their overlap, the lower of the two high ends less the higher of the two low ends |
 
-A bench that cannot measure (a sweep that comes back short, no -3 dB point, a loop gain that never crosses 1, no 1 % THD in its ladder, a nominal point outside its range, no zero crossing) prints no figure, and `signoff` then fails the row.
+A bench that cannot measure (a sweep that comes back short or ends below the frequency of its figure, no -3 dB or -1 dB point, a loop gain that never crosses 1, no 1 % THD in its ladder, a nominal point outside its range, no zero crossing) prints no figure, and `signoff` then fails the row.
 
 
 ## Pins of gm_cell

@@ -102,7 +102,25 @@ Both columns come from `signoff run signoff/gm_sky130.toml` on the RC-extracted 
 
 DRC, LVS, extraction, the layout check and the four planted faults pass on both cells. The tool's cell meets every row that the carried cell meets. It lowers the noise by 5 %, the offset sigma by 13 % and the cascade shortfall by 12 mV, and it raises the dynamic range by 1.3 dB. Against that, it takes 75 % more area (32 more units in M3 to M6, 16 more in M1 and M2) and gives up half the span margin and 2 dB of PSRR.
 
-**Bandwidth on the extracted cell.** |Gm| of the tool's extracted cell at ss_hot falls from its 47.9 uS plateau to 42.4 uS at 63 MHz (-1.1 dB) and to 36.9 uS at 158 MHz (-2.3 dB). From 250 MHz to 1 GHz it stays between 35.1 and 35.6 uS, 73 to 74 % of the plateau and just above the -3 dB level, and the -3 dB point comes only at 2.03 GHz. These points are from `ac_curve.txt` of the ac bench in a `signoff run signoff/gm_sky130.toml` of these sizes in a copy of the tree, whose bandwidth figure (2033.9 MHz at ss_hot) equals that of the CI runs at 3994d78 and 2bf5788. On the schematic the same bench reads 126 MHz at ss_hot (`python3 -m gortunesizer.simulate sky130 benches/sky130/ac.sp --corner ss_hot`). In both, |Gm| is within 3 dB of its plateau at 50 MHz, so the row is met. The figure on the extracted cell stands for that step in the curve, not for a pole. This change also moved the bench's sweep from 1 GHz to 10 GHz, because the tool's first sized cell at L 1 um stayed above -3 dB up to 1 GHz at three corners and gave no figure.
+**Bandwidth on the extracted cell.** |Gm| of the tool's extracted cell at ss_hot falls from its 47.9 uS plateau to 42.4 uS at 63 MHz (-1.1 dB) and to 36.9 uS at 158 MHz (-2.3 dB). From 250 MHz to 1 GHz it stays between 35.1 and 35.6 uS, 73 to 74 % of the plateau and just above the -3 dB level, and the -3 dB point comes only at 2.03 GHz. These points are from `ac_curve.txt` of the ac bench in a `signoff run signoff/gm_sky130.toml` of these sizes in a copy of the tree, whose bandwidth figure (2033.9 MHz at ss_hot) equals that of the CI runs at 3994d78 and 2bf5788. On the schematic the same bench reads 126 MHz at ss_hot (`python3 -m gortunesizer.simulate sky130 benches/sky130/ac.sp --corner ss_hot`). In both, |Gm| is within 3 dB of its plateau at 50 MHz, so the row is met. This change also moved the bench's sweep from 1 GHz to 10 GHz, because the tool's first sized cell at L 1 um stayed above -3 dB up to 1 GHz at three corners and gave no figure.
+
+The shelf comes from the input pair. M1 and M2 sit in wells tied to s1 and s2, which follow the gates, and part of their gate current reaches n3 and n4 through the drain side of the device: the gate-drain overlap, the channel's drain-gate transcapacitance and the junction from the drain to the device's own well. That current leads the gate, while the current through R1 falls as the gate rises. It therefore sets a right-half-plane zero just above the pole of n3, and above the zero |Gm| stops falling and levels off. The wiring of the extracted cell adds 67.8 fF from n3 to the well of M1 and 69.4 fF from n4 to the well of M2 (the capacitors between the pieces of these nets in the RC-extracted netlist that `signoff sim signoff/gm_sky130.toml ac --corner ss_hot` wrote). At ss_hot the shelf lies at 73.4 % of the plateau on the extracted cell and at 62.4 % on the schematic, in the runs of the table below. The -3 dB figure on the extracted cell stands for that shelf, not for a pole.
+
+`tests/test_benches.py::test_excess_phase_against_n3_pole_and_pair_zero` holds the zero against the bench at tt on the schematic (`.venv/bin/python -m pytest -q tests/test_benches.py -k excess_phase -s`). The degenerated half of the pair has a Gm1 of 124.9 uS into n3, and the current that leads the gate is, to first order in frequency, that of a capacitance of 193.9 fF. Note that 102.2 fF of this is the gate-source charge of M1, which lifts s1 and with it the current through the channel, so the source node takes part as well. Together they act as a zero at 102.5 MHz. With the hand pole of n3 at 72.7 MHz they give an excess phase of 13.40 deg at 10 MHz, where the bench reads 13.83 deg. A zero in the left half-plane would give 2.26 deg.
+
+A gm-C filter at a few MHz sees the excess phase of Gm, which the -3 dB figure hides. The ac bench therefore also prints the -1 dB point, the shelf and the excess phase at 1 and 10 MHz. They are figures, not rows. The extracted rows come from `signoff sim signoff/gm_sky130.toml ac --corner CORNER`, and the schematic rows from `.venv/bin/python -m gortunesizer.simulate sky130 benches/sky130/ac.sp --corner CORNER`.
+
+| netlist | corner | bw_mhz | bw1db_mhz | shelf_pct | exph_1mhz_deg | exph_10mhz_deg |
+|---|---|---|---|---|---|---|
+| extracted | tt | 3415.9 | 86.45 | 78.45 | 1.392 | 13.89 |
+| extracted | ss_cold | 3576.8 | 103.19 | 81.40 | 1.443 | 14.40 |
+| extracted | ss_hot | 2033.9 | 60.37 | 73.36 | 1.705 | 16.99 |
+| extracted | ff_cold | 4188.3 | 109.99 | 81.04 | 1.160 | 11.59 |
+| extracted | ff_hot | 2444.0 | 63.55 | 72.16 | 1.415 | 14.12 |
+| schematic | tt | 158.8 | 62.43 | 63.79 | 1.386 | 13.83 |
+| schematic | ss_hot | 126.4 | 50.71 | 62.44 | 1.655 | 16.49 |
+
+On the extracted cell the excess phase at 10 MHz lies between 11.6 deg (ff_cold) and 17.0 deg (ss_hot), which a single pole at 48.8 and 32.7 MHz would give. Extraction moves it from the schematic's by 0.1 deg at tt and 0.5 deg at ss_hot, while it lifts the shelf by 15 and 11 points.
 
 ## Predicted against simulated
 
@@ -122,7 +140,7 @@ DRC, LVS, extraction, the layout check and the four planted faults pass on both 
 | supply current | at code 15 | ff_cold | 242.4 uA | 241.6 uA | +0.3 % |
 | CMFB phase margin | phase margin | ss_cold | 67.13 deg | 67.59 deg | -0.7 % |
 
-Five of the six rows lie within 15 %, and so does gm at each of the three codes, so the check passes (`tests/test_invariants.py::test_prediction_check_passes`). The miss is the bandwidth. The predictor takes the pole of n3 from gm3 and the gate capacitances of the tables, and the ac bench reads twice that. The same gap stands as `misses:bandwidth_diode_pole`, where the hand sum of n3 from the schematic's own operating point falls short by about the same factor (2.18 at tt). That points at what a single pole of n3 leaves out rather than at the tables, but the cause is not found yet. The dynamic range of equation (12) is predicted as 56.5 dB at ff_hot, from 220 mV rms at 1 % THD over 332 uV rms. The sign-off run of the extracted cell read 56.2 dB at ff_hot (221 mV rms over 343 uV rms). It is not one of the six rows.
+Five of the six rows lie within 15 %, and so does gm at each of the three codes, so the check passes (`tests/test_invariants.py::test_prediction_check_passes`). The miss is the bandwidth. The predictor takes the pole of n3 from gm3 and the gate capacitances of the tables, and the ac bench reads twice that. The same gap stands as `misses:bandwidth_diode_pole`, where the hand sum of n3 from the schematic's own operating point falls short by about the same factor (2.18 at tt). What a single pole of n3 leaves out is the right-half-plane zero of the input pair (Bandwidth on the extracted cell, above), which holds |Gm| up past the pole and moves the -3 dB point out. The dynamic range of equation (12) is predicted as 56.5 dB at ff_hot, from 220 mV rms at 1 % THD over 332 uV rms. The sign-off run of the extracted cell read 56.2 dB at ff_hot (221 mV rms over 343 uV rms). It is not one of the six rows.
 
 Under the planted fault `tests/faults/gain_ratio_inverted.patch`, the predictor takes gm3 / gm5 in place of gm5 / gm3. The check then finds gm at all three codes off by more than 15 %, and the tuning range row as well. It exits with `check: FAIL: gm at codes`, in the fault run of `signoff run` and in `tests/test_predict.py`.
 
