@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the plan gave findings DR-1 to DR-10 before design work, and the plan was changed as each fix says. A second reading of the plan gave five more cases, R2-1 to R2-5, which we took up with the first SKY130 cell. The review of that cell (main at 8ef6ac8) gave three more, R3-1 to R3-3, and the review after the noise study (main at dd3bafd) gave R4-1 to R4-3. Each row below gives the failing case, its severity, what the project did about it, and the test or run that covers it. A row marked ``open`` names the piece of work that will close it.
+The design review of the plan gave findings DR-1 to DR-10 before design work, and the plan was changed as each fix says. A second reading of the plan gave five more cases, R2-1 to R2-5, which we took up with the first SKY130 cell. The review of that cell (main at 8ef6ac8) gave three more, R3-1 to R3-3, and the review after the noise study (main at dd3bafd) gave R4-1 to R4-3. The review after the sizer and the predictions (main at 3f3ac9c) gave R5-1 and R5-2, and DR-15 of the review of the second-kit plan is taken up with them. Each row below gives the failing case, its severity, what the project did about it, and the test or run that covers it. A row marked ``open`` names the piece of work that will close it.
 
 Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130.toml`` on the extracted gm_cell, at the corner named.
 
@@ -119,3 +119,13 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
      - high
      - Fixed. ``make`` runs the layout check before ``signoff run`` and stops on its failure. The swapped R1 segments fail the check with the R1a and R1b centroids 1200 nm apart, and the swapped M3 and M5 units with 2858.7 nm.
      - ``make`` (the README's main command and CI), and ``tests/test_check_layout.py`` with the planted inputs ``tests/cases/r1_segments_swapped.patch`` and ``tests/cases/m3_m5_units_swapped.patch``
+   * - R5-1
+     - A random draw of five layout faults left one uncaught: the left dummy of the tail-2 row (M12, M17, MB2, M18) taken out of the layout script. DRC, LVS and the layout check passed it, because the check looked only at the M1/M2, M3 to M6, M9/M10 and R1a/R1b rows, and the kit's models carry no stress parameters. A missing side of the ring around M13 to M16 would have passed for the same reason. On silicon the end unit of the 16:1 Ib2 mirror would lose its neighbouring poly, and gm at every code would carry a systematic error.
+     - high
+     - Fixed. ``layout/check_layout.py`` names every device of the cell by its wiring and checks every row that the Magic script draws: the centroids of the tail mirrors with their reference diodes, of M17 with M18 against MB2, and of the two sides of the common-mode pairs, the mirror symmetry of the pairs of single units (M7/M8, M13 to M16, M17/M18, M19/M20, M21 to M24), the end dummies against the unit beside them, and the ring. The Miller plate row and the plate bias row got dummies, which LVS drops. ``doc/layout_sky130.md`` lists the pairs that are not common-centroid and why. The dropped tail-2 dummy fails the check on the end dummies and the mirror symmetry of M17/M18 (1090 nm) of row M12/MB2, and the open ring fails the ring of row M13-M16.
+     - ``tests/test_check_layout.py`` (the two planted inputs, the mirror limit at 5 and 10 nm, the worse pair in both orders), the fault ``tail2_dummy_dropped`` of ``signoff run``, and ``make``, which runs the check before sign-off
+   * - R5-2
+     - The ac bench reads 2034 MHz at ss_hot on the extracted cell, because \|Gm\| falls to a shelf at 72 to 81 % of its plateau. The cause is a right-half-plane zero just above the n3 pole: M1 and M2 inject gate current into n3 and n4 through their drain-side capacitances (the gate-drain overlap, the channel's drain-gate coupling and the junction to their own well, which follows the gate through s1). A gm-C filter at a few MHz sees the excess phase of Gm, 11.6 to 17.0 deg at 10 MHz, and the -3 dB figure hides it.
+     - medium
+     - Measured, not a row yet. The ac bench also prints the -1 dB point, the shelf level and the excess phase at 1 and 10 MHz through the short (``doc/sizer.md``, Bandwidth on the extracted cell). They gate nothing until the filter's specification uses them. ``misses:bandwidth_diode_pole`` names the cause, and the single-pole prediction stays a listed miss.
+     - ``tests/test_benches.py::test_excess_phase_against_n3_pole_and_pair_zero`` (hand excess phase at 10 MHz from the n3 pole and the pair's zero within 20 % of the bench at tt on the schematic), and the ac bench at every corner
