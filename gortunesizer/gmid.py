@@ -212,30 +212,46 @@ def table_key(kit, corner_name):
     digest = hashlib.sha256()
     definition = sweep(kit, corner_name)
     digest.update(json.dumps(definition, sort_keys=True).encode())
+    # the model text and the deck are hashed without the machine's own PDK_ROOT, so that a moved kit keeps its tables
+    root = str(pdk_root())
     for name, text in model_sources(kit, corner_name):
-        # the model text is hashed without the machine's own PDK_ROOT, so that a moved kit keeps its tables
         digest.update(name.encode())
-        digest.update(text.replace(str(pdk_root()), "$PDK_ROOT").encode())
+        digest.update(text.replace(root, "$PDK_ROOT").encode())
+    digest.update(b"deck")
+    digest.update(deck(kit, corner_name).replace(root, "$PDK_ROOT").encode())
     return digest.hexdigest()
 
 
 # DECK
+def noise_file(index):
+    return f"noise_{index:03d}.raw"
+
+
 def deck(kit, corner_name):
     definition = sweep(kit, corner_name)
     kit_data = kit_table(kit)
     vdd = definition["vdd"]
     lines = [f"* gm/ID sweeps of {kit} at {corner_name}, written by gortunesizer.gmid",
              "* MODELS", header(kit, corner_name).rstrip("\n"), "* END OF MODELS", "",
-             "* GATE DRIVE", "Vgn gn 0 0 ac 1", "Egp gp 0 gn 0 -1", "", "* TRANSISTORS"]
+             "* GATE AND BULK DRIVE",
+             "* Each device and length has its own gate node, and each device and VSB one bulk source. With every",
+             "* gate on one node, reordering the matrix took most of each noise run, and a bulk source per transistor",
+             "* lengthened the node list that ngspice walks once for every node it deletes between runs.",
+             "Vgn gn 0 0 ac 1"]
+    letters = dict(zip(definition["devices"], "ab"))
+    for device, letter in letters.items():
+        sign = definition["devices"][device]["polarity"]
+        lines += [f"Eg{letter}_{il} g{letter}_{il} 0 gn 0 {sign}" for il in range(len(definition["lengths_um"]))]
+        lines += [f"Vb{letter}_{ib} b{letter}_{ib} 0 {-sign * vsb:g}" for ib, vsb in enumerate(definition["vsb"])]
+    lines += ["", "* TRANSISTORS"]
     saves = []
     for device, il, iv, ib, name in instances(definition):
         data = definition["devices"][device]
         sign = data["polarity"]
-        gate = "gn" if sign > 0 else "gp"
+        letter = letters[device]
         model = kit_data["instance"].format(model=data["model"], w=WIDTH_UM, l=definition["lengths_um"][il])
         lines += [f"Vd_{name} d_{name} 0 {sign * definition['vds'][iv]:g}",
-                  f"Vb_{name} b_{name} 0 {-sign * definition['vsb'][ib]:g}",
-                  f"{name} d_{name} {gate} 0 b_{name} {model}",
+                  f"{name} d_{name} g{letter}_{il} 0 b{letter}_{ib} {model}",
                   f"F_{name} 0 out Vd_{name} 1"]
         path = kit_data["path"].format(name=name, model=data["model"])
         saves.append(f"i(Vd_{name})")
@@ -249,16 +265,16 @@ def deck(kit, corner_name):
         lines += [f"V_{name} n_{name} 0 {RESISTOR_BIAS_V:g}", f"X{name} n_{name} 0 0 {model}"]
         saves.append(f"i(V_{name})")
 
+    # run writes each noise analysis straight into its raw file, so the 12,000 vectors of a
+    # noise plot are never built in memory, written and destroyed again
+    lines += ["", "* NOISE, run once a gate voltage", f".noise v(out) Vgn lin 1 {HERTZ:g} {HERTZ:g} 1"]
     points = len(definition["vgs"]) - 1
     # ngspice's save takes a limited number of arguments, so the list is cut into short lines
     lines += ["", ".control", "set filetype=binary"]
     lines += ["save " + " ".join(saves[start:start + 12]) for start in range(0, len(saves), 12)]
-    lines += [f"dc Vgn 0 {vdd:g} {vdd / points:.9g}", "write dc.raw", "destroy all", "delete all",
-              "* one noise analysis a gate voltage, each appended to the same raw file",
-              "set appendwrite"]
-    for vgs in definition["vgs"]:
-        lines += [f"alter Vgn dc = {vgs:.9g}", f"noise v(out) Vgn lin 1 {HERTZ:g} {HERTZ:g} 1", "write noise.raw",
-                  "destroy all"]
+    lines += [f"dc Vgn 0 {vdd:g} {vdd / points:.9g}", "write dc.raw", "destroy all", "delete all"]
+    for index, vgs in enumerate(definition["vgs"]):
+        lines += [f"alter Vgn dc = {vgs:.9g}", f"run {noise_file(index)}"]
     lines += ["echo gmid sweeps done", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -271,6 +287,24 @@ def count_loads(text):
 
 
 # RAW FILES
+# A build reads 121 to 181 noise files that list the same 12,000 vectors, so each list of
+# vector names is parsed once and kept by the bytes of its header.
+_NAMES = {}
+
+
+def _names(block, path, plot):
+    names = _NAMES.get(block)
+    if names is None:
+        rows = [item.split("\t") for item in block.decode("latin-1").split("\n")[1:] if item.strip()]
+        if any(len(parts) < 3 for parts in rows):
+            raise GmidError(f"{path}: plot {plot} has a garbled list of variables")
+        names = [parts[2] for parts in rows]
+        if len(_NAMES) >= 4:
+            _NAMES.clear()
+        _NAMES[block] = names
+    return names
+
+
 def read_plots(path):
     """Every plot of a binary ngspice raw file, as (plot name, vector names, values[point, vector])."""
     path = Path(path)
@@ -283,28 +317,29 @@ def read_plots(path):
         marker = data.find(b"Binary:\n", offset)
         if marker < 0:
             raise GmidError(f"{path}: plot {len(plots) + 1} has no Binary section")
-        lines = data[offset:marker].decode("latin-1").split("\n")
-        fields, names = {}, None
-        for number, line in enumerate(lines):
-            if line.startswith("Variables:"):
-                names = [item.split("\t") for item in lines[number + 1:] if item.strip()]
-                break
+        head = data[offset:marker]
+        split = head.find(b"\nVariables:")
+        if split < 0:
+            raise GmidError(f"{path}: plot {len(plots) + 1} has a garbled header")
+        fields = {}
+        for line in head[:split].decode("latin-1").split("\n"):
             key, colon, value = line.partition(":")
             if colon:
                 fields[key.strip()] = value.strip()
-        if names is None or "No. Variables" not in fields or "No. Points" not in fields:
+        if "No. Variables" not in fields or "No. Points" not in fields:
             raise GmidError(f"{path}: plot {len(plots) + 1} has a garbled header")
         if fields.get("Flags", "").split()[:1] != ["real"]:
             raise GmidError(f"{path}: plot {len(plots) + 1} is not real")
         count, points = int(fields["No. Variables"]), int(fields["No. Points"])
-        if len(names) != count or any(len(parts) < 3 for parts in names):
+        names = _names(head[split + 1:], path, len(plots) + 1)
+        if len(names) != count:
             raise GmidError(f"{path}: plot {len(plots) + 1} lists {len(names)} of {count} variables")
         start = marker + len(b"Binary:\n")
         end = start + count * points * 8
         if end > len(data):
             raise GmidError(f"{path}: truncated in plot {len(plots) + 1}")
         values = np.frombuffer(data[start:end], dtype="<f8").reshape(points, count)
-        plots.append((fields.get("Plotname", ""), [parts[2] for parts in names], values))
+        plots.append((fields.get("Plotname", ""), names, values))
         offset = end
     if not plots:
         raise GmidError(f"{path}: no plot")
@@ -354,16 +389,19 @@ def assemble(kit, corner_name, folder):
     if not np.allclose(sweep_column, vgs, atol=1e-9):
         raise GmidError(f"{folder}/dc.raw: the gate sweep is not the one of the definition")
 
-    noise = read_plots(Path(folder) / "noise.raw")
-    if len(noise) != len(vgs):
-        raise GmidError(f"{folder}/noise.raw: {len(noise)} noise analyses, {len(vgs)} expected")
-    noise_names = noise[0][1]
-    for plot_name, plot_names, plot_values in noise:
-        if not plot_name.startswith("Noise Spectral Density") or plot_names != noise_names:
-            raise GmidError(f"{folder}/noise.raw: a plot is not the noise density of the first")
+    noise_names, density = None, []
+    for number in range(len(vgs)):
+        path = Path(folder) / noise_file(number)
+        plots = read_plots(path)
+        plot_name, plot_names, plot_values = plots[0]
+        if noise_names is None:
+            noise_names = plot_names
+        if len(plots) != 1 or not plot_name.startswith("Noise Spectral Density") or plot_names != noise_names:
+            raise GmidError(f"{path}: not one noise density with the vectors of {noise_file(0)}")
         if plot_values.shape[0] != 1 or abs(plot_values[0, 0] / HERTZ - 1) > 1e-9:
-            raise GmidError(f"{folder}/noise.raw: a plot is not at {HERTZ / 1e6:g} MHz alone")
-    density = np.stack([plot_values[0] for _, _, plot_values in noise])
+            raise GmidError(f"{path}: not at {HERTZ / 1e6:g} MHz alone")
+        density.append(plot_values[0])
+    density = np.stack(density)
     parts = {}
     for number, name in enumerate(noise_names):
         parts.setdefault(name.lower(), []).append(number)
@@ -481,13 +519,20 @@ def build(kit, corner_name, force=False):
     Table(partial, key=key)
     os.replace(partial, target)
     stamp.write_text(key + "\n")
-    (folder / "noise.raw").unlink(missing_ok=True)
+    for path in folder.glob("noise_*.raw"):
+        path.unlink()
     return "built", seconds
 
 
 def workers(jobs=0):
     available = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
     return max(1, min(jobs or available, available))
+
+
+def expected_cost(kit, corner_name):
+    """Device points of one corner's sweep, which the time of its build follows."""
+    definition = sweep(kit, corner_name)
+    return len(instances(definition)) * len(definition["vgs"])
 
 
 def build_all(requests, force=False, jobs=0, log=print):
@@ -497,6 +542,8 @@ def build_all(requests, force=False, jobs=0, log=print):
         table_key(kit, corner_name)
     for kit in {kit for kit, _ in requests}:
         (ROOT / "build/gmid" / kit).mkdir(parents=True, exist_ok=True)
+    # longest first, so that no SKY130 corner is left to run alone at the end
+    requests = sorted(requests, key=lambda request: -expected_cost(*request))
     failures = []
     count = min(workers(jobs), len(requests))
     with concurrent.futures.ThreadPoolExecutor(max_workers=count) as pool:

@@ -274,7 +274,10 @@ def test_deck_that_ran_loads_its_models_once(kit):
     assert not re.search(r"^\s*(source|reset|\.lib|\.include)\b", text.split("* END OF MODELS")[1], re.M | re.I)
     log = deck.with_suffix(".log").read_text()
     assert log.count("Circuit: ") == 1
-    assert len(re.findall(r"^\s*(dc|noise) ", text, re.M)) == 1 + len(meta["sweep"]["vgs"])
+    points = len(meta["sweep"]["vgs"])
+    assert len(re.findall(r"^\s*dc ", text, re.M)) == 1 and len(re.findall(r"^\s*\.noise ", text, re.M)) == 1
+    assert len(re.findall(r"^run noise_\d{3}\.raw$", text, re.M)) == points
+    assert log.count("Doing analysis at TEMP") == 1 + points
 
 
 def test_count_loads_counts_a_second_load():
@@ -311,6 +314,13 @@ def test_key_follows_the_model_text(tmp_path, monkeypatch):
     assert gmid.table_key("sg13g2", "tt") != key
 
 
+def test_key_follows_the_deck(monkeypatch):
+    key = gmid.table_key("sg13g2", "tt")
+    written = gmid.deck
+    monkeypatch.setattr(gmid, "deck", lambda kit, corner: written(kit, corner).replace("Rout out 0 1", "Rout out 0 2"))
+    assert gmid.table_key("sg13g2", "tt") != key
+
+
 def test_build_keeps_a_current_table_and_rebuilds_a_garbled_one(tmp_path, monkeypatch):
     monkeypatch.setattr(gmid, "ROOT", tmp_path)
     state, _ = gmid.build("sg13g2", "ff_hot")
@@ -324,6 +334,14 @@ def test_build_keeps_a_current_table_and_rebuilds_a_garbled_one(tmp_path, monkey
     path.write_bytes(path.read_bytes()[:1000])
     assert gmid.build("sg13g2", "ff_hot")[0] == "built"
     assert not list(path.parent.glob(".*partial*"))
+
+
+def test_longest_corners_start_first(monkeypatch):
+    started = []
+    monkeypatch.setattr(gmid, "build", lambda kit, corner, force=False: started.append((kit, corner)) or ("cached", 0.0))
+    requests = [("sg13g2", "tt"), ("sky130", "tt"), ("sg13g2", "ff_hot"), ("sky130", "ss_cold")]
+    assert gmid.build_all(requests, jobs=1, log=lambda line: None) == []
+    assert started == [("sky130", "tt"), ("sky130", "ss_cold"), ("sg13g2", "ff_hot"), ("sg13g2", "tt")]
 
 
 def test_workers_follow_the_cores():
@@ -426,6 +444,20 @@ def test_garbled_raw_file(tmp_path):
         gmid.read_plots(tmp_path / "dc.raw")
     with pytest.raises(gmid.GmidError, match="raw file is missing"):
         gmid.read_plots(tmp_path / "none.raw")
+
+
+def test_plots_with_other_vectors_keep_their_names(tmp_path):
+    def plot(names, values):
+        head = f"Title: x\nPlotname: Noise Spectral Density Curves\nFlags: real\nNo. Variables: {len(names)}\nNo. Points: 1\nVariables:\n"
+        head += "".join(f"\t{number}\t{name}\tvoltage-density\n" for number, name in enumerate(names))
+        return head.encode() + b"Binary:\n" + np.array(values, dtype="<f8").tobytes()
+
+    (tmp_path / "two.raw").write_bytes(plot(["frequency", "onoise.a"], [1e6, 2.0]) + plot(["frequency", "onoise.b"], [1e6, 3.0]))
+    (tmp_path / "one.raw").write_bytes(plot(["frequency", "onoise.a"], [1e6, 4.0]))
+    first, second = gmid.read_plots(tmp_path / "two.raw")
+    again, = gmid.read_plots(tmp_path / "one.raw")
+    assert first[1] == again[1] == ["frequency", "onoise.a"] and second[1] == ["frequency", "onoise.b"]
+    assert (first[2][0, 1], second[2][0, 1], again[2][0, 1]) == (2.0, 3.0, 4.0)
 
 
 # THE LOCAL MONOTONE CUBIC

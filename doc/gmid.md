@@ -25,7 +25,7 @@ make tables                                          # the same as the first lin
 
 Voltages are magnitudes, so a PMOS entry at VGS 0.8 V has its gate 0.8 V below its source. The corners are those of `signoff/gm_sky130.limits.toml` and `signoff/gm_sg13g2.limits.toml`: tt, ss_cold, ss_hot, ff_cold and ff_hot, each with its own temperature and supply.
 
-Every combination of device, L, VDS and VSB is one instance in the deck (880 on SKY130, 770 on SG13G2 at tt). All gates hang on one source, so one DC sweep gives every curve. Each drain current also flows, through a current-controlled source, into one 1 Ohm load, and a noise analysis at 1 MHz at each gate voltage then reports every device's drain noise as its own part of the output noise.
+Every combination of device, L, VDS and VSB is one instance in the deck (880 on SKY130, 770 on SG13G2 at tt), with a drain source of its own. All gates follow one source, through one unity-gain VCVS for each device and length, and the bulks of each device and VSB share one source, so one DC sweep gives every curve. Each drain current also flows, through a current-controlled source, into one 1 Ohm load. The deck's `.noise` card at 1 MHz is then run once at each gate voltage (`run noise_NNN.raw`), and each run reports every device's drain noise as its own part of the output noise.
 
 ## Contents
 
@@ -42,7 +42,7 @@ Every combination of device, L, VDS and VSB is one instance in the deck (880 on 
 
 Both noise figures come from the noise analysis, not from operating-point outputs, because BSIM4 in ngspice has none. PSP103 splits its channel noise between two generators (idid and igig), and both of its flicker generators carry the name flicker, so the thermal part is taken as the whole less the flicker parts on both kits.
 
-A table is rebuilt only when its key changes. The key hashes the sweep definition and the text of the model section the deck loads, with every file that section includes and the OSDI files. The key is stored in the table and in `CORNER.key` beside it. A table that is missing, cut short, garbled, or built from other models is refused by the lookup with an error that names the file.
+A table is rebuilt only when its key changes. The key hashes the sweep definition, the deck, and the text of the model section the deck loads, with every file that section includes and the OSDI files. The key is stored in the table and in `CORNER.key` beside it. A table that is missing, cut short, garbled, or built from other models is refused by the lookup with an error that names the file.
 
 ## Lookup
 
@@ -57,23 +57,57 @@ gm/ID is inverted on the last falling branch of each curve only. On sky130 pfet_
 | second simulation | one device of the same W, L and bias in a deck of its own, at L 1 um, VDS vdd/2, VSB 0, at gm/ID of 0.9 and 0.5 times the weak-inversion peak and at VGS = VT + 0.3 V: ID, gm and gds agree within 0.02 %, Cgg (AC gate current at 1 MHz) within 0.5 % and Cgd within 0.2 %, the drain noise at 1 MHz within 0.01 %, for all four devices at tt and ss_hot | `test_lookup_against_one_device`, `test_capacitance_and_noise_against_one_device` |
 | hand values | gm/ID at the weak-inversion peak between 1/(1.8 UT) and 1/UT, and at VT + 0.3 V within 25 % of 2/(VGS - VT) (0.88 to 0.96 of it), L 1 um, all four devices at tt and ss_hot | `test_hand_values` |
 | resistors | res_high_po 1.41 x 5.9 um within 0.1 % of the hand model of `gortunesizer/netlist.py` at tt; each rppd head within 1 % of the card's 35 Ohm um / W | `test_res_high_po_against_the_hand_model`, `test_rppd_head_against_its_model_card` |
-| one load | the deck that ran holds one block of model lines, each file named once, and its log one circuit | `test_deck_that_ran_loads_its_models_once` |
+| one load | the deck that ran holds one block of model lines, each file named once, and its log one circuit, with one analysis for the DC sweep and one for each gate voltage | `test_deck_that_ran_loads_its_models_once` |
+
+The drain currents are exact only to the solver's rounding and to Newton's tolerance. The tables of the deck at 83fdbf5 and of the present one (`python3 -m gortunesizer.gmid sky130 sg13g2 --force` with each, every array of the ten tables compared) differ by these largest relative amounts:
+
+| quantity | SKY130 | SG13G2 |
+|---|---|---|
+| ID/W, gm/ID, gds/ID | 2.3e-5 | 9.5e-5 |
+| flicker | 4.7e-5 | 1.9e-4 |
+| gamma | 9.2e-12 | 4.7e-11 |
+| Cgg/W, Cgd/W | 7.1e-15, 1.1e-11 | 6.4e-12, 3.3e-11 |
+| fT | 5.8e-13 | 4.9e-11 |
+| VT, VDSAT | 3.3e-15, 1.3e-13 | 3.2e-15, 3.6e-11 |
+| grids, resistors | equal | equal |
+
+- On SKY130 the drain currents differ by 8.3e-17 A at most, one rounding step of the solver. It exceeds 1e-6 of the current only below 43 pA (ID/W 8.6e-6 A/m, low VGS), and above 1e-4 A/m the two agree within 2.1e-7. At the six worst points at tt, `gmid.one_device` agreed with the present deck within 1e-11 at four, where the earlier deck was 2.1e-5 off, and at the other two the decks lay about 1e-5 either side of it. gm/ID, gds/ID and flicker divide by ID and carry its error.
+- On SG13G2 the tables differ only at ff_cold and ff_hot, at the top two or three gate voltages (1.24 to 1.26 V). There the earlier deck's currents were up to 8.3e-5 off a one-device run, where Newton had stopped within its tolerance, and the present deck agrees with it within 1.1e-11 (sg13_lv_pmos, L 0.25 um, VDS 1.26 V, VSB 0.8 V, ff_hot).
 
 The second simulation sits on grid points of L, VDS and VSB and between grid points of VGS. Off the grid the error is larger. At L 1.2 um, VSB 0.1 V and VDS 0.7 V (SKY130) or 0.5 V (SG13G2) at tt, the lookup agreed with one device within 2.3 % on ID, 3 % on gm and 21 % on gds (sg13_lv_pmos at gm/ID 6), in a run of `gmid.one_device` outside the tests. The gds between VDS points is the weakest quantity, and the sizer should read it on a grid VDS where it matters.
 
 ## Build time and the single load
 
-The ten tables took 13 min 24 s on one worker of this machine (`python3 -m gortunesizer.gmid sky130 sg13g2 --force --jobs 1`):
+The ten tables took 220 s on two cores, 418 CPU-seconds in all (`taskset -c 2,3 python3 -m gortunesizer.gmid sky130 sg13g2`, two workers, with the deck of this page, every key having changed):
 
 | corner | SKY130 (s) | SG13G2 (s) |
 |---|---|---|
-| tt | 146.9 | 24.0 |
-| ss_cold | 112.9 | 30.9 |
-| ss_hot | 115.1 | 36.5 |
-| ff_cold | 130.4 | 32.2 |
-| ff_hot | 136.4 | 32.2 |
+| tt | 59.3 | 19.4 |
+| ss_cold | 53.5 | 25.2 |
+| ss_hot | 55.4 | 23.0 |
+| ff_cold | 61.0 | 25.6 |
+| ff_hot | 60.2 | 26.5 |
 
-The noise analyses take most of it, about 0.7 s each on SKY130 with 880 devices, of which the per-device summary is close to half (copies of the tt deck cut to 5 noise analyses, run by hand with and without the summary argument: 6.6 s against 5.0 s). Corners build in parallel, one worker a folder (`build/gmid/KIT/run_CORNER`), one ngspice thread each, with as many workers as the process may use cores. In a `.ci/run` limited to two cores (`taskset -c 2,3`, at f87baba) the ten builds took 780 s in all, two at a time.
+The deck before it, with one bulk source per transistor, every gate on one node and one `noise` command a gate voltage, took 599 s and 1183 CPU-seconds in the same command, at 83fdbf5 on the same cores (SKY130 162 to 203 s a corner, SG13G2 43 to 53 s).
+
+Corners build in parallel, one worker a folder (`build/gmid/KIT/run_CORNER`), one ngspice thread each, with as many workers as the process may use cores. The workers take the corners with the most device points first, so the five SKY130 corners start ahead of the SG13G2 ones. A corner is never split over two processes, because each process would load the corner's models again (gortunesizer architecture, The sizing tool, step 2).
+
+Most of a noise run is not the noise analysis. ngspice takes the circuit down and sets it up again for every analysis command, and it reorders the matrix at the start of each one. We timed copies of the SKY130 tt deck, edited by hand and cut to 20 gate voltages, three times each with `taskset -c 2 ngspice -b` (a second copy ran on core 3), and took the least time less that of the same deck without noise runs:
+
+| deck | time a noise run (s) |
+|---|---|
+| one bulk source per transistor, every gate on one node, `noise`, `write` and `destroy` | 1.03 |
+| the same, `.noise` card and `run` into a file | 0.95 |
+| `run`, one bulk source for each device and VSB | 0.40 |
+| `run`, one gate node for each device and length | 0.75 |
+| `run`, both (the deck of this page) | 0.26 |
+
+- With every gate on one node, Sparse's reordering took 0.10 to 0.17 s of each analysis (`rusage all`, 20 operating points of the tt deck). Gate nodes of 40 devices each bring it to 0.02 s.
+- Taking the circuit down deletes every node that the set-up added, and ngspice finds each one by walking its node list from the head. The time therefore grows with the nodes of the deck times the nodes of the set-up, and 870 fewer bulk sources remove 870 of each.
+- `noise` builds a plot of about 12,400 vectors in memory, 14 for each BSIM4 device, which `write` and `destroy all` handle again. `run` with a file writes the same numbers into it directly. Saving only the 1760 vectors that the table reads made each run slower, because ngspice holds every saved name against the whole list.
+- The smaller matrix also halves the DC sweep, from 20 s to 10 s at tt, and the noise runs then take 45 s of the 60 s (time stamps added by hand to copies of both decks). The parser reads each list of vector names once, so assembling a SKY130 table takes 0.4 s instead of 3.8 s.
+
+The SKY130 tables of the two decks agree only to the last digits of the drain currents, see Checks. The SG13G2 tables at tt, ss_cold and ss_hot are equal bit for bit.
 
 `python3 -m gortunesizer.gmid sky130 --bench` times 61 points of nfet_01v8 (L 1 um, VDS 0.9 V, VGS 0 to 1.8 V, tt) once as one DC sweep after one model load and once as 61 runs of one operating point, each loading the models. It gave 0.17 s against 10.64 s, a ratio of 62.9, with the drain currents of both runs equal. Almost all of the per-point time is the model load.
 
