@@ -15,11 +15,18 @@ class KitError(ValueError):
     pass
 
 
+_PARSED = {}
+
+
 def corners(kit):
     if kit not in LIMITS:
         raise KitError(f"unknown kit '{kit}' (known: {', '.join(sorted(LIMITS))})")
-    table = tomllib.loads((ROOT / LIMITS[kit]).read_text())
-    return {entry["name"]: entry for entry in table["corner"]}
+    # the table loader asks for the corners on every call, so each limits text is parsed once a process
+    text = (ROOT / LIMITS[kit]).read_text()
+    table = _PARSED.get(text)
+    if table is None:
+        table = _PARSED[text] = tomllib.loads(text)
+    return {entry["name"]: dict(entry) for entry in table["corner"]}
 
 
 def _section(path, name):

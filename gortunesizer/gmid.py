@@ -1,7 +1,9 @@
 """gm/ID tables of the kits' transistors and resistors, from ngspice sweeps with one model load per corner."""
 
 import argparse
+import bisect
 import concurrent.futures
+import functools
 import hashlib
 import json
 import math
@@ -33,6 +35,8 @@ RESISTOR_BIAS_V = 0.1
 TIMEOUT_S = 900
 
 QUANTITIES = ("id_w", "gm_id", "gds_id", "cgg_w", "cgd_w", "ft", "vt", "vdsat", "gamma", "flicker")
+POINT_NAMES = QUANTITIES + ("vgs", "l_um", "vds", "vsb", "gm_w", "gds_w")  # a lookup's answer, in its order
+POINTS_KEPT = 60000   # answers each table keeps before it starts afresh, about 60 MB
 UNITS = {"id_w": "A/m", "gm_id": "1/V", "gds_id": "1/V", "cgg_w": "F/m", "cgd_w": "F/m", "ft": "Hz",
          "vt": "V", "vdsat": "V", "gamma": "", "flicker": "1/Hz"}
 
@@ -113,6 +117,12 @@ def table_path(kit, corner):
 
 
 # SWEEP DEFINITION
+@functools.lru_cache
+def _vgs_grid(vdd, points):
+    # every table load builds the sweep for its key, so the grid is rounded once
+    return tuple(round(vdd * index / points, 9) for index in range(points + 1))
+
+
 def sweep(kit, corner_name):
     """Every number that shapes the deck of one corner, which the cache key also covers."""
     kit_data = kit_table(kit)
@@ -125,7 +135,7 @@ def sweep(kit, corner_name):
         "corner": corner_name,
         "celsius": float(corner["temp"]),
         "vdd": vdd,
-        "vgs": [round(vdd * index / points, 9) for index in range(points + 1)],
+        "vgs": list(_vgs_grid(vdd, points)),
         "vds": sorted({round(value, 6) for value in (*VDS_V, vdd / 2, vdd) if value <= vdd}),
         "vsb": list(VSB_V),
         "lengths_um": list(kit_data["lengths_um"]),
@@ -547,6 +557,8 @@ class Table:
             raise TableError(f"{self.path}: garbled table, {error} is missing") from None
         self.vdd = float(definition["vdd"])
         self._stack = {}
+        self._log_l, self._vds, self._vsb = np.log(self.l_um).tolist(), self.vds.tolist(), self.vsb.tolist()
+        self._points = {}
 
     def device(self, device):
         if device not in self.devices:
@@ -555,17 +567,20 @@ class Table:
 
     def curves(self, device, l_um, vds, vsb):
         """Every quantity against VGS at one L, VDS and VSB, linear between grid points (log L, log ID/W)."""
+        return dict(zip(QUANTITIES, self._rows(device, l_um, vds, vsb)))
+
+    def _rows(self, device, l_um, vds, vsb):
         arrays = self.device(device)
-        axes = [(np.log(self.l_um), math.log(_positive(l_um, "L")), "L", l_um, self.l_um, "um"),
-                (self.vds, vds, "VDS", vds, self.vds, "V"),
-                (self.vsb, vsb, "VSB", vsb, self.vsb, "V")]
+        axes = [(self._log_l, math.log(_positive(l_um, "L")), "L", l_um, self.l_um, "um"),
+                (self._vds, vds, "VDS", vds, self.vds, "V"),
+                (self._vsb, vsb, "VSB", vsb, self.vsb, "V")]
         brackets = []
         for grid, value, label, shown, edges, unit in axes:
             if not grid[0] - 1e-9 <= value <= grid[-1] + 1e-9:
                 edge = edges[0] if value < grid[0] else edges[-1]
                 raise GridError(f"{label} = {shown:g} {unit} is outside the swept grid of {device} at {self.corner} "
                                 f"(grid edge {edge:g} {unit}, grid {edges[0]:g} to {edges[-1]:g} {unit})")
-            upper = int(min(max(np.searchsorted(grid, value), 1), len(grid) - 1))
+            upper = min(max(bisect.bisect_left(grid, value), 1), len(grid) - 1)
             fraction = (value - grid[upper - 1]) / (grid[upper] - grid[upper - 1])
             brackets.append(((upper - 1, 1 - fraction), (upper, fraction)))
         stack = self._stack.get(device)
@@ -581,39 +596,60 @@ class Table:
                     weight = wl * wv * wb
                     if weight:
                         total = total + weight * stack[:, il, iv, ib]
-        return dict(zip(QUANTITIES, total))
+        return total
 
     def lookup(self, device, l_um, vds, vsb, gm_id=None, id_w=None, vgs=None):
+        # the sizer asks for the same bias many times over, so each answer is kept; the types are part of
+        # the key because 1 and True are equal keys but not equal inputs
+        arguments = (l_um, vds, vsb, gm_id, id_w, vgs)
+        key = (device, *arguments, *map(type, arguments))
+        try:
+            known = self._points.get(key)
+        except TypeError:
+            return self._lookup(device, l_um, vds, vsb, gm_id, id_w, vgs)
+        if known is None:
+            if len(self._points) >= POINTS_KEPT:
+                self._points.clear()
+            known = self._points[key] = tuple(self._lookup(device, l_um, vds, vsb, gm_id, id_w, vgs).values())
+        return dict(zip(POINT_NAMES, known))
+
+    def _lookup(self, device, l_um, vds, vsb, gm_id, id_w, vgs):
         given = [name for name, value in (("gm_id", gm_id), ("id_w", id_w), ("vgs", vgs)) if value is not None]
         if len(given) != 1:
             raise GmidError(f"give exactly one of gm_id, id_w and vgs (given: {', '.join(given) or 'none'})")
-        curves = self.curves(device, l_um, vds, vsb)
-        stack = Pchip(self.vgs, np.array([curves[quantity] for quantity in QUANTITIES]))
-        spline = {"id_w": stack.one(QUANTITIES.index("id_w")), "gm_id": stack.one(QUANTITIES.index("gm_id"))}
-        upper = self.vgs[-1]
-        where = f"{device} at {self.corner}, L {l_um:g} um, VDS {vds:g} V, VSB {vsb:g} V"
+        rows = self._rows(device, l_um, vds, vsb)
+        stack = Pchip(self.vgs, rows)
+        grid = stack.grid
+
+        def where():
+            return f"{device} at {self.corner}, L {l_um:g} um, VDS {vds:g} V, VSB {vsb:g} V"
+
         if vgs is not None:
-            if not self.vgs[0] - 1e-9 <= vgs <= upper + 1e-9:
-                edge = self.vgs[0] if vgs < self.vgs[0] else upper
-                raise GridError(f"VGS = {vgs:g} V is outside the swept grid of {where} (grid edge {edge:g} V)")
+            if not grid[0] - 1e-9 <= vgs <= grid[-1] + 1e-9:
+                edge = grid[0] if vgs < grid[0] else grid[-1]
+                raise GridError(f"VGS = {vgs:g} V is outside the swept grid of {where()} (grid edge {edge:g} V)")
             point = float(vgs)
         elif id_w is not None:
+            row = QUANTITIES.index("id_w")
+            values = stack.row(row)
             target = math.log(_positive(id_w, "ID/W"))
-            start = branch(curves["id_w"], rising=True)
-            low, high = curves["id_w"][start], curves["id_w"][-1]
+            start = branch(rows[row], rising=True)
+            low, high = values[start], values[-1]
             if not low <= target <= high:
                 edge = math.exp(low if target < low else high)
-                raise GridError(f"ID/W = {id_w:g} A/m is outside the swept grid of {where} (grid edge {edge:g} A/m)")
-            point = _solve(spline["id_w"], curves["id_w"], target, self.vgs, start)
+                raise GridError(f"ID/W = {id_w:g} A/m is outside the swept grid of {where()} (grid edge {edge:g} A/m)")
+            point = _solve(stack.one(row), values, target, grid, start)
         else:
             # the falling branch of gm/ID only, because leakage and the short pfet_01v8 bend it back below
-            start = branch(curves["gm_id"], rising=False)
-            low, high = curves["gm_id"][-1], curves["gm_id"][start]
+            row = QUANTITIES.index("gm_id")
+            values = stack.row(row)
+            start = branch(rows[row], rising=False)
+            low, high = values[-1], values[start]
             if not low <= gm_id <= high:
                 edge = low if gm_id < low else high
-                raise GridError(f"gm/ID = {gm_id:g} /V is outside the swept grid of {where} (grid edge {edge:g} /V)")
-            point = _solve(spline["gm_id"], curves["gm_id"], gm_id, self.vgs, start)
-        out = dict(zip(QUANTITIES, (float(value) for value in stack(point))))
+                raise GridError(f"gm/ID = {gm_id:g} /V is outside the swept grid of {where()} (grid edge {edge:g} /V)")
+            point = _solve(stack.one(row), values, gm_id, grid, start)
+        out = dict(zip(QUANTITIES, stack.at(point)))
         out["id_w"] = math.exp(out["id_w"])
         out.update(vgs=point, l_um=l_um, vds=vds, vsb=vsb, gm_w=out["gm_id"] * out["id_w"],
                    gds_w=out["gds_id"] * out["id_w"])
@@ -633,47 +669,83 @@ class Table:
 
 class Pchip:
     """Monotone cubic (Fritsch-Carlson, as scipy's PchipInterpolator) through rows of curves on one grid,
-    evaluated at one point for every row at once. The derivatives are worked out only at the two knots
-    of the grid step that holds the point, and kept for the next call in the same step."""
+    evaluated at one point. The derivatives are worked out only at the two knots of the grid step that
+    holds the point."""
 
     def __init__(self, x, y):
         self.x, self.y = np.asarray(x, float), np.atleast_2d(np.asarray(y, float))
-        self.steps = {}
+        # Plain floats, because numpy's overhead on single values was most of a lookup. They give the
+        # same doubles as numpy's arithmetic did, so no figure of the sizer moves.
+        self.grid = self.x.tolist()
+        self.rows, self.steps = {}, {}
 
-    @staticmethod
-    def _edge(h0, h1, m0, m1):
-        d = ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1)
-        d = np.where(np.sign(d) != np.sign(m0), 0.0, d)
-        return np.where((np.sign(m0) != np.sign(m1)) & (np.abs(d) > 3 * np.abs(m0)), 3 * m0, d)
+    def row(self, index):
+        values = self.rows.get(index)
+        if values is None:
+            values = self.rows[index] = self.y[index].tolist()
+        return values
 
-    def _slope(self, i):
-        x, y, last = self.x, self.y, len(self.x) - 1
-        if i == 0 or i == last:
-            a, b, c = (0, 1, 2) if i == 0 else (last, last - 1, last - 2)
-            h0, h1 = abs(x[b] - x[a]), abs(x[c] - x[b])
-            m0, m1 = (y[:, b] - y[:, a]) / (x[b] - x[a]), (y[:, c] - y[:, b]) / (x[c] - x[b])
-            return self._edge(h0, h1, m0, m1)
-        h0, h1 = x[i] - x[i - 1], x[i + 1] - x[i]
-        m0, m1 = (y[:, i] - y[:, i - 1]) / h0, (y[:, i + 1] - y[:, i]) / h1
-        w1, w2 = 2 * h1 + h0, h1 + 2 * h0
-        flat = (np.sign(m0) != np.sign(m1)) | (m0 == 0) | (m1 == 0)
-        with np.errstate(divide="ignore", invalid="ignore"):
-            return np.where(flat, 0.0, (w1 + w2) / (w1 / m0 + w2 / m1))
+    def _step(self, point):
+        return min(max(bisect.bisect_left(self.grid, point) - 1, 0), len(self.grid) - 2)
 
-    def __call__(self, point, rows=slice(None)):
-        k = int(min(max(np.searchsorted(self.x, point) - 1, 0), len(self.x) - 2))
-        step = self.steps.get(k)
-        if step is None:
-            step = self.steps[k] = (self._slope(k), self._slope(k + 1))
-        h = self.x[k + 1] - self.x[k]
-        t = (point - self.x[k]) / h
-        t2, t3 = t * t, t * t * t
-        y, (d0, d1) = self.y[rows], (step[0][rows], step[1][rows])
-        return ((2 * t3 - 3 * t2 + 1) * y[..., k] + (t3 - 2 * t2 + t) * h * d0
-                + (3 * t2 - 2 * t3) * y[..., k + 1] + (t3 - t2) * h * d1)
+    def at(self, point):
+        """Every row at one point, from the few knots around it."""
+        x, k = self.grid, self._step(point)
+        low = max(k - 1, 0)
+        window = self.y[:, low:min(k + 2, len(x) - 1) + 1].tolist()
+        return [_hermite(x, y, k, point, _slope(x, y, k, low), _slope(x, y, k + 1, low), low) for y in window]
+
+    def __call__(self, point):
+        return np.array(self.at(point))
 
     def one(self, row):
-        return lambda point: float(self(point, row))
+        """One row as a function of VGS, its derivatives kept for each grid step it visits."""
+        x, y = self.grid, self.row(row)
+
+        def value(point):
+            k = self._step(point)
+            step = self.steps.get((row, k))
+            if step is None:
+                step = self.steps[row, k] = (_slope(x, y, k), _slope(x, y, k + 1))
+            return _hermite(x, y, k, point, *step)
+
+        return value
+
+
+def _sign(value):
+    # as numpy's sign, NaN included
+    return math.nan if value != value else (value > 0) - (value < 0)
+
+
+def _slope(x, y, i, base=0):
+    """Derivative of the monotone cubic at knot i, where y holds the curve from knot base on."""
+    last = len(x) - 1
+    if i == 0 or i == last:
+        a, b, c = (0, 1, 2) if i == 0 else (last, last - 1, last - 2)
+        h0, h1 = abs(x[b] - x[a]), abs(x[c] - x[b])
+        m0 = (y[b - base] - y[a - base]) / (x[b] - x[a])
+        m1 = (y[c - base] - y[b - base]) / (x[c] - x[b])
+        d = ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1)
+        if _sign(d) != _sign(m0):
+            d = 0.0
+        if _sign(m0) != _sign(m1) and abs(d) > 3 * abs(m0):
+            d = 3 * m0
+        return d
+    h0, h1 = x[i] - x[i - 1], x[i + 1] - x[i]
+    m0, m1 = (y[i - base] - y[i - 1 - base]) / h0, (y[i + 1 - base] - y[i - base]) / h1
+    # held at zero unless both sides rise or both fall, which a NaN never does
+    if not ((m0 > 0 and m1 > 0) or (m0 < 0 and m1 < 0)):
+        return 0.0
+    w1, w2 = 2 * h1 + h0, h1 + 2 * h0
+    return (w1 + w2) / (w1 / m0 + w2 / m1)
+
+
+def _hermite(x, y, k, point, d0, d1, base=0):
+    h = x[k + 1] - x[k]
+    t = (point - x[k]) / h
+    t2, t3 = t * t, t * t * t
+    return ((2 * t3 - 3 * t2 + 1) * y[k - base] + (t3 - 2 * t2 + t) * h * d0
+            + (3 * t2 - 2 * t3) * y[k + 1 - base] + (t3 - t2) * h * d1)
 
 
 def _positive(value, label):
@@ -696,7 +768,7 @@ def _solve(spline, values, target, grid, start):
         if low == 0:
             return float(grid[index])
         if low * high < 0:
-            return float(brentq(lambda vgs: float(spline(vgs)) - target, grid[index], grid[index + 1], xtol=1e-10))
+            return float(brentq(lambda vgs: spline(vgs) - target, grid[index], grid[index + 1], xtol=1e-10))
     return float(grid[-1])
 
 

@@ -66,6 +66,7 @@ CORE_GM_ID = (18.0, 16.0, 14.0, 12.0)
 D_START, D_STEP, D_FINE, D_MAX = 0.5, 0.05, 0.0125, 1.2
 PASSES = 2
 BASE_MOST = 64
+POINTS_KEPT = 1000   # operating points kept before the store starts afresh, about twice a knob's search
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 SLOW, HOT = ("ss_cold", "ss_hot"), ("ss_hot", "ff_hot")
@@ -94,7 +95,11 @@ def _even(value, least=2):
 # TABLE RULES
 def _width(kit, corner, device, l_um, vds, vsb, current, gm_id):
     """Total width in um that carries `current` at `gm_id`."""
-    point = gmid.load(kit, corner).lookup(budgets.MODELS[kit][device], l_um, vds, vsb, gm_id=gm_id)
+    return _width_on(gmid.load(kit, corner), kit, device, l_um, vds, vsb, current, gm_id)
+
+
+def _width_on(table, kit, device, l_um, vds, vsb, current, gm_id):
+    point = table.lookup(budgets.MODELS[kit][device], l_um, vds, vsb, gm_id=gm_id)
     return current / point["id_w"] * 1e6
 
 
@@ -181,11 +186,24 @@ def assemble(spec, p):
     }
 
 
+_POINTS = {}
+
+
 def _op(spec, sizes, corner, code, r1_scale=1.0):
-    try:
-        return budgets.operating_point(sizes, spec["kit"], corner, code, r1_scale)
-    except gmid.GridError as error:
-        raise Infeasible("headroom", f"an operating point leaves the tables ({error})") from None
+    # the steps ask for the same point of the same sizes again and again; the table is part of the key,
+    # so a table read afresh is never answered from a point of the old one
+    kit = spec["kit"]
+    key = (gmid.load(kit, corner), code, r1_scale, json.dumps(sizes, sort_keys=True))
+    point = _POINTS.get(key)
+    if point is None:
+        try:
+            point = budgets.operating_point(sizes, kit, corner, code, r1_scale)
+        except gmid.GridError as error:
+            raise Infeasible("headroom", f"an operating point leaves the tables ({error})") from None
+        if len(_POINTS) >= POINTS_KEPT:
+            _POINTS.clear()
+        _POINTS[key] = point
+    return point
 
 
 def _supply(spec, sizes):
@@ -249,7 +267,8 @@ def _input(spec, p, figures, currents):
     """M1: the shortest length with gm/gds of INPUT_GAIN at tt, and the width that keeps the R1 share at
     every corner for the present R1. False where no length does, M1 then left as it was."""
     kit = spec["kit"]
-    table = gmid.load(kit, "tt")
+    tables = {corner: gmid.load(kit, corner) for corner in CORNERS}
+    table = tables["tt"]
     pfet = budgets.MODELS[kit]["pfet"]
     r1 = {corner: _resistance(kit, corner, {"w": R1_WIDTH, "l": p["r1_l"], "segments": R1_SEGMENTS})
           for corner in CORNERS}
@@ -259,7 +278,7 @@ def _input(spec, p, figures, currents):
             i0 = currents[corner]
             gm1 = SHARE / (1 - SHARE) / r1[corner]
             try:
-                need = max(need, _width(kit, corner, "pfet", float(length), 0.3, 0.0, i0, gm1 / i0))
+                need = max(need, _width_on(tables[corner], kit, "pfet", float(length), 0.3, 0.0, i0, gm1 / i0))
             except gmid.GridError:
                 need = math.inf
                 break

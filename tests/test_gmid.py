@@ -226,6 +226,31 @@ def test_lookup_of_an_unknown_device():
         gmid.lookup("sky130", "tt", "sg13_lv_nmos", 1.0, 0.9, 0.0, gm_id=15.0)
 
 
+@pytest.mark.parametrize("given", [{"gm_id": 15.0}, {"id_w": 3.0}, {"vgs": 0.7}])
+def test_kept_answer_equals_a_fresh_table(given):
+    kept = table("sky130", "ss_hot")
+    first = kept.lookup("nfet_01v8", 1.2, 0.7, 0.1, **given)
+    first["gm_id"] = -1.0
+    fresh = gmid.Table(gmid.table_path("sky130", "ss_hot")).lookup("nfet_01v8", 1.2, 0.7, 0.1, **given)
+    assert kept.lookup("nfet_01v8", 1.2, 0.7, 0.1, **given) == fresh
+    assert list(fresh) == list(gmid.POINT_NAMES)
+
+
+def test_kept_answer_is_not_given_for_true():
+    data = table("sky130", "tt")
+    data.lookup("nfet_01v8", 1.0, 0.9, 0.0, id_w=1)
+    with pytest.raises(gmid.GridError, match="ID/W = True is not a positive number"):
+        data.lookup("nfet_01v8", 1.0, 0.9, 0.0, id_w=True)
+
+
+def test_kept_answers_are_bounded(monkeypatch):
+    data = gmid.Table(gmid.table_path("sky130", "tt"))
+    monkeypatch.setattr(gmid, "POINTS_KEPT", 2)
+    for gm_id in (10.0, 12.0, 14.0):
+        data.lookup("nfet_01v8", 1.0, 0.9, 0.0, gm_id=gm_id)
+    assert len(data._points) <= 2
+
+
 # RESISTORS
 def test_res_high_po_against_the_hand_model():
     # netlist.resistor_ohms carries the head and sheet of the kit's model cards at typical
@@ -442,3 +467,15 @@ def test_local_pchip_equals_scipy(seed):
         expected = [float(PchipInterpolator(x, row)(point)) for row in y]
         assert curve(point) == pytest.approx(expected, rel=1e-12, abs=1e-12)
         assert curve.one(1)(point) == pytest.approx(expected[1], rel=1e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_every_row_at_once_equals_each_row(seed):
+    rng = np.random.default_rng(seed)
+    x = np.sort(rng.uniform(0.0, 1.8, 40))
+    y = rng.normal(size=(3, 40))
+    y[2, 10:14] = 1.0
+    curve = gmid.Pchip(x, y)
+    # both ends of the grid, where the derivative takes its three-point form
+    for point in np.concatenate([x[:3], x[-3:], (x[:-1] + x[1:]) / 2]):
+        assert curve.at(float(point)) == [curve.one(row)(float(point)) for row in range(3)]

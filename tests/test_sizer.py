@@ -56,6 +56,22 @@ def test_committed_budgets_follow_the_committed_sizes():
     assert text.endswith(budgets.budget_tables("sky130"))
 
 
+# KEPT OPERATING POINTS
+def test_kept_point_equals_a_fresh_one(monkeypatch):
+    sizes = load_sizes(SIZES_PATH, "sky130")
+    kept = sizer._op(SPEC, sizes, "ss_hot", 8)
+    assert sizer._op(SPEC, json.loads(json.dumps(sizes)), "ss_hot", 8) is kept
+    fresh = budgets.operating_point(sizes, "sky130", "ss_hot", 8)
+    assert (kept["gm"], kept["nodes"], kept["currents"]) == (fresh["gm"], fresh["nodes"], fresh["currents"])
+    wider = json.loads(json.dumps(sizes))
+    wider["devices"]["M3"]["w"] += 0.05
+    assert sizer._op(SPEC, wider, "ss_hot", 8)["gm"] != kept["gm"]
+    assert sizer._op(SPEC, sizes, "ss_hot", 15) is not kept
+    # a table read again is a new key, so no point of the old one is given for it
+    monkeypatch.setattr(gmid, "_TABLES", {})
+    assert sizer._op(SPEC, sizes, "ss_hot", 8) is not kept
+
+
 # BAD INPUT: each stops before any file is written
 def test_missing_spec(tmp_path, committed, capsys):
     assert size("sky130", "--spec", str(tmp_path / "none.toml")) == 1

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from gortunesizer import spec
+from gortunesizer import corners as corners_module, spec
 from gortunesizer.corners import corners
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,6 +43,18 @@ def test_supply_equals_the_corners(kit):
     for name, corner in corners(kit).items():
         expected = {"tt": vdd, "ss": vdd * (1 - tolerance), "ff": vdd * (1 + tolerance)}[corner["process"]]
         assert corner["vdd"] == pytest.approx(expected), name
+
+
+def test_corners_follow_the_limits_text(tmp_path, monkeypatch):
+    text = (ROOT / LIMITS["sky130"]).read_text()
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    monkeypatch.setitem(corners_module.LIMITS, "sky130", str(path))
+    assert corners("sky130")["tt"]["temp"] == 27
+    corners("sky130")["tt"]["temp"] = 0
+    assert corners("sky130")["tt"]["temp"] == 27
+    path.write_text(text.replace("temp = 27", "temp = 28", 1))
+    assert corners("sky130")["tt"]["temp"] == 28
 
 
 def test_nokit_is_refused():
