@@ -7,7 +7,8 @@ from pathlib import Path
 
 CODES = (0, 15)
 STEP_TIME = 10e-9
-SETTLED = 200e-9
+SETTLED = 80e-9  # final window, up to FINAL_END
+FINAL_END = 120e-9
 SMALLEST_STEP = 1e-3
 LOG = "run.log"
 STEP_FILE = "cmfb_step_code{code}.txt"
@@ -35,7 +36,13 @@ def two_pole_overshoot_pct(pm_deg):
 
 
 # MEASURED STEP
-def overshoot_pct(times, values, step_time=STEP_TIME, settled=SETTLED):
+def _mean(values):
+    # taken about the first value, so that a flat window gives its level exactly
+    first = values[0]
+    return first + math.fsum(value - first for value in values) / len(values)
+
+
+def overshoot_pct(times, values, step_time=STEP_TIME, settled=SETTLED, final_end=FINAL_END):
     if len(times) != len(values):
         raise StepError(f"{len(times)} time points for {len(values)} values")
     if not times:
@@ -46,23 +53,23 @@ def overshoot_pct(times, values, step_time=STEP_TIME, settled=SETTLED):
         if times[index] <= times[index - 1]:
             raise StepError(f"time does not increase at sample {index + 1} "
                             f"({times[index - 1]:g} s, then {times[index]:g} s)")
-    if times[-1] < settled:
+    if times[-1] < final_end:
         raise StepError(f"samples end at {times[-1] * 1e9:g} ns, "
-                        f"before the final window at {settled * 1e9:g} ns")
+                        f"before the final window ends at {final_end * 1e9:g} ns")
 
     before = [value for time, value in zip(times, values) if time < step_time]
-    final_window = [value for time, value in zip(times, values) if time >= settled]
+    final_window = [value for time, value in zip(times, values) if settled <= time <= final_end]
     if not before:
         raise StepError(f"no samples before the step at {step_time * 1e9:g} ns")
     if not final_window:
-        raise StepError(f"no samples from {settled * 1e9:g} ns on")
-    initial = sum(before) / len(before)
-    final = sum(final_window) / len(final_window)
+        raise StepError(f"no samples from {settled * 1e9:g} ns to {final_end * 1e9:g} ns")
+    initial = _mean(before)
+    final = _mean(final_window)
     step = final - initial
     if abs(step) < SMALLEST_STEP:
         raise StepError(f"step of {step * 1e3:.3g} mV is below {SMALLEST_STEP * 1e3:g} mV")
 
-    after = [value for time, value in zip(times, values) if time >= step_time]
+    after = [value for time, value in zip(times, values) if step_time <= time <= final_end]
     peak = max(after) if step > 0 else min(after)
     return max(0.0, 100 * (peak - final) / step)
 

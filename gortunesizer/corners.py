@@ -1,5 +1,7 @@
 """Corners of the locked specification and the model cards that load them."""
 
+import copy
+import functools
 import os
 import re
 import tomllib
@@ -18,8 +20,15 @@ class KitError(ValueError):
 def corners(kit):
     if kit not in LIMITS:
         raise KitError(f"unknown kit '{kit}' (known: {', '.join(sorted(LIMITS))})")
-    table = tomllib.loads((ROOT / LIMITS[kit]).read_text())
-    return {entry["name"]: entry for entry in table["corner"]}
+    table = _parsed((ROOT / LIMITS[kit]).read_text())
+    return {entry["name"]: copy.deepcopy(entry) for entry in table["corner"]}
+
+
+# The sizer asks for the corners thousands of times a run, and parsing the limits file
+# each time took a fifth of its time. The text is the key, so an edited file is parsed again.
+@functools.lru_cache(maxsize=8)
+def _parsed(text):
+    return tomllib.loads(text)
 
 
 def _section(path, name):

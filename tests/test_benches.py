@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from gortunesizer import simulate
+from gortunesizer import cmfb_step, simulate
 from gortunesizer.corners import header
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -141,6 +141,42 @@ def test_phase_margin_against_middlebrook(runs):
     assert tian["ugf_code0_mhz"] == pytest.approx(middlebrook["ugf_mhz"], rel=5e-3)
 
 
+# COMMON-MODE STEP
+def circuit_and_probe(deck):
+    """The deck's circuit without its title and vcm source, and its probe."""
+    text = deck.read_text()
+    start = text.index(".control\n")
+    end = text.index("\n* COMMON-MODE STEP\n") if "COMMON-MODE STEP" in text else text.index("\n.endc\n")
+    circuit = [line for line in text[:start].splitlines()[1:] if not re.match(r"(\* vcm steps|Vcm )", line)]
+    return circuit, text[start:end].rstrip()
+
+
+def test_step_bench_holds_the_cmfb_probe():
+    # The step bench repeats the probe for its post command, which must see the phase margin
+    # that the cmfb bench signs off.
+    assert circuit_and_probe(BENCHES / "cmfb_step.sp") == circuit_and_probe(BENCHES / "cmfb.sp")
+
+
+def test_step_against_the_probe(runs):
+    probe, _ = runs("cmfb", BENCHES / "cmfb.sp")
+    step, folder = runs("cmfb_step", BENCHES / "cmfb_step.sp")
+    figures = cmfb_step.figures(folder, "cmfb_step_tt.out")
+    times, _ = cmfb_step.read_step(folder / "cmfb_step_code15.txt")
+    print(f"step: {figures}")
+    assert times[-1] == pytest.approx(cmfb_step.FINAL_END, rel=1e-6)
+
+    # The row is held on the extracted cell only. On the schematic the margin is near 70 deg and
+    # the overshoot under 2 %, where the ratio is large and says little (2.69 at tt).
+    ratios = []
+    for code in cmfb_step.CODES:
+        assert step[f"pm_code{code}_deg"] == pytest.approx(probe[f"pm_code{code}_deg"], abs=1e-6)
+        two_pole = cmfb_step.two_pole_overshoot_pct(step[f"pm_code{code}_deg"])
+        assert figures[f"two_pole_code{code}_pct"] == pytest.approx(two_pole, rel=1e-9)
+        measured = figures[f"overshoot_code{code}_pct"]
+        ratios.append(max(measured / two_pole, two_pole / measured))
+    assert figures["step_ratio"] == pytest.approx(max(ratios), rel=1e-9)
+
+
 # DYNAMIC RANGE
 def ladder(log):
     """The amplitude and THD table that dr.sp prints, rows that were run only."""
@@ -150,8 +186,8 @@ def ladder(log):
 
 
 def thd_by_dft(folder):
-    samples = [(t, amps) for t, amps in columns(folder / "dr_tran.txt") if 0.5e-6 - 1e-12 < t < 1.5e-6 - 1e-12]
-    assert len(samples) == 100
+    samples = [(t, amps) for t, amps in columns(folder / "dr_tran.txt") if 0.2e-6 - 1e-12 < t < 1.2e-6 - 1e-12]
+    assert len(samples) == 50
 
     def harmonic(h):
         real = sum(amps * math.cos(2 * math.pi * h * 1e6 * t) for t, amps in samples)

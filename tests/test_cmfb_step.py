@@ -18,7 +18,7 @@ def closed_loop_overshoot(zeta):
     return 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
 
 
-def second_order_step(zeta, step=STEP, end=300e-9, interval=0.2e-9, hertz=HERTZ):
+def second_order_step(zeta, step=STEP, end=cmfb_step.FINAL_END, interval=0.2e-9, hertz=HERTZ):
     """Closed-loop step of w^2 / (s^2 + 2 zeta w s + w^2) from LEVEL, sampled from t = 0."""
     omega = 2 * math.pi * hertz
     damped = omega * math.sqrt(1 - zeta ** 2)
@@ -120,9 +120,30 @@ def test_smallest_step():
 
 
 def test_window_ending_early():
-    with pytest.raises(StepError, match="before the final window"):
-        overshoot_pct(*second_order_step(0.5, end=199e-9))
-    assert overshoot_pct(*second_order_step(0.5, end=200e-9)) == pytest.approx(16.3, abs=0.1)
+    with pytest.raises(StepError, match="before the final window ends at 120 ns"):
+        overshoot_pct(*second_order_step(0.5, end=119e-9))
+    assert overshoot_pct(*second_order_step(0.5, end=120e-9)) == pytest.approx(16.3, abs=0.1)
+
+
+def flat_step_with_bump(bump_time, bump=5e-3):
+    # 0.2 ns steps as index / 5e9, which puts samples exactly on 80 ns and 120 ns
+    times = [index / 5e9 for index in range(1001)]
+    values = [LEVEL + (STEP if time >= 10e-9 else 0.0) for time in times]
+    values[round(bump_time * 5e9)] += bump
+    return times, values
+
+
+def test_final_window_bounds():
+    # a bump just before 80 ns is a peak and no part of the final level
+    assert overshoot_pct(*flat_step_with_bump(79.8e-9)) == pytest.approx(25, rel=1e-6)
+
+    # from 80 ns to 120 ns it is both
+    final = STEP + 5e-3 / 201
+    assert overshoot_pct(*flat_step_with_bump(80e-9)) == pytest.approx(100 * (STEP + 5e-3 - final) / final, rel=1e-6)
+    assert overshoot_pct(*flat_step_with_bump(120e-9)) == pytest.approx(100 * (STEP + 5e-3 - final) / final, rel=1e-6)
+
+    # past 120 ns it is neither
+    assert overshoot_pct(*flat_step_with_bump(120.2e-9)) == 0
 
 
 def test_broken_samples():

@@ -312,17 +312,24 @@ def test_key_follows_the_model_text(tmp_path, monkeypatch):
 
 
 def test_build_keeps_a_current_table_and_rebuilds_a_garbled_one(tmp_path, monkeypatch):
+    # The table that make tables wrote is copied in, so that the test builds one corner, not two.
+    # It is read before ROOT moves, because load() then looks in the copy.
+    committed = table("sg13g2", "ff_hot")
+    folder = tmp_path / "build/gmid/sg13g2"
+    folder.mkdir(parents=True)
+    for suffix in (".npz", ".key"):
+        shutil.copy(ROOT / f"build/gmid/sg13g2/ff_hot{suffix}", folder / f"ff_hot{suffix}")
     monkeypatch.setattr(gmid, "ROOT", tmp_path)
+    assert gmid.build("sg13g2", "ff_hot") == ("cached", 0.0)
+
+    path = folder / "ff_hot.npz"
+    path.write_bytes(path.read_bytes()[:1000])
     state, _ = gmid.build("sg13g2", "ff_hot")
     assert state == "built"
-    fresh = gmid.Table(tmp_path / "build/gmid/sg13g2/ff_hot.npz")
-    committed = table("sg13g2", "ff_hot")
+    fresh = gmid.Table(path)
     for quantity in gmid.QUANTITIES:
         assert np.array_equal(fresh.devices["sg13_lv_nmos"][quantity], committed.devices["sg13_lv_nmos"][quantity])
     assert gmid.build("sg13g2", "ff_hot") == ("cached", 0.0)
-    path = tmp_path / "build/gmid/sg13g2/ff_hot.npz"
-    path.write_bytes(path.read_bytes()[:1000])
-    assert gmid.build("sg13g2", "ff_hot")[0] == "built"
     assert not list(path.parent.glob(".*partial*"))
 
 

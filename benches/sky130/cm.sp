@@ -5,6 +5,7 @@
 * RAMPS
 * top is the highest 20 mV step 0.1 V inside vdd; each ramp holds 2 us at the nominal
 * point, then moves 20 mV per us, first away from the nominal point and then back past it.
+* The transients take one time point per 20 mV step.
 .param top={floor((vdd - 0.1) / 0.02 + 1e-6) * 0.02}
 .param rise_vcm={2u + (top - vcm) / 0.02 * 1u}
 .param end_vcm={rise_vcm + (top - 0.1) / 0.02 * 1u}
@@ -66,7 +67,7 @@ let steps_down = floor((vicm_c - 0.1) / 0.02 + 0.5)
 * replica, and must not be negative.
 alter @Ecm[gain] = 1
 let stop = end_vcm_c
-tran 1u $&stop 0 0.5u
+tran 1u $&stop 0 1u
 linearize
 let level = v(vcm)
 let settle = 0.025 - abs((v(outp) + v(outn)) / 2 - level)
@@ -116,12 +117,12 @@ alter @Ecm[gain] = 0
 alter @Ecmi[gain] = 1
 let stop = end_vicm_c
 alter Vid = -0.01
-tran 1u $&stop 0 0.5u
+tran 1u $&stop 0 1u
 linearize
 let low = i(Vshort)
 set first = $curplot
 alter Vid = 0.01
-tran 1u $&stop 0 0.5u
+tran 1u $&stop 0 1u
 linearize
 let level = v(cmi)
 let low = {$first}.low

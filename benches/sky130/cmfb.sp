@@ -1,4 +1,4 @@
-* gm_cell common-mode loop: Tian probe in the cmfb_o to cmfb_i join and a 20 mV vcm step, 0.5 pF per output, codes 0 and 15
+* gm_cell common-mode loop: Tian probe in the cmfb_o to cmfb_i join, 0.5 pF per output, codes 0 and 15
 .include design/sky130/operating.spice
 
 * SUPPLY, INPUTS AND COMMON MODE
@@ -7,8 +7,7 @@ Vid vid 0 0
 Ep inp cmi vid 0 0.5
 En inn cmi vid 0 -0.5
 Vcmi cmi 0 {vicm}
-* vcm steps up by 20 mV at 10 ns in the transient only
-Vcm vcm 0 dc {vcm} pwl(0 {vcm} 10n {vcm} 10.1n {vcm + 0.02})
+Vcm vcm 0 {vcm}
 
 * BIAS STAND-IN
 .param code=0
@@ -95,24 +94,6 @@ if found[0] = 1 and found[1] = 1
   print pm_deg ugf_mhz pm_code0_deg pm_code15_deg ugf_code0_mhz ugf_code15_mhz
 else
   echo cmfb: the loop gain did not start above 1 or never crossed it at one code, so no figure is printed
-end
-
-* COMMON-MODE STEP
-* The output common mode at each code goes to cmfb_step_code*.txt, where the bench's post
-* command takes its overshoot. The transient needs the default solver (see the dr bench).
-option sparse
-let n = 0
-while n < 2
-  let ib2 = (ib2_base_units_c + codes[n]) * ib2_unit_c
-  alter Iib2 = $&ib2
-  tran 0.1n 300n 0 0.2n
-  let vocm = (v(outp) + v(outn)) / 2
-  if n = 0
-    wrdata cmfb_step_code0.txt vocm
-  else
-    wrdata cmfb_step_code15.txt vocm
-  end
-  let n = n + 1
 end
 .endc
 .end

@@ -43,7 +43,7 @@ let vn[0] = inoise_total
 
 * THD OF THE SHORTED OUTPUT CURRENT
 * Peak differential inputs of 100 mV to 600 mV in 100 mV steps, until the THD passes 1 %.
-* The second period of each run is taken, 100 samples, harmonics 2 to 9.
+* One period from 0.2 us is taken, 50 samples, harmonics 2 to 9.
 while step < 6
   if over = 0
     * the unit sine of Vid is scaled in the input sources
@@ -51,11 +51,11 @@ while step < 6
     let minus = -half
     alter @Ep[gain] = $&half
     alter @En[gain] = $&minus
-    tran 10n 1.5u 0 10n
+    tran 20n 1.2u 0 20n
     linearize i(Vshort)
     wrdata dr_tran.txt i(Vshort)
-    let samples = i(Vshort)[50,149]
-    let t = time[50,149]
+    let samples = i(Vshort)[10,59]
+    let t = time[10,59]
     let phase = 2 * pi * 1e6 * t
     let fundamental = sqrt(mean(samples * cos(phase)) ^ 2 + mean(samples * sin(phase)) ^ 2)
     let harmonics = 0

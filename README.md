@@ -52,11 +52,24 @@ The netlist, `operating.spice`, `nodeset.spice` and `sizes.json` are committed b
 
 `signoff` extracts gm_cell with wire resistance as well as capacitance (`parasitics = "rc"`), which gives about 12,000 resistors (12,174 in the cmfb deck that `signoff run` wrote at tt), and the benches run on that netlist. From zero, Newton needs about 400 iterations for one operating point of it (402 at tt, code 0, in the tune deck that `signoff run` wrote, with `op`, `itl1=1000` and `rusage all`), and in the kit's HSPICE compatibility mode, which `signoff` sets, ngspice starts every point of a DC sweep from zero. The benches therefore include `nodeset.spice`, which starts Newton from the schematic's operating point. With it the 48 points of the tune bench take 340 to 480 iterations in all at tt, ss_cold and ff_hot (`rusage all` added to the tune deck that `signoff run` wrote), and the figures agree with a run without it to within the simulator's tolerance (`tests/test_nodeset.py`). The configuration also selects the KLU solver, which cut the same deck at ss_cold from 21 s to 6 s of analysis time.
 
-ngspice has no noise analysis with KLU, and its transient analysis with KLU stopped in the first picoseconds on the RC-extracted cell (timestep too small, in a 0.2 us transient of the dr deck that `signoff sim signoff/gm_sky130.toml dr --corner tt` wrote; with the default solver the same run took 49 time points). The noise, dr and cm benches therefore select the default solver in their control sections, and the cmfb bench does so before its step transient. The cm bench sweeps vcm and vicm as slow ramps in transient (20 mV per us), because DC sweeps over the whole window took 1068 s at tt on the RC-extracted cell (`signoff sim signoff/gm_sky130.toml cm --corner tt` with the deck that is now `tests/cases/cm_dc.sp`), where each point starts from the starting guesses again. The ramps took 80 s in the same run. `tests/cases/cm_dc.sp` holds the same measurement by DC sweeps.
+ngspice has no noise analysis with KLU, and its transient analysis with KLU stopped in the first picoseconds on the RC-extracted cell (timestep too small, in a 0.2 us transient of the dr deck that `signoff sim signoff/gm_sky130.toml dr --corner tt` wrote; with the default solver the same run took 49 time points). The noise, dr and cm benches therefore select the default solver in their control sections, and the cmfb_step bench does so before its step transient. With KLU that transient was still running after 15 minutes at tt (`signoff sim signoff/gm_sky130.toml cmfb_step --corner tt,ss_cold` with `option sparse` taken out), against 15 s a code with the default solver. The cm bench sweeps vcm and vicm as slow ramps in transient (20 mV per us), because DC sweeps over the whole window took 1068 s at tt on the RC-extracted cell (`signoff sim signoff/gm_sky130.toml cm --corner tt` with the deck that is now `tests/cases/cm_dc.sp`), where each point starts from the starting guesses again. The ramps took 80 s in the same run. `tests/cases/cm_dc.sp` holds the same measurement by DC sweeps.
+
+The transients take most of the sign-off's simulation time, so their steps are set as coarse as the figures allow. The cm ramps take one time point per 20 mV step (1 us), the dr transients run to 1.2 us in 20 ns steps and take the period from 0.2 us, and the step transient of cmfb_step runs to 120 ns in steps of at most 1 ns at tt and ss_cold only. Before, the ramps took two points per step, the dr transients ran to 1.5 us in 10 ns steps, and the step ran to 300 ns in steps of at most 0.2 ns at every corner, with its final level from 200 ns. Each change moved its row's figure by less than a tenth of its distance to the limit, at tt and at the row's worst corner. The figures below are from `signoff run signoff/gm_sky130.toml --only spec` on the RC-extracted cell, before (at 3f3ac9c) and after this change.
+
+| row | limit | corner | before | after | a tenth of the distance |
+|---|---|---|---|---|---|
+| cmfb_step_agreement | at most 2 | tt | 1.0784 | 1.1168 | 0.092 |
+| cmfb_step_agreement | at most 2 | ss_cold | 1.0740 | 1.0984 | 0.093 |
+| dynamic_range | at least 60 dB | tt | 56.773 dB | 56.812 dB | 0.32 dB |
+| dynamic_range | at least 60 dB | ff_hot | 56.183 dB | 56.220 dB | 0.38 dB |
+| cascade_margin | at least 0 mV | tt | -255.4 mV | -256.6 mV | 25.5 mV |
+| cascade_margin | at least 0 mV | ss_cold | -390.7 mV | -391.7 mV | 39.1 mV |
+
+The spec check of that run took 741 s on two cores, against 1494 s before. The cmfb bench's phase margin did not move (60.268 deg at ss_hot in both). On the schematic at tt the ramps still land within 1.5 mV of the DC sweeps (`tests/test_benches.py`).
 
 ## Benches
 
-Each bench drives the inputs at vicm through `Ep` and `En` from one source `Vid`, feeds the cell from the bias stand-in, and prints its figures as `name = number`. `signoff run` runs every bench on the RC-extracted cell at the five corners of the limits file, and the offset bench on 30 fixed-seed mismatch samples at tt.
+Each bench drives the inputs at vicm through `Ep` and `En` from one source `Vid`, feeds the cell from the bias stand-in, and prints its figures as `name = number`. `signoff run` runs every bench on the RC-extracted cell at the five corners of the limits file, except cmfb_step, whose row asks for tt and ss_cold only, and it runs the offset bench on 30 fixed-seed mismatch samples at tt. A bench runs only at the corners and samples that its rows need.
 
 | bench | figures | how |
 |---|---|---|
@@ -64,10 +77,11 @@ Each bench drives the inputs at vicm through `Ep` and `En` from one source `Vid`
 | `dc.sp` | lin_err_pct, gm_dc_us | gm(0) from +-1 mV, equation (10) over 5 mV to 150 mV of \|v_id\| at code 8, with the current at v_id = 0 taken out of the numerator |
 | `ac.sp` | gm_ac_us, bw_mhz | gm_ac at 1 kHz through the short (1 mOhm), then the short opened to 1 TOhm and \|Gm\| = \|i(Cp) - i(Cn)\| / 2 with 0.5 pF per output; bw_mhz is the first -3 dB point above the plateau (largest \|Gm\| from 100 kHz to 10 MHz) |
 | `noise.sp` | vn_1mhz_nv | `.noise` on i_out through the short, input-referred to Vid, flicker included |
-| `cmfb.sp` | pm_deg, ugf_mhz, step_ratio | Tian probe in the cmfb_o to cmfb_i join, 0.5 pF per output, codes 0 and 15, the worse printed; then a 20 mV vcm step at each code, whose overshoot the post command `python3 -m gortunesizer.cmfb_step` holds against the two-pole overshoot of the probe's phase margin (row `cmfb_step_agreement` of `signoff/gm_sky130.toml`, at most a factor of 2) |
+| `cmfb.sp` | pm_deg, ugf_mhz | Tian probe in the cmfb_o to cmfb_i join, 0.5 pF per output, codes 0 and 15, the worse printed |
+| `cmfb_step.sp` | step_ratio | the probe of `cmfb.sp`, then a 20 mV vcm step at 10 ns at each code, run to 120 ns; the post command `python3 -m gortunesizer.cmfb_step` takes the overshoot against the final level from 80 ns to 120 ns and holds it against the two-pole overshoot of the probe's phase margin (row `cmfb_step_agreement` of `signoff/gm_sky130.toml`, at most a factor of 2, at tt and ss_cold) |
 | `psrr.sp` | psrr_1mhz_db | equation (15) at 1 MHz: v(out) per v_id over v(out) per vdd, 0.5 pF per output, the worse of outp and outn |
 | `offset.sp` | vos_mv | v_id where the shorted output current crosses zero, from a sweep of +-50 mV in 5 mV steps |
-| `dr.sp` | dr_db | equation (12): the rms input at 1 MHz whose THD is 1 % (transients at 100 mV to 600 mV peak, log-log interpolation), over the input noise from 1 kHz to 20 MHz |
+| `dr.sp` | dr_db | equation (12): the rms input at 1 MHz whose THD is 1 % (transients at 100 mV to 600 mV peak, one period from 0.2 us in 20 ns steps, log-log interpolation), over the input noise from 1 kHz to 20 MHz |
 | `cm.sp` | cascade_mv | vcm range (output common mode within 25 mV of vcm, \|VDS\| >= \|VDSAT\| in replicas of M5 to M10), vicm range (gm within 2 % of its value at the nominal vicm), both 0.1 V inside the rails; the figure is their overlap, the lower of the two high ends less the higher of the two low ends |
 
 A bench that cannot measure (a sweep that comes back short, no -3 dB point, a loop gain that never crosses 1, no 1 % THD in its ladder, a nominal point outside its range, no zero crossing) prints no figure, and `signoff` then fails the row.

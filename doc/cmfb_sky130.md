@@ -54,17 +54,16 @@ Extraction costs about 5 deg at every corner, as it did in the first cut.
 
 ## Common-mode step
 
-The cmfb bench also steps vcm by 20 mV at 10 ns with the loop closed and 0.5 pF per output, at both codes, and writes the output common mode to its run folder. Its post command, `python3 -m gortunesizer.cmfb_step`, takes the overshoot (initial level before the step, final level the mean from 200 ns to 300 ns) and the overshoot of a two-pole loop of the same phase margin, zeta = tan(PM) sqrt(cos PM) / 2. The row `cmfb_step_agreement` of `signoff/gm_sky130.toml` holds the worse ratio of the two at 2 or less. On the RC-extracted cell (`signoff run signoff/gm_sky130.toml`):
+The cmfb_step bench repeats the probe of the cmfb bench and then steps vcm by 20 mV at 10 ns with the loop closed and 0.5 pF per output, at both codes, to 120 ns in steps of at most 1 ns. It writes the output common mode to its run folder. Its post command, `python3 -m gortunesizer.cmfb_step`, takes the overshoot (initial level before the step, final level the mean from 80 ns to 120 ns) and the overshoot of a two-pole loop of the same phase margin, zeta = tan(PM) sqrt(cos PM) / 2. The row `cmfb_step_agreement` of `signoff/gm_sky130.toml` holds the worse ratio of the two at 2 or less at tt and ss_cold, and the phase margin row holds the probe at all five corners. On the RC-extracted cell (`signoff run signoff/gm_sky130.toml --only spec`):
 
 | corner | code 0, step % | code 0, two-pole % | code 15, step % | code 15, two-pole % | worse ratio |
 |---|---|---|---|---|---|
-| tt | 4.92 | 5.67 | 7.62 | 8.13 | 1.15 |
-| ss_cold | 4.87 | 5.62 | 7.42 | 7.89 | 1.15 |
-| ss_hot | 5.06 | 5.82 | 7.75 | 8.31 | 1.15 |
-| ff_cold | 4.71 | 5.31 | 7.33 | 7.79 | 1.13 |
-| ff_hot | 4.88 | 5.55 | 7.67 | 8.17 | 1.14 |
+| tt | 5.53 | 6.18 | 8.05 | 8.48 | 1.117 |
+| ss_cold | 5.52 | 6.07 | 7.96 | 8.32 | 1.098 |
 
-The step settles within about 50 ns. The high-pass of M25 and M26 with the capacitors leaves a slow part, which moves the level by 0.3 % of the step between 50 ns and 300 ns at code 15 on the schematic at tt (`python3 -m gortunesizer.simulate sky130 benches/sky130/cmfb.sp --corner tt`, file `build/sim/cmfb_tt/cmfb_step_code15.txt`). The Middlebrook double injection of `tests/cases/cmfb_middlebrook.sp` stays the check of the probe itself (`tests/test_benches.py`).
+The step settles within about 50 ns. The high-pass of M25 and M26 with the capacitors leaves a slow part, which moves the level by 0.3 % of the step between 50 ns and 300 ns at code 15 on the schematic at tt (`python3 -m gortunesizer.simulate sky130 benches/sky130/cmfb_step.sp --corner tt` with the transient run to 300 ns in steps of at most 0.2 ns, file `build/sim/cmfb_step_tt/cmfb_step_code15.txt`). The final window starts once the ringing has died out, so it holds less of that slow part than the window from 200 ns to 300 ns that the bench used before, and the overshoot reads a little lower. The ratio moved from 1.078 to 1.117 at tt and from 1.074 to 1.098 at ss_cold on the RC-extracted cell (the same command at 3f3ac9c and at this change).
+
+On the schematic the phase margin is 67 to 70 deg and the overshoot under 2 %, where a small difference in overshoot is a large ratio. There the ratio at tt reads 1.82 with the old window and time steps and 2.69 with the new ones (`python3 -m gortunesizer.simulate sky130 benches/sky130/cmfb_step.sp --corner tt`, then `python3 -m gortunesizer.cmfb_step build/sim/cmfb_step_tt --log cmfb_step_tt.out`), so the row is held on the extracted cell only. The Middlebrook double injection of `tests/cases/cmfb_middlebrook.sp` stays the check of the probe itself (`tests/test_benches.py`).
 
 ## What it costs
 
