@@ -59,8 +59,11 @@ tables: venv
 signoff: venv netlist layout check-layout
 	signoff run signoff/gm_$(KIT).toml
 
+# one pytest worker per core of this process; a test file stays on one worker, so its shared runs are made once
+CORES = $(shell python3 -c 'import os; print(len(os.sched_getaffinity(0)))')
+
 test: venv netlist layout tables
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(CORES) --dist loadfile tests
 
 clean:
 	rm -rf build

@@ -108,7 +108,7 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
      - The common-mode loop has 16.0 to 16.3 deg of phase margin at every corner on the RC-extracted cell, code 15 the worse, because its second pole at cmfb_o (M20 driving the gates of M9, M10 and M20) lies below its crossing. A filter made from the cell would ring in common mode.
      - high
      - Fixed. A Miller capacitance from each output to cmfb_i splits the poles. Each is two pfet_01v8 accumulation capacitors in series (M21 and M23, M22 and M24), whose gates are held at vdd by long triode devices (M25, M26), so that every plate keeps 0.81 V or more at every corner and code. The phase margin is 60.5 to 61.2 deg at code 15 and 63.6 to 64.2 deg at code 0 on the RC-extracted cell. The supply current is unchanged, the bandwidth at ss_hot moves from 94.63 to 94.46 MHz, and the PSRR at ss_hot falls from 61.6 to 49.1 dB (``doc/cmfb_sky130.md``).
-     - the cmfb bench at every corner, with its step and the row ``cmfb_step_agreement`` (worse ratio 1.13 to 1.15), and ``tests/test_cmfb_hand.py`` (hand crossing within 1.5 times the bench at tt on the schematic)
+     - the cmfb bench at every corner, the cmfb_step bench at tt and ss_cold with the row ``cmfb_step_agreement`` (worse ratio 1.098 to 1.117 since the step was shortened for CI time, DR-15; 1.13 to 1.15 at five corners before), and ``tests/test_cmfb_hand.py`` (hand crossing within 1.5 times the bench at tt on the schematic)
    * - R4-2
      - The noise study gave the thermal noise of M3 to M6 as 8 k T gamma (gm/ID) I5 (1 + r) / gm^2 and fitted gamma = 0.49. With gm taken through the differential short, each device's drain noise reaches the short halved, so the factor is 2 and the fit gives gamma = 1.95.
      - medium
@@ -125,7 +125,7 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
      - Fixed. ``layout/check_layout.py`` names every device of the cell by its wiring and checks every row that the Magic script draws: the centroids of the tail mirrors with their reference diodes, of M17 with M18 against MB2, and of the two sides of the common-mode pairs, the mirror symmetry of the pairs of single units (M7/M8, M13 to M16, M17/M18, M19/M20, M21 to M24), the end dummies against the unit beside them, and the ring. The Miller plate row and the plate bias row got dummies, which LVS drops. ``doc/layout_sky130.md`` lists the pairs that are not common-centroid and why. The dropped tail-2 dummy fails the check on the end dummies and the mirror symmetry of M17/M18 (1090 nm) of row M12/MB2, and the open ring fails the ring of row M13-M16.
      - ``tests/test_check_layout.py`` (the two planted inputs, the mirror limit at 5 and 10 nm, the worse pair in both orders), the fault ``tail2_dummy_dropped`` of ``signoff run``, and ``make``, which runs the check before sign-off
    * - R5-2
-     - The ac bench reads 2034 MHz at ss_hot on the extracted cell, because \|Gm\| falls to a shelf at 72 to 81 % of its plateau. The cause is a right-half-plane zero just above the n3 pole: M1 and M2 inject gate current into n3 and n4 through their drain-side capacitances (the gate-drain overlap, the channel's drain-gate coupling and the junction to their own well, which follows the gate through s1). A gm-C filter at a few MHz sees the excess phase of Gm, 11.6 to 17.0 deg at 10 MHz, and the -3 dB figure hides it.
+     - The ac bench read 2034 MHz at ss_hot on the extracted cell (1817.5 MHz once every row had its dummies, CI run at d24f492), because \|Gm\| falls to a shelf at 72 to 81 % of its plateau and crosses the -3 dB line only far above it. The cause is a right-half-plane zero just above the n3 pole: M1 and M2 inject gate current into n3 and n4 through their drain-side capacitances (the gate-drain overlap, the channel's drain-gate coupling and the junction to their own well, which follows the gate through s1). A gm-C filter at a few MHz sees the excess phase of Gm, 11.6 to 17.0 deg at 10 MHz, and the -3 dB figure hides it.
      - medium
      - Measured, not a row yet. The ac bench also prints the -1 dB point, the shelf level and the excess phase at 1 and 10 MHz through the short (``doc/sizer.md``, Bandwidth on the extracted cell). They gate nothing until the filter's specification uses them. ``misses:bandwidth_diode_pole`` names the cause, and the single-pole prediction stays a listed miss.
      - ``tests/test_benches.py::test_excess_phase_against_n3_pole_and_pair_zero`` (hand excess phase at 10 MHz from the n3 pole and the pair's zero within 20 % of the bench at tt on the schematic), and the ac bench at every corner

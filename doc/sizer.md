@@ -108,7 +108,7 @@ The shelf comes from the input pair. M1 and M2 sit in wells tied to s1 and s2, w
 
 `tests/test_benches.py::test_excess_phase_against_n3_pole_and_pair_zero` holds the zero against the bench at tt on the schematic (`.venv/bin/python -m pytest -q tests/test_benches.py -k excess_phase -s`). The degenerated half of the pair has a Gm1 of 124.9 uS into n3, and the current that leads the gate is, to first order in frequency, that of a capacitance of 193.9 fF. Note that 102.2 fF of this is the gate-source charge of M1, which lifts s1 and with it the current through the channel, so the source node takes part as well. Together they act as a zero at 102.5 MHz. With the hand pole of n3 at 72.7 MHz they give an excess phase of 13.40 deg at 10 MHz, where the bench reads 13.83 deg. A zero in the left half-plane would give 2.26 deg.
 
-A gm-C filter at a few MHz sees the excess phase of Gm, which the -3 dB figure hides. The ac bench therefore also prints the -1 dB point, the shelf and the excess phase at 1 and 10 MHz. They are figures, not rows. The extracted rows come from `signoff sim signoff/gm_sky130.toml ac --corner CORNER`, and the schematic rows from `.venv/bin/python -m gortunesizer.simulate sky130 benches/sky130/ac.sp --corner CORNER`.
+A gm-C filter at a few MHz sees the excess phase of Gm, which the -3 dB figure hides. The ac bench therefore also prints the -1 dB point, the shelf and the excess phase at 1 and 10 MHz. They are figures, not rows. The extracted rows of the first table come from `signoff sim signoff/gm_sky130.toml ac --corner CORNER` on the layout before every row carried dummies, and the schematic rows from `.venv/bin/python -m gortunesizer.simulate sky130 benches/sky130/ac.sp --corner CORNER`.
 
 | netlist | corner | bw_mhz | bw1db_mhz | shelf_pct | exph_1mhz_deg | exph_10mhz_deg |
 |---|---|---|---|---|---|---|
@@ -119,6 +119,18 @@ A gm-C filter at a few MHz sees the excess phase of Gm, which the -3 dB figure h
 | extracted | ff_hot | 2444.0 | 63.55 | 72.16 | 1.415 | 14.12 |
 | schematic | tt | 158.8 | 62.43 | 63.79 | 1.386 | 13.83 |
 | schematic | ss_hot | 126.4 | 50.71 | 62.44 | 1.655 | 16.49 |
+
+With the dummies of the plate and plate-bias rows (`doc/layout_sky130.md`), the sign-off run of `.ci/run` at d24f492 on two cores read:
+
+| corner | bw_mhz | bw1db_mhz | shelf_pct | exph_1mhz_deg | exph_10mhz_deg |
+|---|---|---|---|---|---|
+| tt | 2984.3 | 86.46 | 78.57 | 1.392 | 13.89 |
+| ss_cold | 3140.5 | 103.08 | 81.52 | 1.443 | 14.40 |
+| ss_hot | 1817.5 | 60.36 | 73.41 | 1.705 | 16.99 |
+| ff_cold | 3660.3 | 110.00 | 81.14 | 1.159 | 11.59 |
+| ff_hot | 2143.1 | 63.56 | 72.28 | 1.415 | 14.12 |
+
+The -1 dB point, the shelf and the excess phase moved by less than 0.2 % of their values, while the -3 dB point moved by 216 MHz at ss_hot and by up to 528 MHz at ff_cold. This is the cliff of design review DR-14: the shelf lies only 0.33 dB above the -3 dB line at ss_hot and 0.19 dB at ff_hot, so a small change of the wiring moves the point where the curve finally crosses it.
 
 On the extracted cell the excess phase at 10 MHz lies between 11.6 deg (ff_cold) and 17.0 deg (ss_hot), which a single pole at 48.8 and 32.7 MHz would give. Extraction moves it from the schematic's by 0.1 deg at tt and 0.5 deg at ss_hot, while it lifts the shelf by 15 and 11 points.
 
