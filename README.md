@@ -13,7 +13,7 @@ make        # gortunesizer size -> netlist -> Magic layout -> layout check -> si
 make test   # the tests (builds the netlist, the layout and the gm/ID tables first)
 ```
 
-Both start by setting up `.venv` in the repository root, unless it is already there with the same `pyproject.toml`. The set-up runs `python3 -m venv .venv` and installs the project into it in editable form, with the packages pinned in `pyproject.toml`: NumPy 2.4.6, SciPy 1.17.1 and Matplotlib 3.11.2 (with the packages Matplotlib needs) for the gm/ID tables, and pytest 9.2.0 with pluggy, iniconfig, packaging and pygments for the tests. pip builds the project with setuptools 80.9.0, also pinned there. Nothing is installed outside `.venv`.
+Both start by setting up `.venv` in the repository root, unless it is already there with the same `pyproject.toml`. The set-up runs `python3 -m venv .venv` and installs the project into it in editable form, with the packages pinned in `pyproject.toml`: NumPy 2.4.6, SciPy 1.17.1 and Matplotlib 3.11.2 (with the packages Matplotlib needs) for the gm/ID tables, and pytest 9.2.0 with pluggy, iniconfig, packaging and pygments for the tests, with pytest-xdist 3.8.0 and execnet 2.1.2, which `make test` uses to run one test worker per core of its process (a test file stays on one worker). pip builds the project with setuptools 80.9.0, also pinned there. Nothing is installed outside `.venv`.
 
 The project also needs these tools on the PATH, which the set-up does not install: `signoff`, ngspice, Magic, Netgen, KLayout, and a PDK_ROOT with sky130A and ihp-sg13g2 (its ngspice models and the compiled PSP103 and R3 OSDI files).
 
