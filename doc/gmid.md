@@ -92,7 +92,7 @@ The deck before it, with one bulk source per transistor, every gate on one node 
 
 Corners build in parallel, one worker a folder (`build/gmid/KIT/run_CORNER`), one ngspice thread each, with as many workers as the process may use cores. The workers take the corners with the most device points first, so the five SKY130 corners start ahead of the SG13G2 ones. A corner is never split over two processes, because each process would load the corner's models again (gortunesizer architecture, The sizing tool, step 2).
 
-Most of a noise run is not the noise analysis. ngspice takes the circuit down and sets it up again for every analysis command, and it reorders the matrix at the start of each one. We timed copies of the SKY130 tt deck, edited by hand and cut to 20 gate voltages, three times each with `taskset -c 2 ngspice -b` (a second copy ran on core 3), and took the least time less that of the same deck without noise runs:
+Most of a noise run is not the noise analysis. ngspice takes the circuit down and sets it up again for every analysis command, and it reorders the matrix at the start of each one. We timed edited copies of the SKY130 tt deck, cut to 20 gate voltages, three times each with `taskset -c 2 ngspice -b` (a second copy ran on core 3), and took the least time less that of the same deck without noise runs:
 
 | deck | time a noise run (s) |
 |---|---|
@@ -105,7 +105,7 @@ Most of a noise run is not the noise analysis. ngspice takes the circuit down an
 - With every gate on one node, Sparse's reordering took 0.10 to 0.17 s of each analysis (`rusage all`, 20 operating points of the tt deck). Gate nodes of 40 devices each bring it to 0.02 s.
 - Taking the circuit down deletes every node that the set-up added, and ngspice finds each one by walking its node list from the head. The time therefore grows with the nodes of the deck times the nodes of the set-up, and 870 fewer bulk sources remove 870 of each.
 - `noise` builds a plot of about 12,400 vectors in memory, 14 for each BSIM4 device, which `write` and `destroy all` handle again. `run` with a file writes the same numbers into it directly. Saving only the 1760 vectors that the table reads made each run slower, because ngspice holds every saved name against the whole list.
-- The smaller matrix also halves the DC sweep, from 20 s to 10 s at tt, and the noise runs then take 45 s of the 60 s (time stamps added by hand to copies of both decks). The parser reads each list of vector names once, so assembling a SKY130 table takes 0.4 s instead of 3.8 s.
+- The smaller matrix also halves the DC sweep, from 20 s to 10 s at tt, and the noise runs then take 45 s of the 60 s (time stamps added to copies of both decks). The parser reads each list of vector names once, so assembling a SKY130 table takes 0.4 s instead of 3.8 s.
 
 The SKY130 tables of the two decks agree only to the last digits of the drain currents, see Checks. The SG13G2 tables at tt, ss_cold and ss_hot are equal bit for bit.
 
