@@ -63,7 +63,7 @@ def test_gm_rises_with_every_code(tmp_path, corner):
 
 
 # 3. THE PREDICTION CHECK PASSES
-def test_prediction_check_passes(predicted_once):
+def test_prediction_check_passes():
     figures, (lines, verdict, missing) = check.check("sky130")
     print("\n".join(lines))
     assert not missing and not verdict

@@ -16,9 +16,9 @@ SIZES = load_sizes(ROOT / "design/sky130/sizes.json", "sky130")
 SPEC = load_spec("sky130")
 
 
-@pytest.fixture
-def figures(predicted):
-    return predicted
+@pytest.fixture(scope="module")
+def figures():
+    return predict.predict("sky130")
 
 
 # THE COMMITTED FILE
@@ -198,7 +198,7 @@ def test_nokit(capsys):
     assert "nokit" in capsys.readouterr().err
 
 
-def test_bench_that_prints_nothing_fails_the_check(predicted_once, monkeypatch, capsys):
+def test_bench_that_prints_nothing_fails_the_check(monkeypatch, capsys):
     monkeypatch.setattr(check, "run", lambda kit, deck, corner, folder, netlists: {})
     assert cli.main(["check", "sky130"]) == 1
     captured = capsys.readouterr()
