@@ -1,11 +1,12 @@
 KIT ?= sky130
 VENV = .venv
 PYTHON = $(VENV)/bin/python
+HDL21_VENV = .venv-hdl21
 # KLayout's Python, which the venv does not carry
 PYTHON_EXE ?= python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv size netlist layout check-layout tables signoff test clean
+.PHONY: all venv hdl21-venv size netlist layout check-layout tables signoff test clean
 
 # the main job: size the cell from its spec, then netlist, layout, layout check and sign-off
 all: size
@@ -23,6 +24,17 @@ $(VENV)/installed: pyproject.toml
 	    $(VENV)/bin/pip install -q --disable-pip-version-check -e '.[test]' && \
 	    cp pyproject.toml $@; fi
 
+# The Hdl21 generators have a venv of their own, pinned in hdl21-requirements.txt. Where it can't
+# be made, make goes on and the netlist step writes the template and says why.
+hdl21-venv: $(HDL21_VENV)/installed
+
+$(HDL21_VENV)/installed: hdl21-requirements.txt
+	@if cmp -s hdl21-requirements.txt $@; then touch $@; else \
+	    echo "python3 -m venv $(HDL21_VENV) && $(HDL21_VENV)/bin/pip install -r hdl21-requirements.txt"; \
+	    rm -rf $(HDL21_VENV); python3 -m venv $(HDL21_VENV) && \
+	    $(HDL21_VENV)/bin/pip install -q --disable-pip-version-check -r hdl21-requirements.txt && \
+	    cp hdl21-requirements.txt $@ || echo "hdl21-venv: the Hdl21 venv could not be made"; fi
+
 # SIZING
 # every run sizes the cell again from specs/$(KIT).toml and the gm/ID tables of its kit and predicts its
 # figures; sizes.json, budgets.md and predicted.md are rewritten only where they change
@@ -34,8 +46,10 @@ size: venv
 # NETLIST AND LAYOUT
 netlist: design/$(KIT)/gm_cell.spice design/$(KIT)/nodeset.spice
 
-design/$(KIT)/gm_cell.spice design/$(KIT)/operating.spice: design/$(KIT)/sizes.json gortunesizer/netlist.py gortunesizer/sizes.py | $(VENV)/installed
-	$(PYTHON) -m gortunesizer.netlist $(KIT)
+NETLIST_SOURCES = gortunesizer/netlist.py gortunesizer/generator.py gortunesizer/topology.py gortunesizer/sizes.py
+
+design/$(KIT)/gm_cell.spice design/$(KIT)/operating.spice &: design/$(KIT)/sizes.json $(NETLIST_SOURCES) | $(VENV)/installed $(HDL21_VENV)/installed
+	$(PYTHON) -m gortunesizer.netlist $(KIT) --hdl21-python $(HDL21_VENV)/bin/python
 
 design/$(KIT)/nodeset.spice: design/$(KIT)/gm_cell.spice design/$(KIT)/operating.spice benches/$(KIT)/tune.sp benches/$(KIT)/bias_standin.spice gortunesizer/nodeset.py | $(VENV)/installed
 	$(PYTHON) -m gortunesizer.nodeset $(KIT)

@@ -38,6 +38,9 @@ def plan(figures):
     return items
 
 
+# a figure that the bench gives only as a bound past its sweep, and the bound it prints instead
+BOUNDS = {"bw_mhz": "bw_beyond_mhz"}
+
 ROWS = ("tuning range", "linearity", "noise", "bandwidth", "supply current", "CMFB phase margin")
 
 
@@ -68,14 +71,19 @@ def compare(figures, results, items):
         result = results.get((bench, corner))
         if isinstance(result, Exception):
             value, text = None, f"the {bench} bench failed at {corner} ({result})"
+        elif result is not None and simulated not in result and BOUNDS.get(simulated) in result:
+            value, text = None, f"beyond {result[BOUNDS[simulated]]:.4g}, past the sweep"
         elif result is None or simulated not in result:
             value, text = None, f"the {bench} bench printed no {simulated} at {corner}"
         else:
             value, text = result[simulated], ""
-        if figure is None:
-            text = text or f"no prediction of {name}"
+        if figure is None and (not text or text.startswith("beyond")):
+            text = f"no prediction of {name}"
         ok = False
-        if value is not None and figure is not None and value != 0:
+        if text.startswith("beyond") and figure is not None:
+            # a figure known only as a bound is never within, and is no failure of the bench
+            text += " MISS"
+        elif value is not None and figure is not None and value != 0:
             error = figure["value"] / value - 1
             ok = abs(error) <= WITHIN
             text = f"{100 * error:+.1f} %" + ("" if ok else " MISS")

@@ -1,105 +1,58 @@
-"""Plain-template writer of the gm_cell schematic netlist."""
+"""The gm_cell schematic netlist: the Hdl21 generator's where it runs, else the plain template's."""
 
 import argparse
+import os
+import subprocess
 import sys
 from pathlib import Path
 
-from .sizes import SizesError, kit_devices, load, resistor_model
+from .sizes import HAND, SIZER, SizesError, kit_devices, load, resistor_model
+from .topology import GROUPS, PINS, RESISTORS, instances, number
 
-PINS = "inp inn outp outn vcm cmfb_o cmfb_i ib1 ib2 ibc vdd vss"
-
-# drain gate source bulk, folded form
-# M1 and M2 sit in n-wells of their own, tied to their sources, so that the body effect does
-# not take a fifth of the input stage's gain.
-FOLDED = {
-    "MB1": ("ib1", "ib1", "vdd", "vdd"),
-    "M11": ("c1", "ib1", "vdd", "vdd"),
-    "M1": ("n3", "inp", "s1", "s1"),
-    "M2": ("n4", "inn", "s2", "s2"),
-    "M3": ("n3", "n3", "t1", "vss"),
-    "M4": ("n4", "n4", "t1", "vss"),
-    "M5": ("d5", "n3", "t2", "vss"),
-    "M6": ("d6", "n4", "t2", "vss"),
-    "MB2": ("ib2", "ib2", "vss", "vss"),
-    "M12": ("t2", "ib2", "vss", "vss"),
-    "M7": ("outp", "ibc", "d5", "vss"),
-    "M8": ("outn", "ibc", "d6", "vss"),
-    "MC1": ("ibc", "ibc", "nbc", "vss"),
-    "MC2": ("nbc", "nbc", "vss", "vss"),
-    "M9": ("outp", "cmfb_i", "vdd", "vdd"),
-    "M10": ("outn", "cmfb_i", "vdd", "vdd"),
-    "M13": ("x", "outp", "tc1", "vss"),
-    "M14": ("cmfb_o", "vcm", "tc1", "vss"),
-    "M15": ("x", "outn", "tc2", "vss"),
-    "M16": ("cmfb_o", "vcm", "tc2", "vss"),
-    "M17": ("tc1", "ib2", "vss", "vss"),
-    "M18": ("tc2", "ib2", "vss", "vss"),
-    "M19": ("x", "x", "vdd", "vdd"),
-    "M20": ("cmfb_o", "cmfb_o", "vdd", "vdd"),
-    "M21": ("outp", "ccp", "outp", "outp"),
-    "M22": ("outn", "ccn", "outn", "outn"),
-    "M23": ("cmfb_i", "ccp", "cmfb_i", "cmfb_i"),
-    "M24": ("cmfb_i", "ccn", "cmfb_i", "cmfb_i"),
-    "M25": ("ccp", "vss", "vdd", "vdd"),
-    "M26": ("ccn", "vss", "vdd", "vdd"),
-}
-
-# M21 to M24 are accumulation capacitors in wells of their own, two in series from each output to
-# cmfb_i. Their gates sit at vdd through M25 and M26, long devices in triode, so that every plate
-# keeps 0.8 V or more of accumulation at every corner, which one capacitor from the output to cmfb_i
-# (0.1 to 0.5 V apart) would not.
-
-# end, end, resistor body tap
-RESISTORS = {
-    "R1a": ("c1", "s1"),
-    "R1b": ("c1", "s2"),
-    "R2": ("t1", "vss"),
-}
+ROOT = Path(__file__).resolve().parent.parent
 
 REPLICAS = ("M5", "M6", "M7", "M8", "M9", "M10")
 
-GROUPS = (
-    ("INPUT PAIR AND TAIL 1", ("MB1", "M11", "M1", "M2")),
-    ("DEGENERATION AND LIFT", ("R1a", "R1b", "R2")),
-    ("DIODES, OUTER PAIR AND TAIL 2", ("M3", "M4", "M5", "M6", "MB2", "M12")),
-    ("CASCODES AND LOADS", ("MC1", "MC2", "M7", "M8", "M9", "M10")),
-    ("COMMON-MODE FEEDBACK", ("M13", "M14", "M15", "M16", "M17", "M18", "M19", "M20")),
-    ("COMMON-MODE COMPENSATION", ("M21", "M23", "M25", "M22", "M24", "M26")),
-)
+# The parameters that each kit's Hdl21 package writes, so that the two writers agree device by device.
+# SKY130's diffusion areas and perimeters are the package's formulas, which give 0.29 um of contacted
+# diffusion a strip, as Magic's device generators draw it. SG13G2's model works them out from w and ng.
+TEMPLATES = {
+    "sky130": {
+        "mos": ("w={w} l={l} nf={nf} ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' "
+                "pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' "
+                "nrd='0.29 / w' nrs='0.29 / w' sa=0 sb=0 sd=0 mult=1 m=1"),
+        "resistor": "l={l} mult=1 m=1",
+    },
+    "sg13g2": {
+        "mos": "w={w}u l={l}u ng={nf} m=1",
+        "resistor": "w={w}u l={l}u m=1",
+    },
+}
+
+HDL21_PYTHON = ROOT / ".venv-hdl21/bin/python"
 
 
-def transistor_lines(kit, name, size, terminals):
-    model = kit_devices(kit)[size["type"]]
-    drain, gate, source, bulk = terminals
-    width = round(size["w"] * size["nf"], 4)
-    lines = []
-    for index in range(size["count"]):
-        label = name if size["count"] == 1 else f"{name}_{index + 1}"
-        lines.append(f"X{label} {drain} {gate} {source} {bulk} {model} W={width:g} L={size['l']:g} nf={size['nf']}")
-    return lines
-
-
-def resistor_lines(kit, name, size, ends):
-    model = resistor_model(kit, size["w"])
-    nodes = [ends[0]] + [f"{name.lower()}_{index}" for index in range(1, size["segments"])] + [ends[1]]
-    return [f"X{name}_{index + 1} {nodes[index]} {nodes[index + 1]} vss {model} L={size['l']:g}"
-            for index in range(size["segments"])]
+def instance_line(kit, instance):
+    if instance.kind == "resistor":
+        model = resistor_model(kit, instance.width)
+    else:
+        model = kit_devices(kit)[instance.kind]
+    values = TEMPLATES[kit]["mos" if instance.kind != "resistor" else "resistor"].format(
+        w=number(instance.width), l=number(instance.length), nf=instance.fingers)
+    return f"X{instance.name} {' '.join(instance.nets)} {model} {values}"
 
 
 def render(sizes, source="design/sky130/sizes.json"):
+    """The template's netlist."""
     kit = sizes["kit"]
-    if sizes["form"] != "folded":
-        raise SizesError(f"form '{sizes['form']}' has no template yet")
-    out = [f"* gm_cell, written by gortunesizer.netlist from {source}; do not edit",
+    if kit not in TEMPLATES:
+        raise SizesError(f"kit '{kit}' has no template")
+    placed = instances(sizes)
+    out = [f"* gm_cell, written by the template of gortunesizer.netlist from {source}; do not edit",
            f".subckt gm_cell {PINS}"]
     for title, names in GROUPS:
         out.append(f"* {title}")
-        for name in names:
-            size = sizes["devices"][name]
-            if name in RESISTORS:
-                out += resistor_lines(kit, name, size, RESISTORS[name])
-            else:
-                out += transistor_lines(kit, name, size, FOLDED[name])
+        out += [instance_line(kit, instance) for instance in placed if instance.device in names]
     out += [".ends gm_cell", ""]
     return "\n".join(out)
 
@@ -121,6 +74,8 @@ def resistor_length(width, ohms):
 
 
 def render_operating(sizes, source="design/sky130/sizes.json"):
+    if sizes["kit"] != "sky130":
+        raise SizesError(f"the bias stand-in of kit {sizes['kit']} is not built yet")
     references = sizes["references"]
     width = sizes["devices"]["R1a"]["w"]
     rb_ohms = references["vref_v"] / (references["ib1_ua"] * 1e-6)
@@ -150,14 +105,46 @@ def render_operating(sizes, source="design/sky130/sizes.json"):
     return "\n".join(out) + "\n"
 
 
-def write(kit, sizes_path, out_path, operating_path=None):
-    sizes = load(sizes_path, kit)
-    text = render(sizes, str(sizes_path))
-    operating = render_operating(sizes, str(sizes_path))
-    Path(out_path).write_text(text)
-    if operating_path:
-        Path(operating_path).write_text(operating)
-    return text
+def hdl21_netlist(kit, sizes_path, python):
+    """The generator's netlist, or None and the reason why Hdl21 failed. An error of the sizes stops."""
+    from .generator import HDL21_FAILED
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), PYTHONDONTWRITEBYTECODE="1")
+    try:
+        result = subprocess.run([str(python), "-m", "gortunesizer.generator", kit, "--sizes", str(sizes_path)],
+                                capture_output=True, text=True, env=environment, timeout=300)
+    except (FileNotFoundError, PermissionError, NotADirectoryError):
+        return None, f"no interpreter at {python}"
+    except subprocess.TimeoutExpired:
+        return None, "the generator ran past 300 s"
+    said = [line for line in result.stderr.splitlines() if line.strip()]
+    if result.returncode == 0:
+        return result.stdout, None
+    if result.returncode == HDL21_FAILED:
+        return None, said[-1].removeprefix("Hdl21 failed: ") if said else "no reason given"
+    if said and said[-1].startswith("error: "):
+        raise SizesError(said[-1].removeprefix("error: "))
+    return None, f"the generator ended with status {result.returncode}: {said[-1] if said else 'nothing said'}"
+
+
+def write_whole(paths_and_texts):
+    """Writes every file or none: each goes to a side file first, and all are moved in at the end."""
+    partials = []
+    for path, text in paths_and_texts:
+        partial = Path(path).with_name(f".{Path(path).name}.partial")
+        partial.write_text(text)
+        partials.append((partial, path))
+    for partial, path in partials:
+        os.replace(partial, path)
+
+
+def write(kit, sizes_path, out_path, operating_path=None, python=HDL21_PYTHON):
+    """Writes the netlist and the operating point; returns the reason why Hdl21 failed, or None."""
+    sizes = load(sizes_path, kit, (SIZER, HAND))
+    template = render(sizes, str(sizes_path))
+    files = [(operating_path, render_operating(sizes, str(sizes_path)))] if operating_path else []
+    text, failed = hdl21_netlist(kit, sizes_path, python)
+    write_whole([(out_path, text if text is not None else template)] + files)
+    return failed
 
 
 def main(argv=None):
@@ -165,17 +152,21 @@ def main(argv=None):
     parser.add_argument("kit")
     parser.add_argument("--sizes")
     parser.add_argument("--out")
+    parser.add_argument("--hdl21-python", default=str(HDL21_PYTHON), help="interpreter of the Hdl21 venv")
     args = parser.parse_args(argv)
     try:
         kit_devices(args.kit)
         sizes_path = args.sizes or f"design/{args.kit}/sizes.json"
         out_path = args.out or f"design/{args.kit}/gm_cell.spice"
         operating_path = str(Path(out_path).with_name("operating.spice"))
-        write(args.kit, sizes_path, out_path, operating_path)
+        failed = write(args.kit, sizes_path, out_path, operating_path, args.hdl21_python)
     except SizesError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {out_path}")
+    if failed:
+        print(f"netlist: Hdl21 failed ({failed}), so the template wrote {out_path}", file=sys.stderr)
+    else:
+        print(f"wrote {out_path} with Hdl21")
     return 0
 
 

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from .corners import ROOT, KitError, corners
-from .netlist import FOLDED, PINS
+from .topology import FOLDED, PINS
 from .simulate import SimulationError, circuit_of, run
 
 BENCH = "benches/{kit}/tune.sp"

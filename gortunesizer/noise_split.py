@@ -8,7 +8,9 @@ from array import array
 from pathlib import Path
 
 from .corners import ROOT
-from .netlist import FOLDED, PINS, RESISTORS
+from .spice import logical_lines
+from .spice import words as spice_words
+from .topology import FOLDED, PINS, RESISTORS
 from .sizes import SizesError, kit_devices, load
 
 HERTZ = 1e6
@@ -139,13 +141,7 @@ def instance_path(total):
 
 # NETLISTS
 def _logical_lines(path):
-    lines = []
-    for line in Path(path).read_text(errors="replace").splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-    return lines
+    return logical_lines(Path(path).read_text(errors="replace"))
 
 
 def _include(word, base):
@@ -169,7 +165,10 @@ def read_netlist(path, folder):
 
     def walk(file, current, control):
         for line in _logical_lines(file):
-            words = line.split()
+            try:
+                words = spice_words(line)
+            except ValueError as error:
+                raise SplitError(f"{file}: {error}") from None
             keyword = words[0].lower()
             if keyword == ".control":
                 control = True
@@ -226,7 +225,8 @@ def map_cell(elements, pins, sizes, kit="sky130"):
     if set(pins) != set(PINS.split()):
         raise SplitError(f"{CELL} pins are {' '.join(pins)}, not {PINS}")
     models = _transistor_models(sizes, kit)
-    resistor_prefix = kit_devices(kit)["res_high_po"]
+    devices_of_kit = kit_devices(kit)
+    resistor_prefix = devices_of_kit[devices_of_kit["resistor"]]
     known = set(PINS.split()) | {net for nets in FOLDED.values() for net in nets}
     known |= {net for nets in RESISTORS.values() for net in nets}
 

@@ -4,12 +4,26 @@ import json
 import math
 from pathlib import Path
 
+# device models and the least sizes that the kits' rules allow; res_widths None takes any width
 KITS = {
     "sky130": {
         "nfet": "sky130_fd_pr__nfet_01v8",
         "pfet": "sky130_fd_pr__pfet_01v8",
+        "resistor": "res_high_po",
         "res_high_po": "sky130_fd_pr__res_high_po",
         "res_widths": (0.35, 0.69, 1.41, 2.85, 5.73),
+        "least_w": 0.42,
+        "least_l": 0.15,
+    },
+    "sg13g2": {
+        "nfet": "sg13_lv_nmos",
+        "pfet": "sg13_lv_pmos",
+        "resistor": "rppd",
+        "rppd": "rppd",
+        "res_widths": None,
+        "least_res_w": 0.5,
+        "least_w": 0.15,
+        "least_l": 0.13,
     },
 }
 
@@ -64,12 +78,15 @@ def load(path, kit, origin=SIZER):
 
 def check(table, kit, path, origin=SIZER):
     """The sizes of one file. origin is what its status must say: SIZER for design/KIT/sizes.json,
-    HAND for the hand-carried sizes that the studies and doc/sizer.md keep."""
+    HAND for the hand-carried sizes that the studies and doc/sizer.md keep, or a tuple of either."""
     devices = kit_devices(kit)
+    origins = (origin,) if isinstance(origin, str) else tuple(origin)
     if not isinstance(table, dict) or not table:
         raise SizesError(f"{path}: not a table of sizes")
-    if not str(next(iter(table))).startswith("status") or origin not in str(next(iter(table.values()))):
-        raise SizesError(f"{path}: key 'status' must come first and say '{origin}'")
+    status = str(next(iter(table.values())))
+    if not str(next(iter(table))).startswith("status") or not any(text in status for text in origins):
+        said = "' or '".join(origins)
+        raise SizesError(f"{path}: key 'status' must come first and say '{said}'")
     if table.get("kit") != kit:
         raise SizesError(f"{path}: key 'kit' is {table.get('kit')!r}, not '{kit}'")
     if table.get("form") not in ("folded", "series"):
@@ -99,19 +116,22 @@ def check(table, kit, path, origin=SIZER):
             "nf": _number(entry, "nf", f"devices.{name}", whole=True),
             "count": _number(entry, "count", f"devices.{name}", whole=True),
         }
-        if sizes["devices"][name]["w"] < 0.42 or sizes["devices"][name]["l"] < 0.15:
+        if sizes["devices"][name]["w"] < devices["least_w"] or sizes["devices"][name]["l"] < devices["least_l"]:
             raise SizesError(f"devices.{name}: w or l is below the kit's minimum")
     for name in RESISTORS:
         entry = parts.get(name)
         if not isinstance(entry, dict):
             raise SizesError(f"devices: key '{name}' is missing")
-        if entry.get("type") != "res_high_po":
-            raise SizesError(f"devices.{name}: key 'type' must be res_high_po")
+        if entry.get("type") != devices["resistor"]:
+            raise SizesError(f"devices.{name}: key 'type' must be {devices['resistor']}")
         width = _number(entry, "w", f"devices.{name}")
-        if width not in devices["res_widths"]:
+        if devices["res_widths"] is None:
+            if width < devices["least_res_w"]:
+                raise SizesError(f"devices.{name}: key 'w' is below the kit's minimum {devices['least_res_w']}")
+        elif width not in devices["res_widths"]:
             raise SizesError(f"devices.{name}: key 'w' must be one of {devices['res_widths']}")
         sizes["devices"][name] = {
-            "type": "res_high_po", "w": width,
+            "type": devices["resistor"], "w": width,
             "l": _number(entry, "l", f"devices.{name}"),
             "segments": _number(entry, "segments", f"devices.{name}", whole=True),
         }
@@ -122,7 +142,10 @@ def check(table, kit, path, origin=SIZER):
 
 
 def resistor_model(kit, width):
-    return f"{kit_devices(kit)['res_high_po']}_" + f"{width:.2f}".replace(".", "p")
+    devices = kit_devices(kit)
+    if devices["res_widths"] is None:
+        return devices[devices["resistor"]]
+    return f"{devices[devices['resistor']]}_" + f"{width:.2f}".replace(".", "p")
 
 
 def reference_currents(sizes, code):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from gortunesizer import cmfb_step, simulate
+from gortunesizer import cmfb_step, simulate, spice
 from gortunesizer.corners import header
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -93,7 +93,8 @@ def test_linearity_settled_by_newton(tmp_path):
 
 # BANDWIDTH
 def units(group):
-    return len(re.findall(rf"^X{group}_\d+ ", SCHEMATIC.read_text(), re.M))
+    names = spice.instances(SCHEMATIC.read_text(), "gm_cell")
+    return sum(1 for name in names if re.fullmatch(rf"x{group.lower()}_\d+", name))
 
 
 def group_counts():
@@ -116,7 +117,7 @@ def n3_pole(unit):
 
 
 # listed in signoff/pending as misses:bandwidth_diode_pole
-@pytest.mark.xfail(strict=True, reason="bw_mhz reads 2.18 times the hand pole of n3 on the sized cell")
+@pytest.mark.xfail(strict=True, reason="the schematic's |Gm| stays above the -3 dB line up to 10 GHz")
 def test_bandwidth_against_diode_pole(runs):
     figures, _ = runs("ac", BENCHES / "ac.sp")
     unit, _ = runs("poles", CASES / "gm_poles.sp")
@@ -130,12 +131,15 @@ def test_bandwidth_against_diode_pole(runs):
 
     print(f"n3 pole {diode_mhz:.1f} MHz")
     print(f"d5: {cascode * 1e6:.1f} uS over {loading * 1e15:.1f} fF, pole {cascode_mhz:.1f} MHz")
-    print(f"bw_mhz {figures['bw_mhz']:.1f} MHz, ratio to the n3 pole {figures['bw_mhz'] / diode_mhz:.3f}")
+    print(f"shelf {figures.get('shelf_pct')} % of the plateau past the -1 dB point at {figures.get('bw1db_mhz')} MHz")
 
     # n3 sets the bandwidth. The hand sum counts the whole intrinsic gate charge of M3 although
     # its drain takes part of it, so the pole reads about 10 % low. A window of 0.8 to 1.25
     # fails a bandwidth off by 2 either way.
     assert cascode_mhz > 5 * diode_mhz
+    assert "bw_mhz" in figures, (f"the ac bench printed no bw_mhz: |Gm| stays above the -3 dB line "
+                                 f"up to {figures['bw_beyond_mhz']:g} MHz")
+    print(f"bw_mhz {figures['bw_mhz']:.1f} MHz, ratio to the n3 pole {figures['bw_mhz'] / diode_mhz:.3f}")
     assert 0.8 <= figures["bw_mhz"] / diode_mhz <= 1.25
 
 

@@ -21,8 +21,8 @@ MILLER = {"cgg21": 316e-15, "cgg23": 328e-15, "cgg25": 64e-15}
 
 def uncompensated(folder):
     text = NETLIST.read_text()
-    text = re.sub(r"^\* COMMON-MODE COMPENSATION\n(X.*\n)+", "", text, flags=re.M)
-    assert "XM21" not in text
+    text, dropped = re.subn(r"^xM2[1-6]\n(\+.*\n)+\n?", "", text, flags=re.M)
+    assert dropped == 6 and not re.search(r"^xM2[1-6]$", text, re.M)
     path = folder / "gm_cell.spice"
     path.write_text(text)
     return path

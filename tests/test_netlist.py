@@ -1,4 +1,5 @@
 import json
+import os
 import re
 import subprocess
 import sys
@@ -6,32 +7,41 @@ from pathlib import Path
 
 import pytest
 
-from gortunesizer.netlist import RESISTORS
+from gortunesizer import simulate, spice
+from gortunesizer.netlist import render
 from gortunesizer.sizes import load
+from gortunesizer.topology import RESISTORS
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design/sky130/sizes.json"
+SG13G2_SIZES = ROOT / "tests/cases/sg13g2_sizes.json"
+HDL21_PYTHON = ROOT / ".venv-hdl21/bin/python"
 PINS = "inp inn outp outn vcm cmfb_o cmfb_i ib1 ib2 ibc vdd vss".split()
-MODEL = re.compile(r"sky130_fd_pr__(nfet_01v8|pfet_01v8|res_high_po_\w+)")
+MODELS = {"sky130": re.compile(r"sky130_fd_pr__(nfet_01v8|pfet_01v8|res_high_po_\w+)"),
+          "sg13g2": re.compile(r"sg13_lv_nmos|sg13_lv_pmos|rppd")}
 
 
-def write_netlist(folder, *options, kit="sky130"):
+def write_netlist(folder, *options, kit="sky130", python=HDL21_PYTHON):
     out = Path(folder) / "gm_cell.spice"
-    result = subprocess.run([sys.executable, "-m", "gortunesizer.netlist", kit, "--out", str(out), *options],
-                            cwd=ROOT, capture_output=True, text=True)
+    command = [sys.executable, "-m", "gortunesizer.netlist", kit, "--out", str(out), "--hdl21-python", str(python)]
+    result = subprocess.run(command + list(options), cwd=ROOT, capture_output=True, text=True)
     return result, out
 
 
-def edited_sizes(folder, change):
-    table = json.loads(SIZES.read_text())
+def generate(folder, *options, kit="sky130"):
+    out = Path(folder) / "gm_cell.spice"
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    result = subprocess.run([str(HDL21_PYTHON), "-m", "gortunesizer.generator", kit, "--out", str(out), *options],
+                            cwd=ROOT, capture_output=True, text=True, env=environment)
+    return result, out
+
+
+def edited_sizes(folder, change, source=SIZES):
+    table = json.loads(source.read_text())
     change(table)
     path = folder / "sizes.json"
     path.write_text(json.dumps(table))
     return path
-
-
-def instances(path):
-    return [line.split() for line in path.read_text().splitlines() if line.startswith("X")]
 
 
 def refused(folder, sizes, kit="sky130"):
@@ -39,39 +49,58 @@ def refused(folder, sizes, kit="sky130"):
     assert result.returncode != 0
     assert not out.exists()
     assert not out.with_name("operating.spice").exists()
+    assert not list(Path(folder).glob(".*.partial"))
     return result.stderr
+
+
+def placed(path):
+    return spice.instances(Path(path).read_text(), "gm_cell")
 
 
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
-    result, out = write_netlist(tmp_path_factory.mktemp("netlist"))
+    result, out = write_netlist(tmp_path_factory.mktemp("hdl21"))
     assert result.returncode == 0, result.stderr
+    assert "with Hdl21" in result.stdout and not result.stderr
     return out
+
+
+@pytest.fixture(scope="module")
+def template(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("template")
+    result, out = write_netlist(folder, python=folder / "absent/bin/python")
+    assert result.returncode == 0, result.stderr
+    return result, out
 
 
 # STRUCTURE
 def test_pins_and_generator(written):
-    lines = written.read_text().splitlines()
-    assert "gortunesizer.netlist" in lines[0]
-    subckt = next(line.split() for line in lines if line.startswith(".subckt"))
-    assert subckt[1] == "gm_cell"
-    assert subckt[2:] == PINS
+    text = written.read_text()
+    assert text.splitlines()[0].startswith("* gm_cell, written by the Hdl21 generator gortunesizer.generator "
+                                           "from design/sky130/sizes.json")
+    assert spice.pins(text, "gm_cell") == PINS
 
 
 def test_kit_devices_only(written):
-    for words in instances(written):
-        models = [word for word in words if word.startswith("sky130")]
-        assert len(models) == 1 and MODEL.fullmatch(models[0]), words
-        assert not any(word.lower().startswith("m=") for word in words), words
+    for name, (nodes, model, parameters) in placed(written).items():
+        assert MODELS["sky130"].fullmatch(model), name
+        # units are instances of their own, never a multiplier
+        assert parameters.get("m", "1") == "1" and parameters.get("mult", "1") == "1", name
 
 
 def test_instance_counts(written):
     devices = load(SIZES, "sky130")["devices"]
-    names = [re.sub(r"_\d+$", "", words[0][1:]) for words in instances(written)]
-    assert set(names) == set(devices)
+    names = [re.sub(r"_\d+$", "", name[1:]) for name in placed(written)]
+    assert set(names) == {name.lower() for name in devices}
     for name, size in devices.items():
         expected = size["segments"] if name in RESISTORS else size["count"]
-        assert names.count(name) == expected, name
+        assert names.count(name.lower()) == expected, name
+
+
+def test_diffusion_of_every_transistor(written):
+    for name, (_, model, parameters) in placed(written).items():
+        if "fet" in model:
+            assert {"ad", "as", "pd", "ps", "nrd", "nrs"} <= set(parameters), name
 
 
 @pytest.mark.parametrize("name", ["gm_cell.spice", "operating.spice"])
@@ -79,16 +108,72 @@ def test_committed_netlist_is_current(written, name):
     assert (ROOT / "design/sky130" / name).read_text() == written.with_name(name).read_text()
 
 
-# BAD INPUT
-@pytest.mark.parametrize("change, words", [
+# TEMPLATE FALLBACK
+def test_fallback_writes_the_template_and_says_why(template, tmp_path):
+    result, out = template
+    said = result.stderr.strip().splitlines()
+    assert len(said) == 1
+    assert said[0].startswith("netlist: Hdl21 failed (no interpreter at ")
+    assert said[0].endswith(f"absent/bin/python), so the template wrote {out}")
+    assert out.read_text().splitlines()[0].startswith("* gm_cell, written by the template of gortunesizer.netlist")
+    assert out.read_text() != (ROOT / "design/sky130/gm_cell.spice").read_text()
+
+
+def test_fallback_when_hdl21_does_not_import(tmp_path):
+    # the main venv has no Hdl21
+    result, out = write_netlist(tmp_path, python=sys.executable)
+    assert result.returncode == 0, result.stderr
+    assert "Hdl21 failed (import failed: No module named 'hdl21')" in result.stderr
+    assert "written by the template" in out.read_text().splitlines()[0]
+
+
+def test_both_writers_agree_device_by_device(written, template):
+    hdl21, plain = placed(written), placed(template[1])
+    assert list(hdl21) == list(plain)
+    for name in hdl21:
+        assert hdl21[name] == plain[name], name
+
+
+def test_both_writers_give_the_same_gm(written, template, tmp_path):
+    gm = {}
+    for label, netlist in (("hdl21", written), ("template", template[1])):
+        gm[label] = simulate.run("sky130", ROOT / "benches/sky130/tune.sp", "tt", tmp_path / label, netlists=[netlist])
+    for code in (0, 8, 15):
+        figure = f"gm_code{code}_us"
+        print(f"{figure}: Hdl21 {gm['hdl21'][figure]:.5f}, template {gm['template'][figure]:.5f}")
+        assert gm["template"][figure] == pytest.approx(gm["hdl21"][figure], rel=1e-3)
+
+
+# BAD INPUT, for the driver and for the generator alone
+BAD = [
     (lambda table: table["devices"]["M5"].pop("w"), ["'w'", "M5"]),
     (lambda table: table["devices"].pop("M12"), ["M12"]),
     (lambda table: table["devices"]["M3"].update(l="long"), ["'l'", "M3"]),
-], ids=["missing key", "missing device", "garbled value"])
+    (lambda table: table["devices"]["M7"].update(type="jfet"), ["M7", "type"]),
+]
+IDS = ["missing key", "missing device", "garbled value", "unknown device type"]
+
+
+@pytest.mark.parametrize("change, words", BAD, ids=IDS)
 def test_bad_sizes_write_nothing(tmp_path, change, words):
     stderr = refused(tmp_path, edited_sizes(tmp_path, change))
     for word in words:
         assert word in stderr
+
+
+@pytest.mark.parametrize("change, words", BAD, ids=IDS)
+def test_generator_stops_on_bad_sizes(tmp_path, change, words):
+    result, out = generate(tmp_path, "--sizes", str(edited_sizes(tmp_path, change)))
+    assert result.returncode == 1 and not out.exists()
+    assert result.stderr.startswith("error: ")
+    for word in words:
+        assert word in result.stderr
+
+
+def test_generator_stops_on_nokit(tmp_path):
+    result, out = generate(tmp_path, "--sizes", str(SIZES), kit="nokit")
+    assert result.returncode == 1 and not out.exists()
+    assert "unknown kit 'nokit'" in result.stderr
 
 
 def test_garbled_file_writes_nothing(tmp_path):
@@ -113,3 +198,38 @@ def test_width_limits(tmp_path, device, width, passes):
     assert out.exists() == passes
     if not passes:
         assert device in result.stderr
+
+
+# SG13G2 DEVICES
+@pytest.fixture(scope="module")
+def sg13g2(tmp_path_factory):
+    result, out = generate(tmp_path_factory.mktemp("sg13g2"), "--sizes", str(SG13G2_SIZES), kit="sg13g2")
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+def test_sg13g2_netlist_holds_the_kit_devices(sg13g2):
+    devices = load(SG13G2_SIZES, "sg13g2", "first cut")["devices"]
+    models = {name: model for name, (_, model, _) in placed(sg13g2).items()}
+    assert set(models.values()) == {"sg13_lv_nmos", "sg13_lv_pmos", "rppd"}
+    for name, model in models.items():
+        device = devices[next(key for key in devices if re.fullmatch(rf"x{key.lower()}(_\d+)?", name))]
+        expected = {"nfet": "sg13_lv_nmos", "pfet": "sg13_lv_pmos", "rppd": "rppd"}[device["type"]]
+        assert model == expected, name
+    # SG13G2's models take metres
+    nodes, model, parameters = placed(sg13g2)["xm1_1"]
+    assert (parameters["w"], parameters["l"], parameters["ng"]) == ("4u", "0.5u", "2")
+
+
+def test_sg13g2_netlist_loads_with_the_kit_models(sg13g2, tmp_path):
+    figures = simulate.run("sg13g2", ROOT / "tests/cases/sg13g2_op.sp", "tt", tmp_path, netlists=[sg13g2])
+    print(figures)
+    # the bias currents alone draw 5 uA; each branch of the cell draws some of its own
+    assert 5 < figures["supply_ua"] < 100
+    for name in ("outp_v", "outn_v", "s1_v"):
+        assert 0 < figures[name] < 1.2, name
+
+
+def test_sg13g2_template_agrees(sg13g2):
+    text = render(load(SG13G2_SIZES, "sg13g2", "first cut"), str(SG13G2_SIZES))
+    assert spice.instances(text, "gm_cell") == placed(sg13g2)

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from gortunesizer import noise_split, simulate
-from gortunesizer.netlist import FOLDED, RESISTORS
+from gortunesizer.topology import FOLDED, RESISTORS
 from gortunesizer.noise_split import SplitError, generators, map_cell, read_netlist, read_raw, split
 from gortunesizer.sizes import load
 
@@ -120,15 +120,15 @@ def test_missing_netlist_fails(run, tmp_path, capsys):
 def test_unmappable_device_fails(run, tmp_path):
     netlist = tmp_path / "moved.spice"
     text = SCHEMATIC.read_text()
-    assert "XM3_1 n3 n3 t1 vss" in text
-    netlist.write_text(text.replace("XM3_1 n3 n3 t1 vss", "XM3_1 n3 n3 t2 vss"))
-    with pytest.raises(SplitError, match="cannot map XM3_1"):
+    assert "xM3_1\n+ n3 n3 t1 vss" in text
+    netlist.write_text(text.replace("xM3_1\n+ n3 n3 t1 vss", "xM3_1\n+ n3 n3 t2 vss"))
+    with pytest.raises(SplitError, match="cannot map xM3_1"):
         split(run[0], netlist)
 
 
 def test_generator_without_element_fails(run, tmp_path):
     netlist = tmp_path / "renamed.spice"
-    netlist.write_text(SCHEMATIC.read_text().replace("XM3_1 ", "XM3_9 "))
+    netlist.write_text(SCHEMATIC.read_text().replace("xM3_1\n", "xM3_9\n"))
     with pytest.raises(SplitError, match="xm3_1"):
         split(run[0], netlist)
 

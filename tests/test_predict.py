@@ -172,6 +172,25 @@ def test_a_bench_without_its_figure_is_a_miss(figures):
     assert any(line.startswith("bandwidth") and line.endswith("MISS") for line in lines)
 
 
+@pytest.mark.parametrize("beyond", [1e4, 10.0])
+def test_a_bandwidth_past_the_sweep_is_a_miss_and_no_failure(figures, beyond):
+    # a bound above the prediction and one below it: neither is ever within
+    results = fake(figures, drop="bw_mhz")
+    results["ac", figures["bw_mhz"]["corner"]]["bw_beyond_mhz"] = beyond
+    lines, verdict, missing = check.compare(figures, results, check.plan(figures))
+    bandwidth = [line for line in lines if line.startswith("bandwidth")][0]
+    assert bandwidth.endswith(f"beyond {beyond:.4g}, past the sweep MISS")
+    assert not missing and not verdict
+    assert "rows within 15 %: 5 of 6 (bandwidth missed)" in lines
+
+
+def test_a_bound_does_not_stand_for_another_figure(figures):
+    results = fake(figures, drop="pm_deg")
+    results["cmfb", figures["pm_deg"]["corner"]]["bw_beyond_mhz"] = 1e4
+    _, _, missing = check.compare(figures, results, check.plan(figures))
+    assert missing == [f"the cmfb bench printed no pm_deg at {figures['pm_deg']['corner']}"]
+
+
 def test_a_figure_that_was_not_predicted_is_a_miss(figures):
     partial = {name: figure for name, figure in figures.items() if name != "pm_deg"}
     lines, _, missing = check.compare(partial, fake(figures), check.plan(figures))

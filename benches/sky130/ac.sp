@@ -125,6 +125,8 @@ if found[0] = 1
   print bw_mhz plateau_us
 else
   echo ac: |Gm| never fell 3 dB below its plateau up to 10 GHz, so bw_mhz is not printed
+  let bw_beyond_mhz = hertz[band - 1] / 1e6
+  print bw_beyond_mhz
 end
 if found[1] = 1
   let bw1db_mhz = edges[1] / 1e6

@@ -12,12 +12,16 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
 sys.path.insert(0, str(ROOT))
 
-from gortunesizer.netlist import resistor_ohms  # noqa: E402
+from gortunesizer.netlist import render, resistor_ohms  # noqa: E402
+from gortunesizer.sizes import load  # noqa: E402
 from gortunesizer.simulate import SimulationError, run  # noqa: E402
 
 BUILD = ROOT / "build/form_study"
 BENCH = HERE / "measure.sp"
-FOLDED = ROOT / "design/sky130/gm_cell.spice"
+SIZES = ROOT / "design/sky130/sizes.json"
+# The template's netlist of the committed sizes, which equals Hdl21's device by device and keeps one line an
+# instance and the group headings that the other forms are spliced in by.
+FOLDED = BUILD / "folded_cell.spice"
 OPERATING = ROOT / "design/sky130/operating.spice"
 CORNERS = ("ss_cold", "ss_hot", "ff_cold", "tt")
 PARALLEL = 3
@@ -65,6 +69,8 @@ NOISE_GROUPS = (
 
 # CELL NETLISTS
 def cell_netlist(name, folder):
+    BUILD.mkdir(parents=True, exist_ok=True)
+    FOLDED.write_text(render(load(SIZES, "sky130"), str(SIZES.relative_to(ROOT))))
     form = FORMS[name]
     if form["input"] is None:
         return FOLDED

@@ -13,7 +13,9 @@ make        # gortunesizer size -> netlist -> Magic layout -> layout check -> si
 make test   # the tests (builds the netlist, the layout and the gm/ID tables first)
 ```
 
-Both start by setting up `.venv` in the repository root, unless it is already there with the same `pyproject.toml`. The set-up runs `python3 -m venv .venv` and installs the project into it in editable form, with the packages pinned in `pyproject.toml`: NumPy 2.4.6, SciPy 1.17.1 and Matplotlib 3.11.2 (with the packages Matplotlib needs) for the gm/ID tables, and pytest 9.2.0 with pluggy, iniconfig, packaging and pygments for the tests, with pytest-xdist 3.8.0 and execnet 2.1.2, which `make test` uses to run one test worker per core of its process (a test file stays on one worker). pip builds the project with setuptools 80.9.0, also pinned there. Nothing is installed outside `.venv`.
+Both start by setting up `.venv` in the repository root, unless it is already there with the same `pyproject.toml`. The set-up runs `python3 -m venv .venv` and installs the project into it in editable form, with the packages pinned in `pyproject.toml`: NumPy 2.4.6, SciPy 1.17.1 and Matplotlib 3.11.2 (with the packages Matplotlib needs) for the gm/ID tables, and pytest 9.2.0 with pluggy, iniconfig, packaging and pygments for the tests, with pytest-xdist 3.8.0 and execnet 2.1.2, which `make test` uses to run one test worker per core of its process (a test file stays on one worker). pip builds the project with setuptools 80.9.0, also pinned there.
+
+The netlist step also sets up `.venv-hdl21`, a venv of its own for the Hdl21 generators, from the pins in `hdl21-requirements.txt`: hdl21 7.0.0, sky130-hdl21 7.0.0 and ihp-hdl21 7.0.0, with vlsir 7.0.0, vlsirtools 7.0.0, pydantic 2.6.4 and the packages they need. It is kept apart from `.venv` because its pins (python-dateutil 4.0.0 among them) differ from the project's. Where it can't be made, `make` goes on and the netlist step writes the template's netlist and says why (see Netlists below). Nothing is installed outside the two venvs.
 
 The project also needs these tools on the PATH, which the set-up does not install: `signoff`, ngspice, Magic, Netgen, KLayout, and a PDK_ROOT with sky130A and ihp-sg13g2 (its ngspice models and the compiled PSP103 and R3 OSDI files).
 
@@ -28,7 +30,8 @@ The project also needs these tools on the PATH, which the set-up does not instal
 | predictions | `gortunesizer predict sky130`, also run by `make size` (every figure from the sizes and the gm/ID tables, with its equation of the bipolar paper and its corner; no simulation) | `design/sky130/predicted.md` |
 | prediction check | `gortunesizer check sky130 [--jobs N]` (the benches on the schematic netlist at tt and at each row's binding corner, predicted against simulated; fails when fewer than five of the six binding rows, or gm at any of codes 0, 8 and 15 at tt, lie within 15 %) | a table and `check: PASS` or `check: FAIL: ...` |
 | budgets of a sizes file | `python3 -m gortunesizer.budgets sky130 [--sizes FILE]` (the cell's operating point from the gm/ID tables alone: noise at ss_hot, supply current at ff_cold, headroom at ss_cold, R1 share and the halved R1; printed only) | the budget sections of `budgets.md` |
-| netlist | `python3 -m gortunesizer.netlist sky130` | `design/sky130/gm_cell.spice`, `design/sky130/operating.spice` |
+| netlist | `make netlist`, which runs `python3 -m gortunesizer.netlist sky130 --hdl21-python .venv-hdl21/bin/python` (the Hdl21 generator `gortunesizer.generator` in its venv, or the template where Hdl21 fails) | `design/sky130/gm_cell.spice`, `design/sky130/operating.spice` |
+| diffusion study | `python3 studies/sky130/diffusion_study/run_study.py [--corner C ...]` (schematic, tune, ac, cmfb and noise benches without and with the diffusion parameters) | the tables of `doc/netlist.md`, runs in `build/diffusion_study/` |
 | starting guesses | `python3 -m gortunesizer.nodeset sky130` (one operating point of the schematic at tt, code 8) | `design/sky130/nodeset.spice` |
 | layout | `make layout` (Magic, `layout/sky130/gm_cell.tcl`) | `build/sky130/gm_cell.gds` |
 | layout check | `make check-layout` (`layout/check_layout.py` in KLayout's Python, `$PYTHON_EXE`), also run by `make` before sign-off, which stops on a failure; the rows and what is held in each are in `doc/layout_sky130.md` | one line per row and item, then `layout check: PASS` or `FAIL` |
@@ -49,6 +52,10 @@ The environment variables GM_SIZES, GM_KIT and GM_OUT override the sizes file (`
 The study drivers and their decks are kept in `studies/sky130/`, apart from the test inputs in `tests/cases/`.
 
 The netlist, `operating.spice`, `nodeset.spice` and `sizes.json` are committed because LVS, the layout and the benches read them. GDS and extraction output stay in `build/`.
+
+## Netlists
+
+`design/sky130/gm_cell.spice` is written by the Hdl21 generator `gortunesizer/generator.py`, which builds the cell from the primitives of sky130-hdl21 (nfet_01v8, pfet_01v8, res_high_po) or ihp-hdl21 (sg13_lv_nmos, sg13_lv_pmos, rppd) and the sizes file, and netlists it with vlsirtools. Its first line names the generator and the sizes file. The plain template of `gortunesizer/netlist.py` is the fallback: where the Hdl21 venv is missing or its import or netlisting fails, `make netlist` writes the template's netlist, prints `netlist: Hdl21 failed (REASON), so the template wrote FILE`, and the netlist's first line says that the template wrote it. Both read the cell's wiring from one table, `gortunesizer/topology.py`, and write the same instances, terminals, models and parameters (`tests/test_netlist.py`). CI compares the netlist it writes with the committed one, so a fallback there fails. The diffusion parameters are described in `doc/netlist.md`.
 
 `signoff` extracts gm_cell with wire resistance as well as capacitance (`parasitics = "rc"`), which gives about 12,000 resistors (12,174 in the cmfb deck that `signoff run` wrote at tt), and the benches run on that netlist. From zero, Newton needs about 400 iterations for one operating point of it (402 at tt, code 0, in the tune deck that `signoff run` wrote, with `op`, `itl1=1000` and `rusage all`), and in the kit's HSPICE compatibility mode, which `signoff` sets, ngspice starts every point of a DC sweep from zero. The benches therefore include `nodeset.spice`, which starts Newton from the schematic's operating point. With it the 48 points of the tune bench take 340 to 480 iterations in all at tt, ss_cold and ff_hot (`rusage all` added to the tune deck that `signoff run` wrote), and the figures agree with a run without it to within the simulator's tolerance (`tests/test_nodeset.py`). The configuration also selects the KLU solver, which cut the same deck at ss_cold from 21 s to 6 s of analysis time.
 
