@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the plan gave findings DR-1 to DR-10 before design work, and the plan was changed as each fix says. A second reading of the plan gave five more cases, R2-1 to R2-5, which we took up with the first SKY130 cell. The review of that cell (main at 8ef6ac8) gave three more, R3-1 to R3-3, and the review after the noise study (main at dd3bafd) gave R4-1 to R4-3. The review after the sizer and the predictions (main at 3f3ac9c) gave R5-1 and R5-2, and DR-15 of the review of the second-kit plan is taken up with them. Each row below gives the failing case, its severity, what the project did about it, and the test or run that covers it. A row marked ``open`` names the piece of work that will close it.
+The design review of the plan gave findings DR-1 to DR-10 before design work, and the plan was changed as each fix says. A second reading of the plan gave five more cases, R2-1 to R2-5, which we took up with the first SKY130 cell. The review of that cell (main at 8ef6ac8) gave three more, R3-1 to R3-3, and the review after the noise study (main at dd3bafd) gave R4-1 to R4-3. The review after the sizer and the predictions (main at 3f3ac9c) gave R5-1 and R5-2, and DR-15 of the review of the second-kit plan is taken up with them. R6-1, the missing junction capacitance of the template schematic, was taken up with the Hdl21 generators (main at 5cfde9a). Each row below gives the failing case, its severity, what the project did about it, and the test or run that covers it. A row marked ``open`` names the piece of work that will close it.
 
 Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130.toml`` on the extracted gm_cell, at the corner named.
 
@@ -134,3 +134,8 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
      - medium
      - Fixed for this step, with no row, corner or sample of the limits file dropped. The common-mode step has a bench of its own, ``cmfb_step``, at tt and ss_cold as the project's row asks, run to 120 ns in steps of at most 1 ns (300 ns and 0.2 ns at five corners before). The cm ramps take one point per 20 mV and the dr transients run to 1.2 us in 20 ns steps. Each moved its row's figure by less than a tenth of its distance to the limit at tt and the worst corner (README, table of the benches' steps). The gm/ID tables run one noise analysis a gate voltage into a file of its own, with one gate node per device and length, for 35 % of their CPU time and equal tables to solver rounding (``doc/gmid.md``). The sizer keeps its table lookups and operating points and writes the same files. The tests run one pytest worker per core. The whole run on a clean clone took 1240 s (20.7 min) at 7fef428: set-up 41 s, tables 248 s, tests 134 s, sizer 61 s, predictions 3 s, layout check, LVS, DRC and extraction 19 s, spec check 643 s, faults 91 s. The spec check's CPU time splits as cmfb 122 s, cmfb_step 129 s, dr 333 s, cm 307 s, offset 213 s and the rest under 300 s together (run folders of a ``signoff run --only spec`` on two shared cores at c7e7971).
      - ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean clone, before at 3f3ac9c and after at 7fef428, and ``tests/test_cmfb_step.py`` (the final window's bounds)
+   * - R6-1
+     - The template schematic carried W, L and nf only, so SKY130's model took the drain and source areas and perimeters as zero and the schematic simulated without junction capacitance, while the extracted cell has it. The benches and the prediction check on the schematic therefore read a cell faster than the one laid out: at ss_hot the shelf of \|Gm\| past the pair's zero sat at 62.5 % of its plateau against the extracted cell's 73.4 %, and the -1 dB point at 50.7 MHz against 60.4 MHz.
+     - medium
+     - Fixed. The schematic comes from the Hdl21 generator, which writes sky130-hdl21's areas and perimeters, and these equal Magic's extraction of the layout on every terminal net of every transistor group (``doc/netlist.md``). The template writes the same. At ss_hot the shelf is now 76.4 % and the -1 dB point 68.4 MHz. gm, supply current and noise moved by 0.1 % or less, the CMFB phase margin fell by 0.7 deg, and the schematic has no -3 dB point below 10 GHz.
+     - ``studies/sky130/diffusion_study/run_study.py --corner ss_hot`` (before and after), ``studies/sky130/diffusion_study/layout_diffusion.py`` after ``signoff extract signoff/gm_sky130.toml gm_cell``, and ``tests/test_netlist.py::test_diffusion_of_every_transistor`` and ``test_both_writers_agree_device_by_device``

@@ -102,13 +102,13 @@ Both columns come from `signoff run signoff/gm_sky130.toml` on the RC-extracted 
 
 DRC, LVS, extraction, the layout check and the four planted faults pass on both cells. The tool's cell meets every row that the carried cell meets. It lowers the noise by 5 %, the offset sigma by 13 % and the cascade shortfall by 12 mV, and it raises the dynamic range by 1.3 dB. Against that, it takes 75 % more area (32 more units in M3 to M6, 16 more in M1 and M2) and gives up half the span margin and 2 dB of PSRR.
 
-**Bandwidth on the extracted cell.** |Gm| of the tool's extracted cell at ss_hot falls from its 47.9 uS plateau to 42.4 uS at 63 MHz (-1.1 dB) and to 36.9 uS at 158 MHz (-2.3 dB). From 250 MHz to 1 GHz it stays between 35.1 and 35.6 uS, 73 to 74 % of the plateau and just above the -3 dB level, and the -3 dB point comes only at 2.03 GHz. These points are from `ac_curve.txt` of the ac bench in a `signoff run signoff/gm_sky130.toml` of these sizes in a copy of the tree, whose bandwidth figure (2033.9 MHz at ss_hot) equals that of the CI runs at 3994d78 and 2bf5788. On the schematic the same bench reads 126 MHz at ss_hot (`python3 -m gortunesizer.simulate sky130 benches/sky130/ac.sp --corner ss_hot`). In both, |Gm| is within 3 dB of its plateau at 50 MHz, so the row is met. This change also moved the bench's sweep from 1 GHz to 10 GHz, because the tool's first sized cell at L 1 um stayed above -3 dB up to 1 GHz at three corners and gave no figure.
+**Bandwidth on the extracted cell.** |Gm| of the tool's extracted cell at ss_hot falls from its 47.9 uS plateau to 42.4 uS at 63 MHz (-1.1 dB) and to 36.9 uS at 158 MHz (-2.3 dB). From 250 MHz to 1 GHz it stays between 35.1 and 35.6 uS, 73 to 74 % of the plateau and just above the -3 dB level, and the -3 dB point comes only at 2.03 GHz. These points are from `ac_curve.txt` of the ac bench in a `signoff run signoff/gm_sky130.toml` of these sizes in a copy of the tree, whose bandwidth figure (2033.9 MHz at ss_hot) equals that of the CI runs at 3994d78 and 2bf5788. On the template's schematic, which carried no diffusion areas or perimeters, the same bench read 126 MHz at ss_hot (`python3 -m gortunesizer.simulate sky130 benches/sky130/ac.sp --corner ss_hot` at 5cfde9a). On the Hdl21 schematic, which carries them, |Gm| stays above the -3 dB line up to the end of the sweep at 10 GHz, and the bench prints `bw_beyond_mhz = 10000` in place of `bw_mhz` (`doc/netlist.md`). In all three, |Gm| is within 3 dB of its plateau at 50 MHz, so the row is met. This change also moved the bench's sweep from 1 GHz to 10 GHz, because the tool's first sized cell at L 1 um stayed above -3 dB up to 1 GHz at three corners and gave no figure.
 
-The shelf comes from the input pair. M1 and M2 sit in wells tied to s1 and s2, which follow the gates, and part of their gate current reaches n3 and n4 through the drain side of the device: the gate-drain overlap, the channel's drain-gate transcapacitance and the junction from the drain to the device's own well. That current leads the gate, while the current through R1 falls as the gate rises. It therefore sets a right-half-plane zero just above the pole of n3, and above the zero |Gm| stops falling and levels off. The wiring of the extracted cell adds 67.8 fF from n3 to the well of M1 and 69.4 fF from n4 to the well of M2 (the capacitors between the pieces of these nets in the RC-extracted netlist that `signoff sim signoff/gm_sky130.toml ac --corner ss_hot` wrote). At ss_hot the shelf lies at 73.4 % of the plateau on the extracted cell and at 62.4 % on the schematic, in the runs of the table below. The -3 dB figure on the extracted cell stands for that shelf, not for a pole.
+The shelf comes from the input pair. M1 and M2 sit in wells tied to s1 and s2, which follow the gates, and part of their gate current reaches n3 and n4 through the drain side of the device: the gate-drain overlap, the channel's drain-gate transcapacitance and the junction from the drain to the device's own well. That current leads the gate, while the current through R1 falls as the gate rises. It therefore sets a right-half-plane zero just above the pole of n3, and above the zero |Gm| stops falling and levels off. The wiring of the extracted cell adds 67.8 fF from n3 to the well of M1 and 69.4 fF from n4 to the well of M2 (the capacitors between the pieces of these nets in the RC-extracted netlist that `signoff sim signoff/gm_sky130.toml ac --corner ss_hot` wrote). At ss_hot the shelf lies at 73.4 % of the plateau on the extracted cell, at 62.4 % on the template's schematic without the diffusion parameters and at 76.4 % on the Hdl21 schematic with them, in the runs of the table below. The -3 dB figure on the extracted cell stands for that shelf, not for a pole.
 
-`tests/test_benches.py::test_excess_phase_against_n3_pole_and_pair_zero` holds the zero against the bench at tt on the schematic (`.venv/bin/python -m pytest -q tests/test_benches.py -k excess_phase -s`). The degenerated half of the pair has a Gm1 of 124.9 uS into n3, and the current that leads the gate is, to first order in frequency, that of a capacitance of 193.9 fF. Note that 102.2 fF of this is the gate-source charge of M1, which lifts s1 and with it the current through the channel, so the source node takes part as well. Together they act as a zero at 102.5 MHz. With the hand pole of n3 at 72.7 MHz they give an excess phase of 13.40 deg at 10 MHz, where the bench reads 13.83 deg. A zero in the left half-plane would give 2.26 deg.
+`tests/test_benches.py::test_excess_phase_against_n3_pole_and_pair_zero` holds the zero against the bench at tt on the schematic (`.venv/bin/python -m pytest -q tests/test_benches.py -k excess_phase -s`). The degenerated half of the pair has a Gm1 of 124.9 uS into n3, and the current that leads the gate is, to first order in frequency, that of a capacitance of 203.2 fF on the Hdl21 schematic. Note that 102.2 fF of this is the gate-source charge of M1, which lifts s1 and with it the current through the channel, so the source node takes part as well. Together they act as a zero at 97.8 MHz. With the hand pole of n3 at 68.9 MHz they give an excess phase of 14.09 deg at 10 MHz, where the bench reads 14.42 deg. A zero in the left half-plane would give 2.42 deg. On the template's schematic without the diffusion parameters the same test gave 193.9 fF, a zero at 102.5 MHz, a pole at 72.7 MHz and 13.40 deg against the bench's 13.83.
 
-A gm-C filter at a few MHz sees the excess phase of Gm, which the -3 dB figure hides. The ac bench therefore also prints the -1 dB point, the shelf and the excess phase at 1 and 10 MHz. They are figures, not rows. The extracted rows of the first table come from `signoff sim signoff/gm_sky130.toml ac --corner CORNER` on the layout before every row carried dummies, and the schematic rows from `.venv/bin/python -m gortunesizer.simulate sky130 benches/sky130/ac.sp --corner CORNER`.
+A gm-C filter at a few MHz sees the excess phase of Gm, which the -3 dB figure hides. The ac bench therefore also prints the -1 dB point, the shelf and the excess phase at 1 and 10 MHz. They are figures, not rows. The extracted rows of the first table come from `signoff sim signoff/gm_sky130.toml ac --corner CORNER` on the layout before every row carried dummies, and the schematic rows from `.venv/bin/python -m gortunesizer.simulate sky130 benches/sky130/ac.sp --corner CORNER`, on the template's netlist without diffusion parameters at 5cfde9a and on the Hdl21 netlist with them at 59c595e.
 
 | netlist | corner | bw_mhz | bw1db_mhz | shelf_pct | exph_1mhz_deg | exph_10mhz_deg |
 |---|---|---|---|---|---|---|
@@ -117,8 +117,10 @@ A gm-C filter at a few MHz sees the excess phase of Gm, which the -3 dB figure h
 | extracted | ss_hot | 2033.9 | 60.37 | 73.36 | 1.705 | 16.99 |
 | extracted | ff_cold | 4188.3 | 109.99 | 81.04 | 1.160 | 11.59 |
 | extracted | ff_hot | 2444.0 | 63.55 | 72.16 | 1.415 | 14.12 |
-| schematic | tt | 158.8 | 62.43 | 63.79 | 1.386 | 13.83 |
-| schematic | ss_hot | 126.4 | 50.71 | 62.44 | 1.655 | 16.49 |
+| schematic, template | tt | 158.8 | 62.43 | 63.79 | 1.386 | 13.83 |
+| schematic, template | ss_hot | 126.4 | 50.71 | 62.44 | 1.655 | 16.49 |
+| schematic, Hdl21 | tt | past 10 GHz | 86.13 | 77.85 | 1.445 | 14.42 |
+| schematic, Hdl21 | ss_hot | past 10 GHz | 68.37 | 76.37 | 1.733 | 17.27 |
 
 With the dummies of the plate and plate-bias rows (`doc/layout_sky130.md`), the sign-off run of `.ci/run` at d24f492 on two cores read:
 
@@ -132,7 +134,7 @@ With the dummies of the plate and plate-bias rows (`doc/layout_sky130.md`), the 
 
 The -1 dB point, the shelf and the excess phase moved by less than 0.2 % of their values, while the -3 dB point moved by 216 MHz at ss_hot and by up to 528 MHz at ff_cold. This is the cliff of design review DR-14: the shelf lies only 0.33 dB above the -3 dB line at ss_hot and 0.19 dB at ff_hot, so a small change of the wiring moves the point where the curve finally crosses it.
 
-On the extracted cell the excess phase at 10 MHz lies between 11.6 deg (ff_cold) and 17.0 deg (ss_hot), which a single pole at 48.8 and 32.7 MHz would give. Extraction moves it from the schematic's by 0.1 deg at tt and 0.5 deg at ss_hot, while it lifts the shelf by 15 and 11 points.
+On the extracted cell the excess phase at 10 MHz lies between 11.6 deg (ff_cold) and 17.0 deg (ss_hot), which a single pole at 48.8 and 32.7 MHz would give. Against the template's schematic, extraction moved it by 0.1 deg at tt and 0.5 deg at ss_hot and lifted the shelf by 15 and 11 points. The Hdl21 schematic lies within 0.6 deg, 0.7 points of shelf and 0.4 % of the -1 dB point of the extracted cell at tt, and within 0.3 deg, 3.0 points and 13 % at ss_hot.
 
 ## Predicted against simulated
 
@@ -147,12 +149,12 @@ On the extracted cell the excess phase at 10 MHz lies between 11.6 deg (ff_cold)
 | tuning range | gm at code 15 | ss_hot | 109.0 uS | 107.0 uS | +1.9 % |
 | tuning range | span | tt | 1.447 | 1.448 | -0.1 % |
 | linearity | equation (10) error | ff_cold | 0.884 % | 0.888 % | -0.5 % |
-| noise | input noise at 1 MHz | ss_hot | 86.84 nV/rtHz | 88.29 nV/rtHz | -1.6 % |
-| bandwidth | -3 dB bandwidth | ss_hot | 62.62 MHz | 126.4 MHz | -50.5 %, miss |
-| supply current | at code 15 | ff_cold | 242.4 uA | 241.6 uA | +0.3 % |
-| CMFB phase margin | phase margin | ss_cold | 67.13 deg | 67.59 deg | -0.7 % |
+| noise | input noise at 1 MHz | ss_hot | 86.84 nV/rtHz | 88.19 nV/rtHz | -1.5 % |
+| bandwidth | -3 dB bandwidth | ss_hot | 62.62 MHz | past 10 GHz | miss |
+| supply current | at code 15 | ff_cold | 242.4 uA | 241.7 uA | +0.3 % |
+| CMFB phase margin | phase margin | ss_cold | 67.13 deg | 66.97 deg | +0.2 % |
 
-Five of the six rows lie within 15 %, and so does gm at each of the three codes, so the check passes (`tests/test_invariants.py::test_prediction_check_passes`). The miss is the bandwidth. The predictor takes the pole of n3 from gm3 and the gate capacitances of the tables, and the ac bench reads twice that. The same gap stands as `misses:bandwidth_diode_pole`, where the hand sum of n3 from the schematic's own operating point falls short by about the same factor (2.18 at tt). What a single pole of n3 leaves out is the right-half-plane zero of the input pair (Bandwidth on the extracted cell, above), which holds |Gm| up past the pole and moves the -3 dB point out. The dynamic range of equation (12) is predicted as 56.5 dB at ff_hot, from 220 mV rms at 1 % THD over 332 uV rms. The sign-off run of the extracted cell read 56.2 dB at ff_hot (221 mV rms over 343 uV rms). It is not one of the six rows.
+These are the figures of `gortunesizer check sky130` at 59c595e, on the Hdl21 schematic. Five of the six rows lie within 15 %, and so does gm at each of the three codes, so the check passes (`tests/test_invariants.py::test_prediction_check_passes`). The miss is the bandwidth. The predictor takes the pole of n3 from gm3 and the gate capacitances of the tables. On the template's schematic the ac bench read twice that (126.4 MHz, -50.5 %), and on the Hdl21 schematic |Gm| never falls 3 dB below its plateau up to 10 GHz. The bench then prints the end of its sweep as `bw_beyond_mhz`, and the check counts the row as a miss without failing on a missing figure. The same gap stands as `misses:bandwidth_diode_pole`, where the hand sum of n3 from the schematic's own operating point fell short by about the same factor (2.18 at tt on the template's schematic), and where the Hdl21 schematic prints no -3 dB point at all. What a single pole of n3 leaves out is the right-half-plane zero of the input pair (Bandwidth on the extracted cell, above), which holds |Gm| up past the pole and moves the -3 dB point out. The dynamic range of equation (12) is predicted as 56.5 dB at ff_hot, from 220 mV rms at 1 % THD over 332 uV rms. The sign-off run of the extracted cell read 56.2 dB at ff_hot (221 mV rms over 343 uV rms). It is not one of the six rows.
 
 Under the planted fault `tests/faults/gain_ratio_inverted.patch`, the predictor takes gm3 / gm5 in place of gm5 / gm3. The check then finds gm at all three codes off by more than 15 %, and the tuning range row as well. It exits with `check: FAIL: gm at codes`, in the fault run of `signoff run` and in `tests/test_predict.py`.
 
@@ -161,4 +163,4 @@ Under the planted fault `tests/faults/gain_ratio_inverted.patch`, the predictor 
 - Row noise is unmet on both cells; the tool's cell lowers it (the table above).
 - The bias block and the SG13G2 cell are not sized yet: `sizer:sizing` in `signoff/pending`.
 - The D search rises in 50 mV steps, so a knob that meets every row only between two steps is passed over. For eight of the 12 knobs no D met every held row. Most of their attempts failed on an empty input window or on gm at code 15 (the list in `budgets.md`).
-- The choice of knob rests on the predicted noise. For the chosen cell the prediction, 86.8 nV/rtHz at ss_hot, lies 1.7 % under the schematic's 88.3 (`python3 -m gortunesizer.simulate sky130 benches/sky130/noise.sp --corner ss_hot`) and 4.3 % under the extracted cell's 90.7. Knobs whose predictions lie closer than that are not told apart.
+- The choice of knob rests on the predicted noise. For the chosen cell the prediction, 86.8 nV/rtHz at ss_hot, lies 1.5 % under the schematic's 88.2 (`python3 -m gortunesizer.simulate sky130 benches/sky130/noise.sp --corner ss_hot` on the Hdl21 schematic) and 4.3 % under the extracted cell's 90.7. Knobs whose predictions lie closer than that are not told apart.
