@@ -2,12 +2,11 @@
 
 import argparse
 import io
-import os
 import sys
 from decimal import Decimal
 from importlib import import_module, metadata
-from pathlib import Path
 
+from .netlist import write_whole
 from .sizes import HAND, SIZER, SizesError, kit_devices, load
 from .topology import PINS, instances, number
 
@@ -101,13 +100,6 @@ def render(kit, sizes, source):
     return "\n".join(head + body).rstrip("\n") + "\n"
 
 
-def write_whole(path, text):
-    path = Path(path)
-    partial = path.with_name(f".{path.name}.partial")
-    partial.write_text(text)
-    os.replace(partial, path)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gortunesizer-generator")
     parser.add_argument("kit")
@@ -125,7 +117,7 @@ def main(argv=None):
         print(f"Hdl21 failed: {error}", file=sys.stderr)
         return HDL21_FAILED
     if args.out:
-        write_whole(args.out, text)
+        write_whole([(args.out, text)])
     else:
         sys.stdout.write(text)
     return 0

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from .sizes import HAND, SIZER, SizesError, kit_devices, load, resistor_model
-from .topology import GROUPS, PINS, RESISTORS, instances, number
+from .topology import GROUPS, PINS, instances, number
 
 ROOT = Path(__file__).resolve().parent.parent
 
