@@ -46,7 +46,7 @@ size: venv
 # NETLIST AND LAYOUT
 netlist: design/$(KIT)/gm_cell.spice design/$(KIT)/nodeset.spice
 
-NETLIST_SOURCES = gortunesizer/netlist.py gortunesizer/generator.py gortunesizer/topology.py gortunesizer/sizes.py
+NETLIST_SOURCES = gortunesizer/netlist.py gortunesizer/generator.py gortunesizer/topology.py gortunesizer/sizes.py gortunesizer/kits.py
 
 design/$(KIT)/gm_cell.spice design/$(KIT)/operating.spice &: design/$(KIT)/sizes.json $(NETLIST_SOURCES) | $(VENV)/installed $(HDL21_VENV)/installed
 	$(PYTHON) -m gortunesizer.netlist $(KIT) --hdl21-python $(HDL21_VENV)/bin/python

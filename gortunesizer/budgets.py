@@ -8,18 +8,18 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from . import gmid
+from . import gmid, kits
 from .corners import ROOT
 from .netlist import resistor_length
 from .sizes import SizesError, load as load_sizes
 from .spec import SpecError, load as load_spec
 
-HERTZ = 1e6
-# sizes.json type to table device, from the kits of the gm/ID tables
-MODELS = {"sky130": {**{device["type"]: name for name, device in gmid.KITS["sky130"]["devices"].items()},
-                     "res": "res_high_po"}}
-ITERATIONS = 8
-SETTLED = 1e-9       # V: an iteration that moves no node by more has settled
+HERTZ = 1e6          # both kits: the spec's noise frequency
+# sizes.json type to table device of each kit the budgets model; SG13G2 joins when its cell is sized
+MODELS = {kit: {"nfet": kits.fact(kit, "nfet_table"), "pfet": kits.fact(kit, "pfet_table"),
+                "res": kits.fact(kit, "resistor")} for kit in ("sky130",)}
+ITERATIONS = 8       # both kits: solver steps, not a property of the devices
+SETTLED = 1e-9       # V, both kits: an iteration that moves no node by more has settled
 
 
 class BudgetError(ValueError):
@@ -77,7 +77,7 @@ def operating_point(sizes, kit, corner, code, r1_scale=1.0):
             raise BudgetError(f"{copy} and {reference} are not one mirror (type or length differ)")
 
     # references
-    rb_size = {"w": devices["R1a"]["w"], "l": resistor_length(devices["R1a"]["w"],
+    rb_size = {"w": devices["R1a"]["w"], "l": resistor_length(kit, devices["R1a"]["w"],
                                                             references["vref_v"] / (references["ib1_ua"] * 1e-6)),
                "segments": 1}
     rb = _resistor(table, kit, rb_size)

@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .kits import fact
 from .sizes import HAND, SIZER, SizesError, kit_devices, load, resistor_model
 from .topology import GROUPS, PINS, instances, number
 
@@ -57,20 +58,15 @@ def render(sizes, source="design/sky130/sizes.json"):
     return "\n".join(out)
 
 
-# res_high_po head and sheet at typical, from the kit's model cards
-HEAD_OHM_UM = 345.8312
-SHEET_OHM = 325.0
-LENGTH_GROWTH_UM = 0.247
+# resistance from the head and sheet at typical
+def resistor_ohms(kit, width, length, segments=1):
+    head = fact(kit, "head_ohm_um") / (width + fact(kit, "head_width_um"))
+    return segments * (head + fact(kit, "sheet_ohm") * (length + fact(kit, "length_growth_um")) / width)
 
 
-def resistor_ohms(width, length, segments=1):
-    head = HEAD_OHM_UM / (width + 0.1558)
-    return segments * (head + SHEET_OHM * (length + LENGTH_GROWTH_UM) / width)
-
-
-def resistor_length(width, ohms):
-    head = HEAD_OHM_UM / (width + 0.1558)
-    return (ohms - head) * width / SHEET_OHM - LENGTH_GROWTH_UM
+def resistor_length(kit, width, ohms):
+    head = fact(kit, "head_ohm_um") / (width + fact(kit, "head_width_um"))
+    return (ohms - head) * width / fact(kit, "sheet_ohm") - fact(kit, "length_growth_um")
 
 
 def render_operating(sizes, source="design/sky130/sizes.json"):
@@ -83,7 +79,7 @@ def render_operating(sizes, source="design/sky130/sizes.json"):
         "vicm": sizes["vicm"],
         "vcm": sizes["vcm"],
         "vref": references["vref_v"],
-        "rb_l": round(resistor_length(width, rb_ohms), 3),
+        "rb_l": round(resistor_length(sizes["kit"], width, rb_ohms), 3),
         "ib1_copy": 1,
         "ib2_unit": references["ib2_unit_ua"] * 1e-6,
         "ib2_base_units": references["ib2_base_units"],

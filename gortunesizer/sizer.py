@@ -13,54 +13,62 @@ from pathlib import Path
 
 from . import budgets, cmfb_hand, gmid
 from .corners import ROOT
+from .kits import fact
 from .sizes import RESISTORS, TRANSISTORS, check as check_sizes
 from .spec import load as load_spec, path_of
 
 # MARGINS, each the gap between a budget and the RC-extracted cell that the carried cell showed
-# (tests/test_budgets.py and the CI run of the carried cell; doc/sizer.md gives the figures)
-GM_TOP = 0.09        # gm at code 15 at the slowest corner: tables 4 to 5 % over the schematic, extraction 2 % under it
-GM_BOTTOM = 0.05     # gm at code 0 at the fastest corner, under the target
-SPAN = 0.03          # tuning span at tt, over the row
-SUPPLY = 0.01        # supply current at ff_cold and code 15, under the row
-LINEARITY = 0.9      # worst predicted equation (10) error, as a share of the row
-SHARE = 0.76         # least R1 share at code 15 (design review DR-4 asks 0.75)
-HEADROOM = 0.06      # V of VDS less VDSAT for tail 1 at ss_cold and for M1 at the hot corners (the vicm window),
-                     # M1's at the lower input of a full-range signal
-TAIL2 = 0.03         # V of VDS less VDSAT for tail 2 at code 15 at the slow corners (sets R2)
-STACK = 0.05         # V of VDS less VDSAT for M5 and M7 at every corner
-BANDWIDTH = 1.0      # hand pole of n3 at ss_hot over the bandwidth row: it lay under the ac bench on both cells
-PHASE = 15.0         # deg of hand phase margin of the common-mode loop over the row (extraction cost 5 to 6 deg)
+# (tests/test_budgets.py and the CI run of the carried cell; doc/sizer.md gives the figures). The gaps were
+# measured on SKY130, and SG13G2 takes them as they are until a cell of its own has been extracted.
+GM_TOP = 0.09        # both kits: gm at code 15 at the slowest corner; SKY130's tables read 4 to 5 % over the
+                     # schematic, extraction 2 % under it
+GM_BOTTOM = 0.05     # both kits: gm at code 0 at the fastest corner, under the target
+SPAN = 0.03          # both kits: tuning span at tt, over the row
+SUPPLY = 0.01        # both kits: supply current at ff_cold and code 15, under the row
+LINEARITY = 0.9      # both kits: worst predicted equation (10) error, as a share of the row
+SHARE = 0.76         # both kits: least R1 share at code 15 (design review DR-4 asks 0.75)
+HEADROOM = 0.06      # both kits: V of VDS less VDSAT for tail 1 at ss_cold and for M1 at the hot corners (the
+                     # vicm window), M1's at the lower input of a full-range signal
+TAIL2 = 0.03         # both kits: V of VDS less VDSAT for tail 2 at code 15 at the slow corners (sets R2)
+STACK = 0.05         # both kits: V of VDS less VDSAT for M5 and M7 at every corner
+BANDWIDTH = 1.0      # both kits: hand pole of n3 at ss_hot over the bandwidth row: it lay under the ac bench on
+                     # both SKY130 cells
+PHASE = 15.0         # both kits: deg of hand phase margin of the common-mode loop over the row (SKY130's
+                     # extraction cost 5 to 6 deg)
 
-# RULES for the groups that no row decides alone, each the choice of the form and noise studies
-MIRROR = 16          # tail units per reference unit: design review DR-9 asks 1:10 or more
-L_TAIL = 1.0
-TAIL1_GM_ID = 10.5   # pfet tail 1 at tt, code 8: VDSAT about 0.17 V under the 0.4 V that vdd - c1 leaves
-TAIL2_GM_ID = 14.5   # nfet tail 2: VDSAT about 0.11 V under the lift of R2
-TAIL_UNIT_UM = 8.0   # widest unit of a tail
-L_CASCODE = 0.5
-CASCODE_GM_ID = 15.5 # M7, M8 at tt, code 8: VDSAT about 0.1 V above d5
-FINGER_UM = 5.0      # widest finger of M1 and M2
-IBC_UA = 2.0         # cascode and CMFB bias reference, a small share of the current row
-BIAS_GM_ID = 21.0    # MC1, MC2 near weak inversion: d5 sits low above tail 2
-L_LOAD = 1.0         # loads at 2 um cost the CMFB loop 50 deg in the noise study
-LOAD_GM_ID = 8.7     # M9, M10 at tt, code 8, strong inversion for their noise
-LOAD_UNITS = 8       # M9 units per M20: the CMFB mirror ratio
-L_CMFB = 0.5
-CMFB_GM_ID = 20.0    # M13 to M16 at tt, code 8
-L_PLATE = 2.0        # Miller plates M21 to M24, five fingers each
-PLATE_FINGERS = 5
-HOLD = {"w": 0.42, "l": 20.0}  # M25, M26: the narrowest and longest pfet_01v8 the kit's models bin
-INPUT_GAIN = 40.0    # least gm/gds of M1 at tt: its drain moves with the signal
-INPUT_FINGERS = 5
-INPUT_UNITS_MOST = 16  # units of M1 in its array at most, for the area of the input pair
-CORE_UNIT_UM = 7.5   # widest unit of M3 to M6
-ROW_LEAST_UM = 4.35  # narrowest unit or finger of any array: the layout routes up to seven source and drain
-                     # nets across a unit on a 0.6 um pitch, which takes 0.72 + 6 x 0.6 um
-R1_SEGMENTS = 4      # R1a and R1b each, for their ABBA array
-R1_WIDTH = 1.41      # the width the layout draws
-VCM_SHARE = 0.5      # vcm at half the supply
+# RULES for the groups that no row decides alone, each the choice of the form and noise studies on SKY130.
+# Counts, ratios, widest widths and lengths hold on both kits. A level set by the headroom of the 1.8 V
+# supply is SKY130's alone, and SG13G2 at 1.2 V takes its own in the next step.
+MIRROR = 16          # both kits: tail units per reference unit, design review DR-9 asks 1:10 or more
+L_TAIL = 1.0         # both kits: a length of both kits' tables
+TAIL1_GM_ID = 10.5   # SKY130 only: pfet tail 1 at tt, code 8, VDSAT about 0.17 V under the 0.4 V that vdd - c1
+                     # leaves at 1.8 V
+TAIL2_GM_ID = 14.5   # SKY130 only: nfet tail 2, VDSAT about 0.11 V under the lift of R2, at the foot of the
+                     # stack under the 0.9 V of vcm
+TAIL_UNIT_UM = 8.0   # both kits: widest unit of a tail
+L_CASCODE = 0.5      # both kits: a length of both kits' tables
+CASCODE_GM_ID = 15.5 # SKY130 only: M7, M8 at tt, code 8, VDSAT about 0.1 V above d5 in the stack under the
+                     # 0.9 V of vcm
+FINGER_UM = 5.0      # both kits: widest finger of M1 and M2
+IBC_UA = 2.0         # both kits: cascode and CMFB bias reference, a small share of the current row
+BIAS_GM_ID = 21.0    # both kits: MC1, MC2 near weak inversion, since d5 sits low above tail 2 on either supply
+L_LOAD = 1.0         # both kits: loads at 2 um cost the CMFB loop 50 deg in the noise study
+LOAD_GM_ID = 8.7     # SKY130 only: M9, M10 at tt, code 8, strong inversion for their noise in the 0.9 V
+                     # between vdd and vcm
+LOAD_UNITS = 8       # both kits: M9 units per M20, the CMFB mirror ratio
+L_CMFB = 0.5         # both kits: a length of both kits' tables
+CMFB_GM_ID = 20.0    # both kits: M13 to M16 at tt, code 8, near weak inversion
+L_PLATE = 2.0        # both kits: Miller plates M21 to M24, five fingers each
+PLATE_FINGERS = 5    # both kits
+INPUT_GAIN = 40.0    # both kits: least gm/gds of M1 at tt, because its drain moves with the signal
+INPUT_FINGERS = 5    # both kits
+INPUT_UNITS_MOST = 16  # both kits: units of M1 in its array at most, for the area of the input pair
+CORE_UNIT_UM = 7.5   # both kits: widest unit of M3 to M6
+R1_SEGMENTS = 4      # both kits: R1a and R1b each, for their ABBA array
+VCM_SHARE = 0.5      # both kits: vcm at half the supply
 
-# the inversion levels and lengths of M3 to M6 the sizer tries (gm/ID at tt, code 8)
+# the inversion levels and lengths of M3 to M6 the sizer tries (gm/ID at tt, code 8); both kits, since the
+# search and its steps are the same on either
 CORE_LENGTHS = (1.0, 1.5, 2.0)
 CORE_GM_ID = (18.0, 16.0, 14.0, 12.0)
 D_START, D_STEP, D_FINE, D_MAX = 0.5, 0.05, 0.0125, 1.2
@@ -68,7 +76,7 @@ PASSES = 2
 BASE_MOST = 64
 POINTS_KEPT = 1000   # operating points kept before the store starts afresh, about twice a knob's search
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")  # both kits: the five corners of both kits' tables
 SLOW, HOT = ("ss_cold", "ss_hot"), ("ss_hot", "ff_hot")
 
 
@@ -103,16 +111,17 @@ def _width_on(table, kit, device, l_um, vds, vsb, current, gm_id):
     return current / point["id_w"] * 1e6
 
 
-def _fingers(total_um, even=False):
+def _fingers(kit, total_um, even=False):
     """w and nf for one unit of total_um: the most fingers (an even count where the row shares the source at
-    both ends) that are still ROW_LEAST_UM wide, on a 0.05 um grid."""
+    both ends) that are still as wide as the kit's least unit, on a 0.05 um grid."""
+    least = fact(kit, "row_least_um")
     step = 2 if even else 1
-    nf = max(step, step * math.floor(total_um / ROW_LEAST_UM / step))
-    return max(ROW_LEAST_UM, _round(total_um / nf, 0.05)), nf
+    nf = max(step, step * math.floor(total_um / least / step))
+    return max(least, _round(total_um / nf, 0.05)), nf
 
 
-def _unit(total_um, count):
-    return max(ROW_LEAST_UM, _round(total_um / count, 0.05))
+def _unit(kit, total_um, count):
+    return max(fact(kit, "row_least_um"), _round(total_um / count, 0.05))
 
 
 def _resistance(kit, corner, size):
@@ -120,9 +129,10 @@ def _resistance(kit, corner, size):
 
 
 def _segment_length(kit, ohms):
-    """Length of one R1 segment of R1_WIDTH for `ohms` at tt, from the tables' sheet and head."""
-    part = gmid.load(kit, "tt").resistor(budgets.MODELS[kit]["res"], R1_WIDTH)
-    return _round((ohms - 2 * part["head_ohm"]) * R1_WIDTH / part["sheet_ohm"], 0.01)
+    """Length of one R1 segment of the kit's R1 width for `ohms` at tt, from the tables' sheet and head."""
+    width = fact(kit, "r1_width_um")
+    part = gmid.load(kit, "tt").resistor(budgets.MODELS[kit]["res"], width)
+    return _round((ohms - 2 * part["head_ohm"]) * width / part["sheet_ohm"], 0.01)
 
 
 # ASSEMBLY
@@ -143,20 +153,20 @@ def assemble(spec, p):
     for name, count in (("M3", p["c3"]), ("M4", p["c3"]), ("M5", p["c5"]), ("M6", p["c5"])):
         put(name, "nfet", p["w3"], p["l3"], 1, count)
     # the cascode row has room for the source and drain nets of M7 and M8 only with an even finger count
-    w7, nf7 = _fingers(_width(kit, "tt", "nfet", L_CASCODE, vdd / 4, 0.3, i5, CASCODE_GM_ID), even=True)
+    w7, nf7 = _fingers(kit, _width(kit, "tt", "nfet", L_CASCODE, vdd / 4, 0.3, i5, CASCODE_GM_ID), even=True)
     put("M7", "nfet", w7, L_CASCODE, nf7)
     put("M8", "nfet", w7, L_CASCODE, nf7)
-    w9 = _unit(_width(kit, "tt", "pfet", L_LOAD, vdd / 2, 0.0, i5, LOAD_GM_ID), LOAD_UNITS)
+    w9 = _unit(kit, _width(kit, "tt", "pfet", L_LOAD, vdd / 2, 0.0, i5, LOAD_GM_ID), LOAD_UNITS)
     put("M9", "pfet", w9, L_LOAD, 1, LOAD_UNITS)
     put("M10", "pfet", w9, L_LOAD, 1, LOAD_UNITS)
-    w11 = _unit(_width(kit, "tt", "pfet", L_TAIL, vdd / 4, 0.0, 2 * i0, TAIL1_GM_ID), MIRROR)
-    w12 = _unit(_width(kit, "tt", "nfet", L_TAIL, 0.2, 0.0, 2 * i5, TAIL2_GM_ID), MIRROR)
+    w11 = _unit(kit, _width(kit, "tt", "pfet", L_TAIL, vdd / 4, 0.0, 2 * i0, TAIL1_GM_ID), MIRROR)
+    w12 = _unit(kit, _width(kit, "tt", "nfet", L_TAIL, 0.2, 0.0, 2 * i5, TAIL2_GM_ID), MIRROR)
     for name, w in (("w11", w11), ("w12", w12)):
         if w > TAIL_UNIT_UM:
             raise Infeasible("supply_current", f"a tail unit of {w:.2f} um is wider than {TAIL_UNIT_UM:g} um")
     put("M11", "pfet", w11, L_TAIL, 1, MIRROR)
     put("M12", "nfet", w12, L_TAIL, 1, MIRROR)
-    w13 = _unit(_width(kit, "tt", "nfet", L_CMFB, vdd / 4, 0.2, ib2 / 2, CMFB_GM_ID), 1)
+    w13 = _unit(kit, _width(kit, "tt", "nfet", L_CMFB, vdd / 4, 0.2, ib2 / 2, CMFB_GM_ID), 1)
     for name in ("M13", "M14", "M15", "M16"):
         put(name, "nfet", w13, L_CMFB)
     for name in ("M17", "M18", "MB2"):
@@ -165,16 +175,18 @@ def assemble(spec, p):
         put(name, "pfet", w9, L_LOAD)
     for name in ("M21", "M22", "M23", "M24"):
         put(name, "pfet", p["plate_w"], L_PLATE, PLATE_FINGERS)
+    hold = fact(kit, "hold")
     for name in ("M25", "M26"):
-        put(name, "pfet", HOLD["w"], HOLD["l"])
+        put(name, "pfet", hold["w"], hold["l"])
     put("MB1", "pfet", w11, L_TAIL)
     # MC1 and MC2 share the cascode row, whose units the layout draws at one finger width
     nc = max(1, round(_width(kit, "tt", "nfet", L_CASCODE, vdd / 4, 0.0, IBC_UA * 1e-6, BIAS_GM_ID) / w7))
     put("MC1", "nfet", w7, L_CASCODE, nc)
     put("MC2", "nfet", w7, L_CASCODE, nc)
-    d["R1a"] = {"type": "res_high_po", "w": R1_WIDTH, "l": p["r1_l"], "segments": R1_SEGMENTS}
+    resistor, width = fact(kit, "resistor"), fact(kit, "r1_width_um")
+    d["R1a"] = {"type": resistor, "w": width, "l": p["r1_l"], "segments": R1_SEGMENTS}
     d["R1b"] = dict(d["R1a"])
-    d["R2"] = {"type": "res_high_po", "w": R1_WIDTH, "l": p["r1_l"], "segments": p["r2_segments"]}
+    d["R2"] = {"type": resistor, "w": width, "l": p["r1_l"], "segments": p["r2_segments"]}
     d = {name: d[name] for name in TRANSISTORS + RESISTORS}
     return {
         "status": f"written by gortunesizer size {kit} from specs/{kit}.toml and the gm/ID tables; do not edit",
@@ -243,7 +255,7 @@ def _core(spec, p, figures):
     total = _width(kit, "tt", "nfet", p["l3"], spec["supply"]["vdd_v"] / 2, 0.2, i0, p["gm_id3"])
     least = _even(math.ceil(total / CORE_UNIT_UM - 1e-9), 2)
     least = least if least * CORE_UNIT_UM >= total else least + 2
-    most = max(least, 2 * math.floor(total / ROW_LEAST_UM / 2))
+    most = max(least, 2 * math.floor(total / fact(kit, "row_least_um") / 2))
     ratio = i5 / i0
     best = None
     for c3 in range(least, most + 1, 2):
@@ -252,7 +264,7 @@ def _core(spec, p, figures):
         if best is None or error < best[2] - 1e-9:
             best = (c3, c5, error)
     c3, c5, error = best
-    p["c3"], p["c5"], p["w3"] = c3, c5, _unit(total, c3)
+    p["c3"], p["c5"], p["w3"] = c3, c5, _unit(kit, total, c3)
     figures["density_error"] = error
     figures["ratio_8"] = ratio
 
@@ -270,7 +282,8 @@ def _input(spec, p, figures, currents):
     tables = {corner: gmid.load(kit, corner) for corner in CORNERS}
     table = tables["tt"]
     pfet = budgets.MODELS[kit]["pfet"]
-    r1 = {corner: _resistance(kit, corner, {"w": R1_WIDTH, "l": p["r1_l"], "segments": R1_SEGMENTS})
+    least = fact(kit, "row_least_um")
+    r1 = {corner: _resistance(kit, corner, {"w": fact(kit, "r1_width_um"), "l": p["r1_l"], "segments": R1_SEGMENTS})
           for corner in CORNERS}
     for length in table.l_um:
         need = 0.0
@@ -287,7 +300,7 @@ def _input(spec, p, figures, currents):
         count = _even(math.ceil(need / (INPUT_FINGERS * FINGER_UM) - 1e-9), 2)
         if count > INPUT_UNITS_MOST:
             continue
-        w = round(max(ROW_LEAST_UM, math.ceil(need / (count * INPUT_FINGERS) / 0.05 - 1e-9) * 0.05), 2)
+        w = round(max(least, math.ceil(need / (count * INPUT_FINGERS) / 0.05 - 1e-9) * 0.05), 2)
         point = table.lookup(pfet, float(length), 0.3, 0.0, id_w=currents["tt"] / (w * INPUT_FINGERS * count * 1e-6))
         if point["gm_id"] / point["gds_id"] >= INPUT_GAIN:
             p["m1_l"], p["m1_w"], p["m1_count"] = float(length), w, count
@@ -317,7 +330,7 @@ def _r1(spec, p, figures, currents):
     for _ in range(2):
         length = p["r1_l"]
         gm, q, placed = gm_at(length, corner)
-        ohms = _resistance(kit, "tt", {"w": R1_WIDTH, "l": length, "segments": R1_SEGMENTS})
+        ohms = _resistance(kit, "tt", {"w": fact(kit, "r1_width_um"), "l": length, "segments": R1_SEGMENTS})
         # a first step from equation (5): 1/gm moves by 2 R1 / r
         slope = 2 * ohms / length / max(q["c5"] / q["c3"], 0.5)
         for _ in range(8):
@@ -359,7 +372,7 @@ def _r2(spec, p, figures):
         point = _op(spec, sizes, corner, 15)
         m3, m5, m12 = (point["devices"][name] for name in ("M3", "M5", "M12"))
         lift = m12.vdsat + TAIL2 - (m3.vgs - m5.vgs)
-        segment = _resistance(kit, corner, {"w": R1_WIDTH, "l": p["r1_l"], "segments": 1})
+        segment = _resistance(kit, corner, {"w": fact(kit, "r1_width_um"), "l": p["r1_l"], "segments": 1})
         need = max(need, lift / (2 * point["i0"] * segment))
     segments = max(1, math.ceil(need - 1e-9))
     for _ in range(2 * R1_SEGMENTS):
@@ -741,7 +754,8 @@ def choices(spec, best, results):
     shares = f["shares"]
     least = min(shares, key=shares.get)
     r1 = _resistance(kit, "tt", sizes["devices"]["R1a"])
-    lines.append(f"R1: {R1_SEGMENTS} segments of {sizes['devices']['R1a']['l']:.2f} um at w {R1_WIDTH} um, "
+    width = fact(kit, "r1_width_um")
+    lines.append(f"R1: {R1_SEGMENTS} segments of {sizes['devices']['R1a']['l']:.2f} um at w {width} um, "
                  f"{r1 / 1e3:.2f} kOhm at tt: gm at code 15 is {f['gm15_us']:.1f} uS at {f['gm15_corner']}, the "
                  f"slowest corner ({100 * GM_TOP:.1f} % over {target:g}); R1 share {shares[least]:.3f} at {least}, "
                  f"the least (DR-4 asks 0.75)")
@@ -778,11 +792,11 @@ def choices(spec, best, results):
     lines.append(f"M13 to M16: {d['M13']['w']:.2f} / {L_CMFB:g} um at gm/ID {CMFB_GM_ID:g}; MC1, MC2: "
                  f"{d['MC1']['nf']} x {d['MC1']['w']:.2f} / {L_CASCODE:g} um (the cascode row's finger) near gm/ID "
                  f"{BIAS_GM_ID:g} on {IBC_UA:g} uA")
-    hand = f["cmfb"]
+    hand, hold = f["cmfb"], fact(kit, "hold")
     lines.append(f"CMFB compensation: M21 to M24 {PLATE_FINGERS} x {d['M21']['w']:.2f} / {L_PLATE:g} um, C_c "
                  f"{hand['cc_ff']:.0f} fF: hand phase margin {hand['pm_deg']:.1f} deg at tt, code 15, crossing "
                  f"{hand['ugf_mhz']:.1f} MHz (row {spec['cmfb']['phase_margin_deg']:g} plus {PHASE:g}); M25, M26 "
-                 f"{HOLD['w']} / {HOLD['l']:g} um")
+                 f"{hold['w']} / {hold['l']:g} um")
     lines.append(f"bandwidth: hand pole of n3 {f['bandwidth_mhz']:.0f} MHz at ss_hot, code 8 (row "
                  f"{spec['load']['bandwidth_mhz']:g} MHz, at least {BANDWIDTH:g} times)")
     limit = spec["noise"]["input_nv"]

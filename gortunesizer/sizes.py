@@ -4,28 +4,7 @@ import json
 import math
 from pathlib import Path
 
-# device models and the least sizes that the kits' rules allow; res_widths None takes any width
-KITS = {
-    "sky130": {
-        "nfet": "sky130_fd_pr__nfet_01v8",
-        "pfet": "sky130_fd_pr__pfet_01v8",
-        "resistor": "res_high_po",
-        "res_high_po": "sky130_fd_pr__res_high_po",
-        "res_widths": (0.35, 0.69, 1.41, 2.85, 5.73),
-        "least_w": 0.42,
-        "least_l": 0.15,
-    },
-    "sg13g2": {
-        "nfet": "sg13_lv_nmos",
-        "pfet": "sg13_lv_pmos",
-        "resistor": "rppd",
-        "rppd": "rppd",
-        "res_widths": None,
-        "least_res_w": 0.5,
-        "least_w": 0.15,
-        "least_l": 0.13,
-    },
-}
+from .kits import KitError, fact
 
 TRANSISTORS = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11", "M12",
                "M13", "M14", "M15", "M16", "M17", "M18", "M19", "M20", "M21", "M22", "M23", "M24",
@@ -52,9 +31,13 @@ def _number(table, key, where, positive=True, whole=False):
 
 
 def kit_devices(kit):
-    if kit not in KITS:
-        raise SizesError(f"unknown kit '{kit}' (known: {', '.join(sorted(KITS))})")
-    return KITS[kit]
+    """Model of each sizes.json type of the kit, and its resistor type."""
+    try:
+        resistor = fact(kit, "resistor")
+        return {"nfet": fact(kit, "nfet_model"), "pfet": fact(kit, "pfet_model"), "resistor": resistor,
+                resistor: fact(kit, "resistor_model")}
+    except KitError as error:
+        raise SizesError(str(error)) from None
 
 
 def read(path):
@@ -116,7 +99,7 @@ def check(table, kit, path, origin=SIZER):
             "nf": _number(entry, "nf", f"devices.{name}", whole=True),
             "count": _number(entry, "count", f"devices.{name}", whole=True),
         }
-        if sizes["devices"][name]["w"] < devices["least_w"] or sizes["devices"][name]["l"] < devices["least_l"]:
+        if sizes["devices"][name]["w"] < fact(kit, "least_w") or sizes["devices"][name]["l"] < fact(kit, "least_l"):
             raise SizesError(f"devices.{name}: w or l is below the kit's minimum")
     for name in RESISTORS:
         entry = parts.get(name)
@@ -125,11 +108,12 @@ def check(table, kit, path, origin=SIZER):
         if entry.get("type") != devices["resistor"]:
             raise SizesError(f"devices.{name}: key 'type' must be {devices['resistor']}")
         width = _number(entry, "w", f"devices.{name}")
-        if devices["res_widths"] is None:
-            if width < devices["least_res_w"]:
-                raise SizesError(f"devices.{name}: key 'w' is below the kit's minimum {devices['least_res_w']}")
-        elif width not in devices["res_widths"]:
-            raise SizesError(f"devices.{name}: key 'w' must be one of {devices['res_widths']}")
+        widths = fact(kit, "resistor_widths")
+        if widths is None:
+            if width < fact(kit, "least_resistor_w"):
+                raise SizesError(f"devices.{name}: key 'w' is below the kit's minimum {fact(kit, 'least_resistor_w')}")
+        elif width not in widths:
+            raise SizesError(f"devices.{name}: key 'w' must be one of {widths}")
         sizes["devices"][name] = {
             "type": devices["resistor"], "w": width,
             "l": _number(entry, "l", f"devices.{name}"),
@@ -142,10 +126,10 @@ def check(table, kit, path, origin=SIZER):
 
 
 def resistor_model(kit, width):
-    devices = kit_devices(kit)
-    if devices["res_widths"] is None:
-        return devices[devices["resistor"]]
-    return f"{devices[devices['resistor']]}_" + f"{width:.2f}".replace(".", "p")
+    model = kit_devices(kit)[fact(kit, "resistor")]
+    if fact(kit, "resistor_widths") is None:
+        return model
+    return f"{model}_" + f"{width:.2f}".replace(".", "p")
 
 
 def reference_currents(sizes, code):

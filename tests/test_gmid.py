@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gortunesizer import gmid, netlist
+from gortunesizer import gmid, kits, netlist
 from gortunesizer.sizes import load as load_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -253,11 +253,11 @@ def test_kept_answers_are_bounded(monkeypatch):
 
 # RESISTORS
 def test_res_high_po_against_the_hand_model():
-    # netlist.resistor_ohms carries the head and sheet of the kit's model cards at typical
+    # the hand model of netlist.resistor_ohms takes the head and sheet of the kit's model cards at typical
     part = table("sky130", "tt").resistor("res_high_po", 1.41)
     ohms = part["sheet_ohm"] * 5.9 / 1.41 + 2 * part["head_ohm"]
-    assert ohms == pytest.approx(netlist.resistor_ohms(1.41, 5.9), rel=0.01)
-    assert part["sheet_ohm"] == pytest.approx(netlist.SHEET_OHM, rel=0.01)
+    assert ohms == pytest.approx(netlist.resistor_ohms("sky130", 1.41, 5.9), rel=0.01)
+    assert part["sheet_ohm"] == pytest.approx(kits.fact("sky130", "sheet_ohm"), rel=0.01)
 
 
 def test_every_resistor_width_of_the_cell_is_in_the_table():

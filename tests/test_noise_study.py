@@ -42,7 +42,7 @@ def test_degeneration_moves_sources_and_adds_resistors():
     assert "XM5_1 d5 n3 t2 vss" in text
     segments = re.findall(r"^XRs3_\d (\S+) (\S+) vss sky130_fd_pr__res_high_po_1p41 L=(\S+)", text, re.M)
     assert [(a, b) for a, b, _ in segments] == [("s3", "rs3_1"), ("rs3_1", "t1")]
-    total = sum(resistor_ohms(1.41, float(length)) for _, _, length in segments)
+    total = sum(resistor_ohms("sky130", 1.41, float(length)) for _, _, length in segments)
     assert total == pytest.approx(6000.0, rel=1e-3)
     assert text.index("XRs3_2") < text.index(".ends")
 

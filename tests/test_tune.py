@@ -24,7 +24,7 @@ def hand_gm_us(sizes, code):
     def width(name):
         return devices[name]["count"] * devices[name]["w"] * devices[name]["nf"]
 
-    r1 = resistor_ohms(devices["R1a"]["w"], devices["R1a"]["l"], devices["R1a"]["segments"])
+    r1 = resistor_ohms(sizes["kit"], devices["R1a"]["w"], devices["R1a"]["l"], devices["R1a"]["segments"])
     ib2 = (references["ib2_base_units"] + code) * references["ib2_unit_ua"] * width("M12") / width("MB2")
     ib1 = references["ib1_ua"] * width("M11") / width("MB1")
     return 1e6 / (2 * r1) * ib2 / ib1

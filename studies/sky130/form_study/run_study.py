@@ -261,7 +261,7 @@ def range_end(span, index):
 def size(group):
     if "res_high_po" in group["model"]:
         width = float(group["model"].rsplit("_", 1)[1].replace("p", "."))
-        ohms = resistor_ohms(width, float(group["L"]), group["copies"])
+        ohms = resistor_ohms("sky130", width, float(group["L"]), group["copies"])
         return f"{group['copies']} x {width:g}/{group['L']} ({ohms / 1e3:.2f} kOhm typical)"
     kind = "n" if "nfet" in group["model"] else "p"
     return f"{group['copies']} x {group['W']}/{group['L']} {kind}, nf {group['nf']}"

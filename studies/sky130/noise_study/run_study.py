@@ -70,7 +70,7 @@ def degenerate(text, degeneration):
                     raise SimulationError(f"{words[0]} has source {words[3]}, not {SOURCES[name]}")
                 words[3] = node
                 lines[index] = " ".join(words)
-        length = resistor_length(1.41, ohms / segments)
+        length = resistor_length("sky130", 1.41, ohms / segments)
         nodes = [node] + [f"rs{name[1:].lower()}_{k}" for k in range(1, segments)] + [SOURCES[name]]
         added += [f"XRs{name[1:]}_{k + 1} {nodes[k]} {nodes[k + 1]} vss sky130_fd_pr__res_high_po_1p41 "
                   f"L={length:.3f}" for k in range(segments)]
@@ -406,7 +406,7 @@ def sizes_table(names):
         for name in names:
             entry = variant_sizes(VARIANTS[name])["devices"][label]
             if "segments" in entry:
-                ohms = resistor_ohms(entry["w"], entry["l"], entry["segments"])
+                ohms = resistor_ohms("sky130", entry["w"], entry["l"], entry["segments"])
                 cells.append(f"{entry['segments']} x {entry['w']:g}/{entry['l']:g} ({ohms / 1e3:.2f} kOhm)")
             else:
                 cells.append(f"{entry['count']} x {entry['w'] * entry['nf']:g}/{entry['l']:g}")
