@@ -158,6 +158,31 @@ These are the figures of `gortunesizer check sky130` at 59c595e, on the Hdl21 sc
 
 Under the planted fault `tests/faults/gain_ratio_inverted.patch`, the predictor takes gm3 / gm5 in place of gm5 / gm3. The check then finds gm at all three codes off by more than 15 %, and the tuning range row as well. It exits with `check: FAIL: gm at codes`, in the fault run of `signoff run` and in `tests/test_predict.py`.
 
+## Kit facts
+
+Every fact of a process kit that the sizer, the budgets, the predictor and the sizes check read is kept in one table per kit in `gortunesizer/kits.py`, and every reader takes it through `kits.fact(kit, key)`. A kit that is not known, or a fact that its table does not hold, stops the reader with an error that names both (`kit sg13g2 has no fact 'row_least_um'`). A kit never falls back on another kit's value.
+
+| fact | SKY130 | SG13G2 |
+|---|---|---|
+| supply | 1.8 V | 1.2 V |
+| unit of a bare w or l on a model card | um | m |
+| transistors of the gm/ID tables | nfet_01v8, pfet_01v8 | sg13_lv_nmos, sg13_lv_pmos |
+| transistor models of the netlist | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 | sg13_lv_nmos, sg13_lv_pmos |
+| resistor | res_high_po, widths 0.35, 0.69, 1.41, 2.85 and 5.73 um | rppd, any width from 0.5 um (tables at 0.5, 1 and 2 um) |
+| least w and l | 0.42 and 0.15 um | 0.15 and 0.13 um |
+| hand model of the resistor (Rb of the bias stand-in) | head and sheet at typical | not yet |
+| R1 width that the layout draws | 1.41 um | not yet |
+| least unit or finger of an array | 4.35 um, seven tracks on the 0.6 um pitch | not yet |
+| hold devices M25, M26 | 0.42 / 20 um | not yet |
+
+The facts marked "not yet" are left out of the SG13G2 table, because that cell has no layout and its resistor has no hand model. The budgets still model SKY130 alone (`budgets.MODELS`), and SG13G2 joins when its cell is sized. `gmid.KITS` keeps its own copy of the table device names for the decks it writes, and `tests/test_kits.py` holds the two equal. It also holds the SKY130 facts against the layout script (the R1 width and the track capacity of the least unit) and against the committed sizes.
+
+The design rules stay in `gortunesizer/sizer.py` and `gortunesizer/budgets.py`, and each one says in its comment whether it holds on both kits. Most do, because they are ratios, counts, widths of a unit, lengths that both kits' tables hold, or the search itself. The margins were measured on the extracted SKY130 cell, and SG13G2 takes them as they are until a cell of its own has been extracted. The following rules differ between the kits, because they were set by the headroom of the 1.8 V supply, and SG13G2 takes its own when it is sized:
+
+- TAIL1_GM_ID (10.5), set by the 0.4 V that vdd - c1 leaves tail 1
+- TAIL2_GM_ID (14.5) and CASCODE_GM_ID (15.5), in the stack under the 0.9 V of vcm
+- LOAD_GM_ID (8.7), in the 0.9 V between vdd and vcm
+
 ## What stays open
 
 - Row noise is unmet on both cells; the tool's cell lowers it (the table above).
