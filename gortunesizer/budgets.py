@@ -336,7 +336,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gortunesizer.budgets")
     parser.add_argument("kit")
     parser.add_argument("--sizes", help="sizes file (default: design/KIT/sizes.json)")
+    parser.add_argument("--forms", action="store_true", help="the stacks of every form instead (gortunesizer.forms)")
     args = parser.parse_args(argv)
+    if args.forms:
+        from . import forms
+        return forms.main([args.kit] + (["--sizes", args.sizes] if args.sizes else []))
     try:
         if args.kit not in MODELS:
             raise BudgetError(f"unknown kit '{args.kit}' (known: {', '.join(MODELS)})")
