@@ -158,6 +158,89 @@ These are the figures of `gortunesizer check sky130` at 59c595e, on the Hdl21 sc
 
 Under the planted fault `tests/faults/gain_ratio_inverted.patch`, the predictor takes gm3 / gm5 in place of gm5 / gm3. The check then finds gm at all three codes off by more than 15 %, and the tuning range row as well. It exits with `check: FAIL: gm at codes`, in the fault run of `signoff run` and in `tests/test_predict.py`.
 
+## Stacks of every form
+
+The SG13G2 cell is sized next, at 1.2 V and 1.14 V at ss, where every form is tight. Before it chooses a form, `gortunesizer/forms.py` works out the stacks of three forms from the gm/ID tables alone.
+
+- **series**: NMOS followers M1, M2 with their bulk on vss, R1a, R1b from each source to the diode M3, M4, and the diodes on an NMOS tail 1.
+- **folded**: the cell of `design/sky130/sizes.json`, with the PMOS pair on one PMOS tail 1 at c1 and the diodes on the lift R2.
+- **split**: the folded form with tail 1 split into two halves, one at s1 and one at s2. R1a and R1b then lie in series between s1 and s2, carry no DC, and their drop leaves the stack.
+
+For each form and for ss_cold, ss_hot and ff_hot, the module solves the operating point at code 8 with the same I-V laws as `budgets.operating_point`. It then finds the vicm window, in which every device of the input stack keeps the sizer's 60 mV of VDS - VDSAT, and the vcm window, bounded by the cascode M7 (50 mV) below and the load M9 (50 mV) above. Half the 150 mV linear range is taken off M1 in every form and off each tail half of the split form, because their drain or source follows one input. In the series form tail 2 and M5 follow vicm as well, so they count in its vicm window. The cascade margin is taken as the cm bench takes it: the lower of the two tops less the higher of the two bottoms (review case R2-1).
+
+Where `design/KIT/sizes.json` exists, its currents and every device that a form shares with it stand. The split form of SKY130 is therefore the sized cell rewired, and the series form of SKY130 takes only M1, M2, the NMOS tail 1 and R1 from the sizer's rules. SG13G2 has no sizes file, so every device of its stacks comes from the rules of `gortunesizer/sizer.py` and from `specs/sg13g2.toml`:
+
+- D is the sizer's first step, 0.5 V, which sets tail 2 at code 15;
+- the DAC base is the largest whose weak-inversion span meets the row with the sizer's 3 % margin;
+- Ib1 takes what the supply row leaves at ff_cold and code 15, where Ib1 = vref / Rb has risen with the sheet resistance;
+- M3 to M6 take the knob that the SKY130 sizer chose, L 1.5 um at gm/ID 18;
+- R1 gives gm at code 15 of the target plus 9 % at the slower slow corner with ideal tails, and M1 keeps the R1 share of 0.76 at every corner.
+
+The sizer's rule for MC1, MC2 (gm/ID 21 on 2 uA) places the cascode gate where SKY130's thresholds need it. Without a sizes file the module therefore places the cascode gate at each corner so that M5 keeps exactly its 50 mV, and the vcm floor is then the least that tail 2, M5 and M7 allow. On SG13G2 no length of the NMOS follower reaches the sizer's gm/gds of 40 at VDS 0.6 V, so the length with the most gm/gds within 16 units stands (L 0.5 um, 32.8), and the printout says so.
+
+The tables below come from `python3 -m gortunesizer.budgets sky130 --forms` and `python3 -m gortunesizer.budgets sg13g2 --forms` at the commit that added this section. The printout also lists every size and the stack at each corner.
+
+### Windows and cascade margin
+
+Each bound names the device that sets it, or the rail. vicm is that of the sizes file for the SKY130 folded cell. For the other forms it is the value nearest vcm that all three windows allow, or the middle of the gap where they do not overlap, held inside the rails.
+
+| kit | form | vicm (V) | corner | vicm window (V) | vcm window (V) | cascade margin (mV) |
+|---|---|---|---|---|---|---|
+| SKY130 | series | 1.61 | ss_cold | 1.837 (M11) to 1.610 (rail) | 0.707 (M7) to 1.503 (M9) | -334 |
+| | | | ss_hot | 1.763 (M12) to 1.610 (rail) | 0.667 to 1.468 | -295 |
+| | | | ff_hot | 1.731 (M11) to 1.790 (rail) | 0.626 to 1.638 | -93 |
+| SKY130 | folded | 0.33 | ss_cold | 0.117 (M1) to 0.333 (M11) | 0.699 (M7) to 1.470 (M9) | -366 |
+| | | | ss_hot | 0.230 to 0.464 | 0.662 to 1.443 | -198 |
+| | | | ff_hot | 0.237 to 0.647 | 0.624 to 1.625 | 23 |
+| SKY130 | split | 0.45 | ss_cold | 0.119 (M1) to 0.453 (M11a) | 0.699 (M7) to 1.470 (M9) | -246 |
+| | | | ss_hot | 0.233 to 0.583 | 0.662 to 1.443 | -80 |
+| | | | ff_hot | 0.239 to 0.765 | 0.624 to 1.625 | 142 |
+| SG13G2 | series | 0.99 | ss_cold | 0.985 (M11) to 1.040 (rail) | 0.532 (M7) to 0.901 (M9) | -84 |
+| | | | ss_hot | 0.923 (M11) to 1.040 (rail) | 0.662 to 0.865 | -59 |
+| | | | ff_hot | 0.774 (M11) to 1.160 (rail) | 0.796 to 0.981 | 185 |
+| SG13G2 | folded | 0.38 | ss_cold | 0.367 (M1) to 0.291 (M11), empty | 0.561 (M7) to 0.899 (M9) | -270 |
+| | | | ss_hot | 0.402 to 0.310, empty | 0.629 to 0.866 | -319 |
+| | | | ff_hot | 0.460 to 0.515 | 0.666 to 0.986 | -151 |
+| SG13G2 | split | 0.42 | ss_cold | 0.390 (M1) to 0.379 (M11a), empty | 0.585 (M7) to 0.898 (M9) | -206 |
+| | | | ss_hot | 0.425 to 0.400, empty | 0.643 to 0.866 | -243 |
+| | | | ff_hot | 0.466 to 0.606 | 0.670 to 0.986 | -63 |
+
+Splitting tail 1 lifts the top of the vicm window by 120 mV on SKY130 and by 88 mV on SG13G2 at ss_cold. That is close to the drop of R1 (195 and 149 mV) less the 75 mV that each tail half now loses to the signal. On SG13G2 it still leaves the folded forms without a vicm window at both slow corners, and the series form has a window at every corner but only 55 mV wide at ss_cold. No form has a cascade margin of zero or more at a slow corner on either kit. The SKY130 series form keeps no vicm window at all, because at 1.61 V its tail 1 is in triode at ss_cold (-45 mV of VDS - VDSAT) as design review DR-1 found.
+
+The folded SKY130 cell reads -366 mV here against -468 mV in the cm bench (review case R2-1). The bench ends the vicm window where gm moves by 2 % (310 mV) and the vcm window where the output settles 25 mV off vcm (777 mV), which comes before M7 leaves saturation (`doc/form_study_sky130.md`, Observations). These stacks hold the sizer's margins and leave the CMFB pair out, so they are the looser figure.
+
+### Stacks at ss_cold
+
+| node (V) | SKY130 series | SKY130 folded | SKY130 split | SG13G2 series | SG13G2 folded | SG13G2 split |
+|---|---|---|---|---|---|---|
+| inp | 1.610 | 0.330 | 0.450 | 0.990 | 0.380 | 0.420 |
+| c1 | | 1.500 | 1.425 | | 0.988 | 0.882 |
+| s1 | 0.800 | 1.305 | 1.425 | 0.652 | 0.838 | 0.882 |
+| n3 | 0.685 | 0.897 | 0.902 | 0.543 | 0.575 | 0.602 |
+| t1 | 0.035 | 0.195 | 0.199 | 0.195 | 0.224 | 0.245 |
+| t2 | 0.035 | 0.190 | 0.195 | 0.181 | 0.209 | 0.232 |
+| d5 | 0.578 | 0.557 | 0.557 | 0.353 | 0.381 | 0.405 |
+| I0 R1 | 0.115 | 0.195 | 0 | 0.109 | 0.149 | 0 |
+| tail 1, VDS - VDSAT (mV) | -45 | 63 | 63 less 75 | 63 | -10 | 21 less 75 |
+| M1, VDS - VDSAT (mV) | 786 less 75 | 279 less 75 | 394 less 75 | 313 less 75 | 77 less 75 | 92 less 75 |
+| tail 2, VDS - VDSAT (mV) | -65 | 90 | 94 | 48 | 75 | 99 |
+
+`tests/test_forms.py` holds each SKY130 stack against an operating point of a schematic of that form at ss_cold (`.venv/bin/python -m pytest -q tests/test_forms.py -k against_the_schematic -s`). The folded form runs on `design/sky130/gm_cell.spice`, and the split and series forms on the template netlist of the same sizes with tail 1 moved or the input stage replaced. Every node lies within 20 mV. The folded and split stacks lie within 1.0 mV of the schematic. The series stack lies 9.9 to 10.7 mV low at n3, t1 and t2, where tail 1 sits at a VDS of 35 to 46 mV, under the tables' least VDS of 50 mV.
+
+### Noise and offset of the split form
+
+A tail half's drain noise current i_n enters s1 and refers to the input as i_n R1a, R1a being one side's half of R1. Both halves are counted, so the split form adds sqrt(2) i_n R1a to the folded form's budget. A current mismatch dI between the halves gives an offset of dI R1a, and R1 no longer adds one, because it carries no DC. Noise is input-referred at ss_hot, code 8 and 1 MHz, thermal and flicker together, and the offset is at ss_hot.
+
+| figure | SKY130 folded | SKY130 split | SG13G2 folded | SG13G2 split |
+|---|---|---|---|---|
+| each tail half (nV/rtHz) | | 17.3 | | 16.0 |
+| total input noise (nV/rtHz) | 86.8 | 90.4 | 49.2 | 54.8 |
+| offset from 1 % between R1a and R1b (mV) | 1.99 | 0 | 1.57 | 0 |
+| offset from 1 % between the tail halves (mV) | 0 | 2.01 | 0 | 1.65 |
+| offset from 1 mV of threshold between the tail halves (mV) | 0 | 2.06 | 0 | 1.66 |
+
+The thermal part of each SKY130 tail half, 16.78 nV/rtHz, equals 4 k T gamma gm of the half (2.37 pA/rtHz at ss_hot) times R1a (7.09 kOhm), within 3 % (`tests/test_forms.py::test_split_tail_noise_by_hand`). Since gm R1a of a tail half is 2.06 on SKY130, a threshold mismatch between the halves weighs about twice as much in the offset as one between M1 and M2. The SG13G2 noise figures come from stacks whose devices are not all saturated (the stack table), so they stand only beside one another.
+
 ## What stays open
 
 - Row noise is unmet on both cells; the tool's cell lowers it (the table above).
