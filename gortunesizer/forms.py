@@ -8,9 +8,9 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from . import budgets, gmid, sizer
+from . import budgets, gmid, kits, sizer
 from .corners import ROOT
-from .sizes import KITS as SIZE_KITS, SizesError, load as load_sizes
+from .sizes import SizesError, load as load_sizes
 from .spec import KITS, SpecError, load as load_spec
 
 FORMS = ("series", "folded", "split")
@@ -33,7 +33,7 @@ MISMATCH_MV = 1.0         # threshold mismatch of the offset table
 CORE_L, CORE_GM_ID = 1.5, 18.0
 # least unit or finger width of a rule-sized device: the SKY130 layout's rule, which the sizer keeps;
 # SG13G2 has no layout yet, so its kit minimum stands
-LEAST_UNIT_UM = {"sky130": sizer.ROW_LEAST_UM}
+LEAST_UNIT_UM = {"sky130": kits.fact("sky130", "row_least_um")}
 
 # MARGINS, each the sizer's. side: input (held over the vicm window), output (held over the vcm window)
 # or fixed (moves with neither); swing: half the linear range comes off, because the device's drain or
@@ -467,7 +467,7 @@ def nominal_vicm(windows, vcm, rails):
 
 # SIZES FROM THE SPEC
 def _least(kit):
-    return LEAST_UNIT_UM.get(kit, SIZE_KITS[kit]["least_w"])
+    return LEAST_UNIT_UM.get(kit, kits.fact(kit, "least_w"))
 
 
 def _width(table, model, l_um, vds, vsb, current, gm_id):
@@ -517,7 +517,8 @@ def resistor_width(spec):
     """R1's width: the sizer's where the kit's resistor table has it, else the nearest width it has."""
     table = gmid.load(spec["kit"], "tt")
     widths = [float(width) for width in table.resistors[models(spec)["resistor"]]["w_um"]]
-    return min(widths, key=lambda width: abs(width - sizer.R1_WIDTH))
+    drawn = kits.fact("sky130", "r1_width_um")
+    return min(widths, key=lambda width: abs(width - drawn))
 
 
 def _currents(spec, references, corner, code):
