@@ -21,7 +21,7 @@ from scipy.optimize import brentq
 from .corners import ROOT, KitError, corners, header, library, pdk_root, spiceinit
 from .simulate import FIGURE
 
-FORMAT = 1
+FORMAT = 2
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 HERTZ = 1e6
@@ -34,18 +34,42 @@ RESISTOR_LENGTHS_UM = (5.0, 10.0, 20.0)
 RESISTOR_BIAS_V = 0.1
 TIMEOUT_S = 900
 
-QUANTITIES = ("id_w", "gm_id", "gds_id", "cgg_w", "cgd_w", "ft", "vt", "vdsat", "gamma", "flicker")
+CHARGES = ("cdg_w", "cdd_w", "csg_w", "cbg_w", "cgso_w", "cgdo_w", "cgbo_w")
+QUANTITIES = ("id_w", "gm_id", "gds_id", "cgg_w", "cgd_w", "ft", "vt", "vdsat", "gamma", "flicker") + CHARGES
 POINT_NAMES = QUANTITIES + ("vgs", "l_um", "vds", "vsb", "gm_w", "gds_w")  # a lookup's answer, in its order
 POINTS_KEPT = 60000   # answers each table keeps before it starts afresh, about 60 MB
 UNITS = {"id_w": "A/m", "gm_id": "1/V", "gds_id": "1/V", "cgg_w": "F/m", "cgd_w": "F/m", "ft": "Hz",
-         "vt": "V", "vdsat": "V", "gamma": "", "flicker": "1/Hz"}
+         "vt": "V", "vdsat": "V", "gamma": "", "flicker": "1/Hz", **{name: "F/m" for name in CHARGES}}
 
 # Operating-point names of each model. Cgg and Cgd are the intrinsic parts, to which the
-# overlap parts are added, because neither model counts the overlap in them.
+# overlap parts are added, because neither model counts the overlap in them. cdg, cdd and csg
+# are intrinsic too, and the junctions are reported apart.
 BSIM4 = {"gm": "gm", "gds": "gds", "cgg": "cgg", "cgd": "cgd", "overlap_s": "cgso", "overlap_d": "cgdo",
-         "vt": "vth", "vdsat": "vdsat"}
+         "vt": "vth", "vdsat": "vdsat", "cdg": "cdg", "cdd": "cdd", "csg": "csg"}
 PSP103 = {"gm": "gm", "gds": "gds", "cgg": "cgg", "cgd": "cgd", "overlap_s": "cgsol", "overlap_d": "cgdol",
-          "vt": "vth", "vdsat": "vdss"}
+          "vt": "vth", "vdsat": "vdss", "cdg": "cdg", "cdd": "cdd", "csg": "csg"}
+# Each saved vector costs the DC sweep about 1 ms, so cbg is taken from the conservation of the gate's
+# charge, cgg + cdg + csg + cbg = 0, and the gate-bulk overlap, which is the same at every bias, is saved
+# once for each device and length.
+OVERLAP_B = {"sky130": "cgbo", "sg13g2": "lp_cgbov"}
+
+# JUNCTION SWEEP
+# The first four geometries fix the four coefficients of the fit and the last one is held against it.
+JUNCTION_GEOMETRIES = (  # (W um, fingers, area um2, perimeter um)
+    (5.0, 1, 1.45, 10.58),
+    (5.0, 1, 5.8, 10.58),
+    (5.0, 1, 1.45, 30.0),
+    (2.0, 1, 1.45, 10.58),
+    (6.0, 3, 1.2, 9.2),
+)
+JUNCTION_LENGTH_UM = 1.0
+JUNCTION_PARTS = ("area", "perimeter", "edge", "finger")
+JUNCTION_SIDES = ("drain", "source")
+JUNCTION_FIT = 2e-3   # the held-out instance against the fit
+GATE_OFF_V = 0.5      # gate beyond the bulk in a junction check, so that the channel is off
+
+# SG13G2's sg13_lv_nmos and sg13_lv_pmos defaults, from which they work out the diffusion of a unit
+SG13G2_DIFFUSION = {"z1": 0.34, "z2": 0.38, "wmin": 0.15}
 
 KITS = {
     "sky130": {
@@ -55,10 +79,12 @@ KITS = {
         },
         "lengths_um": (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0),
         "instance": "{model} W={w:g} L={l:g} nf=1",
+        "junction_instance": "{model} W={w:g} L={l:g} nf={fingers} ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}",
         "path": "m.{name}.m{model}",
         "outputs": BSIM4,
-        # BSIM4 reports the cgd derivative with its own sign
-        "cgd_sign": -1,
+        "junctions": {"drain": "capbd", "source": "capbs"},
+        # BSIM4 reports each off-diagonal capacitance as dQi/dVj, PSP103 as -dQi/dVj
+        "coupling_sign": 1,
         "noise_total": "onoise.{path}",
         "flicker_parts": (".1overf",),
         "resistors": {"res_high_po": (0.35, 0.69, 1.41, 2.85, 5.73)},
@@ -71,9 +97,13 @@ KITS = {
         },
         "lengths_um": (0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0),
         "instance": "{model} w={w:g}u l={l:g}u ng=1",
+        # as above zero takes the subcircuit past its own areas
+        "junction_instance": ("{model} w={w:g}u l={l:g}u ng={fingers} ad={area:g}p as={area:g}p pd={perimeter:g}u "
+                              "ps={perimeter:g}u"),
         "path": "n.{name}.n{model}",
         "outputs": PSP103,
-        "cgd_sign": 1,
+        "junctions": {"drain": "cjd", "source": "cjs"},
+        "coupling_sign": -1,
         "noise_total": "onoise_{path}",
         # PSP103 names its channel and edge flicker sources alike, and both are summed
         "flicker_parts": ("_flicker",),
@@ -145,6 +175,8 @@ def sweep(kit, corner_name):
         "resistor_lengths_um": list(RESISTOR_LENGTHS_UM),
         "resistor_bias_v": RESISTOR_BIAS_V,
         "noise_hertz": HERTZ,
+        "junction_geometries": [list(geometry) for geometry in JUNCTION_GEOMETRIES],
+        "junction_length_um": JUNCTION_LENGTH_UM,
     }
 
 
@@ -157,6 +189,13 @@ def instances(definition):
                 for ib in range(len(definition["vsb"])):
                     out.append((device, il, iv, ib, f"x{letter}_{il}_{iv}_{ib}"))
     return out
+
+
+def junction_instances(definition):
+    """(device, geometry index, instance name) for every instance of the junction deck."""
+    return [(device, index, f"xj{letter}_{index}")
+            for letter, device in zip("ab", definition["devices"])
+            for index in range(len(definition["junction_geometries"]))]
 
 
 def resistor_instances(definition):
@@ -229,6 +268,8 @@ def table_key(kit, corner_name):
         digest.update(text.replace(root, "$PDK_ROOT").encode())
     digest.update(b"deck")
     digest.update(deck(kit, corner_name).replace(root, "$PDK_ROOT").encode())
+    digest.update(b"junction deck")
+    digest.update(junction_deck(kit, corner_name).replace(root, "$PDK_ROOT").encode())
     return digest.hexdigest()
 
 
@@ -266,6 +307,8 @@ def deck(kit, corner_name):
         path = kit_data["path"].format(name=name, model=data["model"])
         saves.append(f"i(Vd_{name})")
         saves += [f"@{path}[{kit_data['outputs'][part]}]" for part in kit_data["outputs"]]
+        if iv == ib == 0:
+            saves.append(f"@{path}[{OVERLAP_B[kit]}]")
     lines += ["* every drain current into one 1 Ohm load, so that each device's noise reaches the output",
               "Rout out 0 1", "", "* RESISTORS"]
     for kind, iw, il, name in resistor_instances(definition):
@@ -286,6 +329,35 @@ def deck(kit, corner_name):
     for index, vgs in enumerate(definition["vgs"]):
         lines += [f"alter Vgn dc = {vgs:.9g}", f"run {noise_file(index)}"]
     lines += ["echo gmid sweeps done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def junction_deck(kit, corner_name):
+    """Gate-off instances of a few diffusion areas, perimeters, widths and fingers, whose bulks follow one
+    swept source, so that one DC sweep gives each junction against its reverse bias on the gate grid."""
+    definition = sweep(kit, corner_name)
+    kit_data = kit_table(kit)
+    vdd = definition["vdd"]
+    points = len(definition["vgs"]) - 1
+    lines = [f"* junction sweeps of {kit} at {corner_name}, written by gortunesizer.gmid",
+             "* MODELS", header(kit, corner_name).rstrip("\n"), "* END OF MODELS", "", "* REVERSE BIAS", "Vj j 0 0"]
+    letters = dict(zip(definition["devices"], "ab"))
+    lines += [f"Ej{letter} j{letter} 0 j 0 {-definition['devices'][device]['polarity']}"
+              for device, letter in letters.items()]
+    lines += ["", "* JUNCTIONS"]
+    saves = []
+    for device, index, name in junction_instances(definition):
+        data = definition["devices"][device]
+        width, fingers, area, perimeter = definition["junction_geometries"][index]
+        model = kit_data["junction_instance"].format(model=data["model"], w=width, l=definition["junction_length_um"],
+                                                     fingers=fingers, area=area, perimeter=perimeter)
+        lines.append(f"{name} 0 0 0 j{letters[device]} {model}")
+        path = kit_data["path"].format(name=name, model=data["model"])
+        saves += [f"@{path}[{label}]" for label in kit_data["junctions"].values()]
+    lines += ["", ".control", "set filetype=binary"]
+    lines += ["save " + " ".join(saves[start:start + 12]) for start in range(0, len(saves), 12)]
+    lines += [f"dc Vj 0 {vdd:g} {vdd / points:.9g}", "write junction.raw", "echo junction sweeps done",
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -417,6 +489,7 @@ def assemble(kit, corner_name, folder):
         parts.setdefault(name.lower(), []).append(number)
 
     table = {}
+    letters = dict(zip(definition["devices"], "ab"))
     for device, data in definition["devices"].items():
         arrays = {name: np.zeros(shape) for name in QUANTITIES}
         for name_device, il, iv, ib, name in instances(definition):
@@ -427,8 +500,9 @@ def assemble(kit, corner_name, folder):
             column = {part: values[:, _column(index, f"@{path}[{label}]", where)] for part, label in outputs.items()}
             current = np.abs(values[:, _column(index, f"i(vd_{name})", where)])
             width = WIDTH_UM * 1e-6
+            coupling = kit_data["coupling_sign"]
             cgg = np.abs(column["cgg"]) + np.abs(column["overlap_s"]) + np.abs(column["overlap_d"])
-            cgd = kit_data["cgd_sign"] * column["cgd"] + np.abs(column["overlap_d"])
+            cgd = -coupling * column["cgd"] + np.abs(column["overlap_d"])
             gm = column["gm"]
 
             total_name = kit_data["noise_total"].format(path=path).lower()
@@ -452,6 +526,16 @@ def assemble(kit, corner_name, folder):
             # thermal part: the device's whole drain noise less its flicker parts
             arrays["gamma"][cell] = (total - flicker) / (4 * BOLTZMANN * kelvin * gm)
             arrays["flicker"][cell] = flicker / current ** 2
+            cdg, csg = coupling * column["cdg"], coupling * column["csg"]
+            arrays["cdg_w"][cell] = cdg / width
+            arrays["cdd_w"][cell] = column["cdd"] / width
+            arrays["csg_w"][cell] = csg / width
+            arrays["cbg_w"][cell] = -(np.abs(column["cgg"]) + cdg + csg) / width
+            arrays["cgso_w"][cell] = np.abs(column["overlap_s"]) / width
+            arrays["cgdo_w"][cell] = np.abs(column["overlap_d"]) / width
+            first = kit_data["path"].format(name=f"x{letters[device]}_{il}_0_0", model=data["model"])
+            overlap = values[:, _column(index, f"@{first}[{OVERLAP_B[kit]}]", where)]
+            arrays["cgbo_w"][cell] = np.abs(overlap) / width
         for quantity, array in arrays.items():
             table[f"{device}.{quantity}"] = array
             if not np.all(np.isfinite(array)):
@@ -478,11 +562,50 @@ def assemble(kit, corner_name, folder):
         table[f"{kind}.sheet_ohm"] = np.array(sheet)
         table[f"{kind}.head_ohm"] = np.array(head)
 
+    plots = read_plots(Path(folder) / "junction.raw")
+    if len(plots) != 1:
+        raise GmidError(f"{folder}/junction.raw: {len(plots)} plots, one DC sweep expected")
+    _, names, values = plots[0]
+    index = columns(names)
+    if values.shape[0] != len(vgs) or not np.allclose(values[:, _column(index, "v-sweep", f"{folder}/junction.raw")],
+                                                      vgs, atol=1e-9):
+        raise GmidError(f"{folder}/junction.raw: the reverse-bias sweep is not the one of the definition")
+    for device in definition["devices"]:
+        table.update(junction_fit(kit, corner_name, device, definition, values, index))
+
     table["vgs"] = vgs
+    table["reverse_v"] = vgs.copy()
     table["vds"] = np.array(definition["vds"])
     table["vsb"] = np.array(definition["vsb"])
     table["l_um"] = np.array(definition["lengths_um"])
     return table
+
+
+def junction_fit(kit, corner_name, device, definition, values, index):
+    """Area, perimeter, gate-edge and finger coefficients of one device's drain and source junctions against
+    the reverse bias, from the first four junction instances. The last one is held against the fit."""
+    kit_data = kit_table(kit)
+    model = definition["devices"][device]["model"]
+    geometries = definition["junction_geometries"]
+    names = [name for name_device, _, name in junction_instances(definition) if name_device == device]
+    design = np.array([[area * 1e-12, perimeter * 1e-6, width * 1e-6, fingers]
+                       for width, fingers, area, perimeter in geometries])
+    out = {}
+    for side, label in kit_data["junctions"].items():
+        where = f"{corner_name} {device} {side} junction"
+        measured = np.abs(np.stack([values[:, _column(index, f"@{kit_data['path'].format(name=name, model=model)}[{label}]",
+                                                       where)] for name in names], axis=1))
+        if not np.all(np.isfinite(measured)) or not np.all(measured > 0):
+            raise GmidError(f"{where}: a junction capacitance is zero or not finite")
+        coefficients = np.linalg.solve(design[:4], measured[:, :4].T)
+        held = design[4] @ coefficients
+        error = np.max(np.abs(held / measured[:, 4] - 1))
+        if error > JUNCTION_FIT:
+            raise GmidError(f"{where}: the fit misses the held-out instance by {100 * error:.2f} %")
+        for number, part in enumerate(JUNCTION_PARTS):
+            out[f"{device}.junction_{side}_{part}"] = coefficients[number]
+        out[f"{device}.junction_{side}_held_out"] = np.array(error)
+    return out
 
 
 # BUILD
@@ -494,10 +617,11 @@ def _run(kit, corner_name, folder):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    name = f"gmid_{corner_name}.sp"
-    (folder / name).write_text(deck(kit, corner_name))
-    if "gmid sweeps done" not in _ngspice(kit, folder, name):
-        raise GmidError(f"{folder / name}: ngspice stopped before the last sweep, see gmid_{corner_name}.log")
+    for name, text, done in ((f"gmid_{corner_name}.sp", deck(kit, corner_name), "gmid sweeps done"),
+                             (f"junction_{corner_name}.sp", junction_deck(kit, corner_name), "junction sweeps done")):
+        (folder / name).write_text(text)
+        if done not in _ngspice(kit, folder, name):
+            raise GmidError(f"{folder / name}: ngspice stopped before the last sweep, see {Path(name).stem}.log")
 
 
 def _valid(path, key):
@@ -521,6 +645,7 @@ def build(kit, corner_name, force=False):
     seconds = time.perf_counter() - start
     meta = {"kit": kit, "corner": corner_name, "key": key, "seconds": round(seconds, 2),
             "deck": str((folder / f"gmid_{corner_name}.sp").relative_to(ROOT)),
+            "junction_deck": str((folder / f"junction_{corner_name}.sp").relative_to(ROOT)),
             "noise": "noise analysis at 1 MHz through a 1 Ohm load, per-device parts of ngspice's noise output",
             "sweep": sweep(kit, corner_name)}
     arrays["meta"] = np.array(json.dumps(meta))
@@ -600,6 +725,15 @@ class Table:
                         raise TableError(f"{self.path}: {device}.{quantity} is garbled")
             self.resistors = {kind: {part: arrays[f"{kind}.{part}"] for part in ("w_um", "sheet_ohm", "head_ohm")}
                               for kind in definition["resistors"]}
+            self.reverse_v = arrays["reverse_v"]
+            self.junctions = {}
+            for device in definition["devices"]:
+                for side in JUNCTION_SIDES:
+                    name = f"{device}.junction_{side}"
+                    rows = [arrays[f"{name}_{part}"] for part in JUNCTION_PARTS]
+                    if any(row.shape != self.reverse_v.shape or not np.all(np.isfinite(row)) for row in rows):
+                        raise TableError(f"{self.path}: {name} is garbled")
+                    self.junctions[device, side] = np.stack(rows)
         except KeyError as error:
             raise TableError(f"{self.path}: garbled table, {error} is missing") from None
         self.vdd = float(definition["vdd"])
@@ -702,6 +836,36 @@ class Table:
                    gds_w=out["gds_id"] * out["id_w"])
         return out
 
+    def junction_of(self, device, side, area_um2, perimeter_um, w_um, nf, reverse_v):
+        """One junction of given diffusion area, perimeter, gate width and fingers at a reverse bias, in farads.
+        The perimeter must be at least the gate width, as on every unit of the kits' own formulas, because
+        the models take the gate edge out of it."""
+        self.device(device)
+        if side not in JUNCTION_SIDES:
+            raise GmidError(f"no junction side '{side}' (known: {', '.join(JUNCTION_SIDES)})")
+        fingers = _fingers(nf)
+        area, perimeter, width = (_positive(area_um2, "area"), _positive(perimeter_um, "perimeter"),
+                                  _positive(w_um, "W"))
+        if perimeter < width:
+            raise GridError(f"perimeter = {perimeter:g} um is below the gate width {width:g} um of the {side} "
+                            f"of {device}, where the fit does not hold")
+        if isinstance(reverse_v, bool) or not isinstance(reverse_v, (int, float)) or not math.isfinite(reverse_v):
+            raise GridError(f"reverse bias = {reverse_v!r} is not a number")
+        low, high = float(self.reverse_v[0]), float(self.reverse_v[-1])
+        if not low - 1e-9 <= reverse_v <= high + 1e-9:
+            edge = low if reverse_v < low else high
+            raise GridError(f"reverse bias = {reverse_v:g} V is outside the swept grid of the {side} junction of "
+                            f"{device} at {self.corner} (grid edge {edge:g} V, grid {low:g} to {high:g} V)")
+        coefficients = [float(np.interp(reverse_v, self.reverse_v, row)) for row in self.junctions[device, side]]
+        return float(np.dot(coefficients, (area * 1e-12, perimeter * 1e-6, width * 1e-6, fingers)))
+
+    def junction(self, device, w_um, nf, reverse_v, side="drain"):
+        """The drain or source junction of one unit of total width w_um and nf fingers, with the diffusion that
+        the kit's own formulas give it, at a reverse bias (V, magnitude), in farads."""
+        geometry = diffusion(self.kit, w_um, nf)
+        key = "d" if side == "drain" else "s"
+        return self.junction_of(device, side, geometry[f"a{key}"], geometry[f"p{key}"], w_um, nf, reverse_v)
+
     def resistor(self, kind, width_um):
         if kind not in self.resistors:
             raise GmidError(f"{self.path}: no resistor '{kind}' (known: {', '.join(self.resistors)})")
@@ -801,6 +965,33 @@ def _positive(value, label):
     return float(value)
 
 
+def _fingers(value):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 1:
+        raise GridError(f"nf = {value!r} is not a whole number of fingers")
+    return int(value)
+
+
+def diffusion(kit, w_um, nf):
+    """Drain and source diffusion of one unit (ad, as in um2, pd, ps in um), by the kit's own formulas. On SKY130
+    those are the ones the schematic netlist carries. SG13G2's subcircuits work them out from w and ng."""
+    kit_table(kit)
+    width, fingers = _positive(w_um, "W"), _fingers(nf)
+    finger = width / fingers
+    if kit == "sky130":
+        drains, sources = (fingers + 1) // 2, (fingers + 2) // 2
+        return {"ad": drains * finger * 0.29, "as": sources * finger * 0.29,
+                "pd": 2 * drains * (finger + 0.29), "ps": 2 * sources * (finger + 0.29)}
+    z1, z2 = SG13G2_DIFFUSION["z1"], SG13G2_DIFFUSION["z2"]
+    finger = max(finger, SG13G2_DIFFUSION["wmin"])
+    if fingers % 2:
+        area = finger * (z1 + (fingers - 1) / 2 * z2)
+        perimeter = 2 * (finger * ((fingers - 1) / 2 + 1) + z1 + (fingers - 1) / 2 * z2)
+        return {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
+    inner = max(fingers - 2, 0) / 2
+    return {"ad": finger * z2 / 2 * fingers, "as": finger * (2 * z1 + inner * z2),
+            "pd": (finger + z2) * fingers, "ps": 2 * (finger * (2 + inner) + 2 * z1 + inner * z2)}
+
+
 def branch(values, rising):
     """First index of the run that rises (or falls) without a break up to the top of the sweep."""
     steps = np.diff(values)
@@ -837,6 +1028,11 @@ def load(kit, corner_name):
 def lookup(kit, corner, device, l_um, vds, vsb, gm_id=None, id_w=None, vgs=None):
     """Every table quantity of one device at one bias, from exactly one of gm/ID, ID/W (A/m) and VGS."""
     return load(kit, corner).lookup(device, l_um, vds, vsb, gm_id=gm_id, id_w=id_w, vgs=vgs)
+
+
+def junction(kit, corner, device, w_um, nf, reverse_v, side="drain"):
+    """The drain or source junction (F) of one unit of total width w_um (um) and nf fingers at a reverse bias (V)."""
+    return load(kit, corner).junction(device, w_um, nf, reverse_v, side=side)
 
 
 # CHECKS
@@ -965,6 +1161,96 @@ def one_device(kit, corner_name, device, l_um, vds, vsb, vgs_values, folder):
         except KeyError as error:
             raise GmidError(f"{folder / name}: no figure {error} in the log") from None
     return out
+
+
+def _figures(log, path, count, parts):
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match[1]] = float(match[2])
+    try:
+        return [{part: figures[f"{part}_{index}"] for part in parts} for index in range(count)]
+    except KeyError as error:
+        raise GmidError(f"{path}: no figure {error} in the log") from None
+
+
+CHARGE_FIGURES = ("cdg", "cdd", "csg", "cbg", "cgso", "cgdo", "cgbo", "junction", "gate_drain", "gate_source",
+                  "gate_bulk", "drain_drain")
+
+
+def one_device_charges(kit, corner_name, device, l_um, points, folder):
+    """A deck of one device of the table's width at each (VGS, VDS, VSB): the model's own cdg, cdd, csg, cbg,
+    overlaps and drain junction, in the table's convention, and the AC charges at 1 MHz, dQd/dVg, dQs/dVg and
+    dQb/dVg with the gate driven and dQd/dVd with the drain driven, each overlap and junction included."""
+    kit_data = kit_table(kit)
+    corner_of(kit, corner_name)
+    if device not in kit_data["devices"]:
+        raise GmidError(f"no device '{device}' in kit {kit}")
+    data = kit_data["devices"][device]
+    sign = data["polarity"]
+    coupling = kit_data["coupling_sign"]
+    path = kit_data["path"].format(name="xm", model=data["model"])
+    outputs = kit_data["outputs"]
+    omega = 2 * math.pi * HERTZ
+    lines = [f"* charges of one {device} of the gm/ID table, {kit} {corner_name}", header(kit, corner_name).rstrip("\n"),
+             "Vd d 0 0 ac 0", "Vg g 0 0 ac 0", "Vs s 0 0 ac 0", "Vb b 0 0 ac 0",
+             f"xm d g s b {kit_data['instance'].format(model=data['model'], w=WIDTH_UM, l=l_um)}", ".control"]
+    for index, (vgs, vds, vsb) in enumerate(points):
+        lines += [f"alter Vg dc = {sign * vgs:.9g}", f"alter Vd dc = {sign * vds:.9g}",
+                  f"alter Vb dc = {-sign * vsb:.9g}", "op"]
+        lines += [f"let {part}_{index} = {coupling} * @{path}[{outputs[part]}]" for part in ("cdg", "csg")]
+        lines += [f"let cbg_{index} = {coupling} * @{path}[cbg]", f"let cdd_{index} = @{path}[{outputs['cdd']}]",
+                  f"let cgso_{index} = abs(@{path}[{outputs['overlap_s']}])",
+                  f"let cgdo_{index} = abs(@{path}[{outputs['overlap_d']}])",
+                  f"let cgbo_{index} = abs(@{path}[{OVERLAP_B[kit]}])",
+                  f"let junction_{index} = abs(@{path}[{kit_data['junctions']['drain']}])",
+                  f"print cdg_{index} cdd_{index} csg_{index} cbg_{index}",
+                  f"print cgso_{index} cgdo_{index} cgbo_{index} junction_{index}",
+                  "alter Vg ac = 1", f"ac lin 1 {HERTZ:g} {HERTZ:g}",
+                  f"let gate_drain_{index} = -imag(i(Vd)) / {omega:.9g}",
+                  f"let gate_source_{index} = -imag(i(Vs)) / {omega:.9g}",
+                  f"let gate_bulk_{index} = -imag(i(Vb)) / {omega:.9g}",
+                  f"print gate_drain_{index} gate_source_{index} gate_bulk_{index}",
+                  "alter Vg ac = 0", "alter Vd ac = 1", f"ac lin 1 {HERTZ:g} {HERTZ:g}",
+                  f"let drain_drain_{index} = -imag(i(Vd)) / {omega:.9g}", f"print drain_drain_{index}",
+                  "alter Vd ac = 0", "destroy all"]
+    lines += [".endc", ".end", ""]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    name = f"charges_{device}_{corner_name}.sp"
+    (folder / name).write_text("\n".join(lines))
+    return _figures(_ngspice(kit, folder, name), folder / name, len(points), CHARGE_FIGURES)
+
+
+def one_unit_junctions(kit, corner_name, device, parameters, drain_v, source_v, folder):
+    """A deck of one gate-off unit with the given instance parameters, its drain and source at their own reverse
+    biases. Returns each junction twice, in farads: as the AC bulk current at 1 MHz with that terminal alone
+    driven, and as the model's own output."""
+    kit_data = kit_table(kit)
+    corner_of(kit, corner_name)
+    if device not in kit_data["devices"]:
+        raise GmidError(f"no device '{device}' in kit {kit}")
+    data = kit_data["devices"][device]
+    sign = data["polarity"]
+    path = kit_data["path"].format(name="xm", model=data["model"])
+    omega = 2 * math.pi * HERTZ
+    lines = [f"* junctions of one {device} unit, {kit} {corner_name}", header(kit, corner_name).rstrip("\n"),
+             f"Vd d 0 {sign * drain_v:.9g} ac 0", f"Vs s 0 {sign * source_v:.9g} ac 0", "Vb b 0 0 ac 0",
+             f"Vg g 0 {-sign * GATE_OFF_V:.9g}", f"xm d g s b {data['model']} {parameters}", ".control", "op",
+             f"let drain_model_0 = abs(@{path}[{kit_data['junctions']['drain']}])",
+             f"let source_model_0 = abs(@{path}[{kit_data['junctions']['source']}])",
+             "print drain_model_0 source_model_0"]
+    for terminal, source in (("drain", "Vd"), ("source", "Vs")):
+        lines += [f"alter {source} ac = 1", f"ac lin 1 {HERTZ:g} {HERTZ:g}",
+                  f"let {terminal}_ac_0 = imag(i(Vb)) / {omega:.9g}", f"print {terminal}_ac_0", f"alter {source} ac = 0"]
+    lines += [".endc", ".end", ""]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    name = f"junctions_{device}_{corner_name}.sp"
+    (folder / name).write_text("\n".join(lines))
+    return _figures(_ngspice(kit, folder, name), folder / name, 1,
+                    ("drain_model", "source_model", "drain_ac", "source_ac"))[0]
 
 
 # BENCHMARK

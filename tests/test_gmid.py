@@ -72,6 +72,153 @@ def test_capacitance_and_noise_against_one_device(kit, device, corner, tmp_path_
     held_against_one_device(kit, device, corner, ("cgg", "cgd", "sid"), tmp_path_factory)
 
 
+# CHARGES AGAINST ONE DEVICE
+CHARGE_PARTS = ("cdg", "cdd", "csg", "cbg", "cgso", "cgdo", "cgbo")
+_CHARGE_RUNS = {}
+
+
+def charge_run(kit, corner, device, tmp_path_factory):
+    """The lookup at the three points of the second simulation and at one in triode (VDS 0.1 V, VSB 0.4 V), and
+    one device's own run at the same biases."""
+    if (kit, corner, device) not in _CHARGE_RUNS:
+        data = table(kit, corner)
+        vds = round(data.vdd / 2, 6)
+        hand = gmid.hand_values(data, device)
+        peak, strong = hand["weak"]["gm_id"], hand["strong"]["vgs"]
+        points = {"weak": data.lookup(device, 1.0, vds, 0.0, gm_id=0.9 * peak),
+                  "moderate": data.lookup(device, 1.0, vds, 0.0, gm_id=0.5 * peak),
+                  "strong": data.lookup(device, 1.0, vds, 0.0, vgs=strong),
+                  "triode": data.lookup(device, 1.0, 0.1, 0.4, vgs=strong + 0.1)}
+        folder = tmp_path_factory.mktemp(f"charges_{kit}_{corner}_{device}")
+        runs = gmid.one_device_charges(kit, corner, device, 1.0,
+                                       [(point["vgs"], point["vds"], point["vsb"]) for point in points.values()], folder)
+        _CHARGE_RUNS[(kit, corner, device)] = dict(zip(points, zip(points.values(), runs)))
+    return _CHARGE_RUNS[(kit, corner, device)]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("kit,device", DEVICES)
+def test_charges_against_one_device(kit, device, corner, tmp_path_factory):
+    # the model's own outputs, so that a factor of 2 or a sign on any one part shows, cdd in triode where it is large
+    for level, (point, run) in charge_run(kit, corner, device, tmp_path_factory).items():
+        for part in CHARGE_PARTS:
+            looked = point[f"{part}_w"] * WIDTH
+            error = abs(looked - run[part]) / abs(run[part]) if run[part] else abs(looked)
+            print(f"{kit} {corner} {device} {level} VGS {point['vgs']:.4f} V {part}: table {looked:.4g} F, "
+                  f"off by {error:.2e}")
+            assert abs(looked - run[part]) <= 1e-3 * abs(run[part]), f"{level} {part}: one device {run[part]:.4g} F"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("kit,device", DEVICES)
+def test_terminal_charges_against_ac_currents(kit, device, corner, tmp_path_factory):
+    # AC currents at 1 MHz, which carry the overlaps with the opposite sign to the intrinsic couplings,
+    # and the drain's own junction, which the table leaves to the junction lookup
+    for level, (point, run) in charge_run(kit, corner, device, tmp_path_factory).items():
+        part = {name: point[f"{name}_w"] * WIDTH for name in CHARGE_PARTS}
+        looked = {"gate_drain": part["cdg"] - part["cgdo"], "gate_source": part["csg"] - part["cgso"],
+                  "gate_bulk": part["cbg"] - part["cgbo"], "drain_drain": part["cdd"] + part["cgdo"] + run["junction"]}
+        for name, value in looked.items():
+            error = value / run[name] - 1
+            print(f"{kit} {corner} {device} {level} {name}: {100 * error:+.3f} %")
+            assert abs(error) < 0.03, f"{level} {name}: table {value:.4g} F, AC {run[name]:.4g} F"
+
+
+# JUNCTIONS AGAINST ONE UNIT
+UNITS = {"pfet_01v8": (25.25, 0.5, 5), "nfet_01v8": (8.0, 1.5, 4), "sg13_lv_nmos": (6.0, 0.5, 4),
+         "sg13_lv_pmos": (25.25, 0.5, 5)}
+REVERSE = {"drain": 0.733, "source": 0.251}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("kit,device", DEVICES)
+def test_junction_against_one_unit(kit, device, corner, tmp_path):
+    # the unit carries the schematic netlist's own parameters, so SKY130's areas come from the kit
+    # package's expressions in ngspice and SG13G2's from its subcircuit
+    width, length, fingers = UNITS[device]
+    parameters = netlist.TEMPLATES[kit]["mos"].format(w=width, l=length, nf=fingers)
+    run = gmid.one_unit_junctions(kit, corner, device, parameters, REVERSE["drain"], REVERSE["source"], tmp_path)
+    for side, reverse in REVERSE.items():
+        looked = gmid.junction(kit, corner, device, width, fingers, reverse, side=side)
+        model, ac = run[f"{side}_model"], run[f"{side}_ac"]
+        print(f"{kit} {corner} {device} {side} at {reverse} V: table {looked:.5g} F, model {100 * (looked / model - 1):+.4f} %, "
+              f"AC {100 * (looked / ac - 1):+.3f} %")
+        assert abs(looked / model - 1) < 1e-3
+        assert abs(looked / ac - 1) < 0.02
+
+
+def test_junction_fit_of_every_table():
+    for kit in ("sky130", "sg13g2"):
+        for corner in gmid.corners(kit):
+            with np.load(gmid.table_path(kit, corner)) as data:
+                for device in table(kit, corner).devices:
+                    for side in gmid.JUNCTION_SIDES:
+                        miss = float(data[f"{device}.junction_{side}_held_out"])
+                        print(f"{kit} {corner} {device} {side}: held-out instance {miss:.2e} off the fit")
+                        assert miss < gmid.JUNCTION_FIT
+
+
+def junction_sweep(capacitances):
+    """A DC plot of one sky130 device's junction instances, drain and source alike, at two reverse biases."""
+    definition = gmid.sweep("sky130", "tt")
+    names, columns = [], []
+    for device, _, name in gmid.junction_instances(definition):
+        path = gmid.KITS["sky130"]["path"].format(name=name, model=definition["devices"][device]["model"])
+        for label in ("capbd", "capbs"):
+            names.append(f"@{path}[{label}]")
+            columns.append(capacitances[len(columns) // 2 % len(capacitances)])
+    return definition, np.array([columns, columns]), gmid.columns(names)
+
+
+def fitted(missing=1.0):
+    # area 1e-3 F/m2, perimeter 1e-10 F/m, edge 2e-10 F/m and 1e-17 F a finger
+    made = [(area * 1e-12 * 1e-3 + perimeter * 1e-6 * 1e-10 + width * 1e-6 * 2e-10 + fingers * 1e-17)
+            for width, fingers, area, perimeter in gmid.JUNCTION_GEOMETRIES]
+    made[-1] *= missing
+    return made
+
+
+def test_junction_fit_finds_its_coefficients():
+    definition, values, index = junction_sweep(fitted())
+    out = gmid.junction_fit("sky130", "tt", "nfet_01v8", definition, values, index)
+    assert [out[f"nfet_01v8.junction_drain_{part}"][0] for part in gmid.JUNCTION_PARTS] == pytest.approx(
+        [1e-3, 1e-10, 2e-10, 1e-17], rel=1e-9)
+
+
+def test_junction_fit_just_past_its_limit():
+    definition, values, index = junction_sweep(fitted(1.0019))
+    gmid.junction_fit("sky130", "tt", "nfet_01v8", definition, values, index)
+    for missing in (1.0021, 0.9979):
+        definition, values, index = junction_sweep(fitted(missing))
+        with pytest.raises(gmid.GmidError, match="drain junction: the fit misses the held-out instance by 0.21 %"):
+            gmid.junction_fit("sky130", "tt", "nfet_01v8", definition, values, index)
+
+
+def test_junction_fit_refuses_a_zero_and_a_missing_vector():
+    definition, values, index = junction_sweep(fitted())
+    values[1, 2] = 0.0
+    with pytest.raises(gmid.GmidError, match="zero or not finite"):
+        gmid.junction_fit("sky130", "tt", "nfet_01v8", definition, values, index)
+    definition, values, index = junction_sweep(fitted())
+    index.pop(next(name for name in index if name.endswith("[capbs]")))
+    with pytest.raises(gmid.GmidError, match=r"capbs\] is missing"):
+        gmid.junction_fit("sky130", "tt", "nfet_01v8", definition, values, index)
+
+
+def test_diffusion_of_the_kits_formulas():
+    # SKY130 puts the sources outside, so an even unit has one source strip more than drain strips
+    assert gmid.diffusion("sky130", 25.25, 5) == pytest.approx({"ad": 3 * 5.05 * 0.29, "as": 3 * 5.05 * 0.29,
+                                                                "pd": 6 * 5.34, "ps": 6 * 5.34})
+    assert gmid.diffusion("sky130", 8.0, 4) == pytest.approx({"ad": 2 * 2 * 0.29, "as": 3 * 2 * 0.29,
+                                                              "pd": 4 * 2.29, "ps": 6 * 2.29})
+    assert gmid.diffusion("sg13g2", 5.0, 1) == pytest.approx({"ad": 5 * 0.34, "as": 5 * 0.34,
+                                                              "pd": 2 * 5.34, "ps": 2 * 5.34})
+    assert gmid.diffusion("sg13g2", 6.0, 4) == pytest.approx({"ad": 1.5 * 0.38 * 2, "as": 1.5 * (0.68 + 0.38),
+                                                              "pd": 4 * 1.88, "ps": 2 * (1.5 * 3 + 0.68 + 0.38)})
+    # below the subcircuit's wmin the strips are taken 0.15 um wide
+    assert gmid.diffusion("sg13g2", 0.2, 2)["ad"] == pytest.approx(0.15 * 0.38)
+
+
 # HAND VALUES
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("kit,device", DEVICES)
@@ -305,6 +452,18 @@ def test_deck_that_ran_loads_its_models_once(kit):
     assert log.count("Doing analysis at TEMP") == 1 + points
 
 
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_junction_deck_that_ran_loads_its_models_once(kit):
+    # the junction sweep runs apart, because any instance added to the table deck moves its SKY130
+    # drain currents by the solver's rounding
+    meta = table(kit, "tt").meta
+    text = (ROOT / meta["junction_deck"]).read_text()
+    assert gmid.count_loads(text)[1] == 1
+    assert len(re.findall(r"^\s*dc ", text, re.M)) == 1
+    assert (ROOT / meta["junction_deck"]).with_suffix(".log").read_text().count("Circuit: ") == 1
+    assert not re.search(r"^xj", (ROOT / meta["deck"]).read_text(), re.M)
+
+
 def test_count_loads_counts_a_second_load():
     text = "* MODELS\n.lib /kit/a.lib tt\n* END OF MODELS\n* MODELS\n.lib /kit/a.lib tt\n"
     assert gmid.count_loads(text) == (2, 2)
@@ -392,6 +551,47 @@ def test_nokit_writes_nothing(capsys):
         gmid.lookup("nokit", "tt", "nfet_01v8", 1.0, 0.9, 0.0, gm_id=15.0)
 
 
+def test_junction_of_nokit():
+    with pytest.raises(gmid.GmidError, match="unknown kit 'nokit'"):
+        gmid.junction("nokit", "tt", "nfet_01v8", 5.0, 1, 0.5)
+    with pytest.raises(gmid.GmidError, match="unknown kit 'nokit'"):
+        gmid.diffusion("nokit", 5.0, 1)
+
+
+@pytest.mark.parametrize("kit,device,reverse,pattern", [
+    ("sky130", "nfet_01v8", 1.81, r"reverse bias = 1.81 V is outside the swept grid of the drain junction of nfet_01v8 "
+                                  r"at tt \(grid edge 1.8 V"),
+    ("sky130", "pfet_01v8", -0.01, r"reverse bias = -0.01 V is outside .*grid edge 0 V"),
+    ("sg13g2", "sg13_lv_pmos", 1.3, r"reverse bias = 1.3 V is outside .*sg13_lv_pmos at tt \(grid edge 1.2 V"),
+    ("sky130", "nfet_01v8", float("nan"), r"reverse bias = nan is not a number"),
+])
+def test_junction_outside_the_grid(kit, device, reverse, pattern):
+    with pytest.raises(gmid.GridError, match=pattern):
+        gmid.junction(kit, "tt", device, 5.0, 1, reverse)
+
+
+@pytest.mark.parametrize("arguments,pattern", [
+    ({"nf": 0}, "nf = 0 is not a whole number of fingers"),
+    ({"nf": 2.0}, "nf = 2.0 is not a whole number of fingers"),
+    ({"nf": True}, "nf = True is not a whole number of fingers"),
+    ({"w_um": -1.0}, r"W = -1.0 is not a positive number"),
+    ({"side": "gate"}, "no junction side 'gate'"),
+    ({"device": "sg13_lv_nmos"}, "no device 'sg13_lv_nmos'"),
+])
+def test_junction_refuses_bad_input(arguments, pattern):
+    request_ = {"device": "nfet_01v8", "w_um": 5.0, "nf": 1, "reverse_v": 0.5, "side": "drain"}
+    request_.update(arguments)
+    with pytest.raises(gmid.GmidError, match=pattern):
+        gmid.junction("sky130", "tt", **request_)
+
+
+def test_junction_refuses_a_perimeter_below_the_width():
+    data = table("sky130", "tt")
+    data.junction_of("nfet_01v8", "drain", 1.45, 5.0, 5.0, 1, 0.5)
+    with pytest.raises(gmid.GridError, match="perimeter = 4.9 um is below the gate width 5 um"):
+        data.junction_of("nfet_01v8", "drain", 1.45, 4.9, 5.0, 1, 0.5)
+
+
 def test_unknown_corner_writes_nothing(capsys):
     assert gmid.main(["sky130", "--corner", "nocorner"]) == 1
     assert "nocorner" in capsys.readouterr().err
@@ -432,12 +632,35 @@ def test_garbled_table(tmp_path):
         gmid.Table(path)
 
 
-def test_table_with_an_array_left_out(tmp_path):
+@pytest.mark.parametrize("left_out", ["sg13_lv_pmos.gamma", "sg13_lv_nmos.cdg_w", "sg13_lv_pmos.cgbo_w",
+                                      "sg13_lv_nmos.junction_source_edge", "reverse_v"])
+def test_table_with_an_array_left_out(tmp_path, left_out):
+    # a table of the deck before the charges and junctions lacks these arrays
     with np.load(gmid.table_path("sg13g2", "tt")) as data:
-        arrays = {name: data[name] for name in data.files if name != "sg13_lv_pmos.gamma"}
+        arrays = {name: data[name] for name in data.files if name != left_out}
     path = tmp_path / "tt.npz"
     np.savez(path, **arrays)
-    with pytest.raises(gmid.TableError, match="sg13_lv_pmos.gamma"):
+    with pytest.raises(gmid.TableError, match=f"garbled table, '{re.escape(left_out)}' is missing"):
+        gmid.Table(path)
+
+
+def test_table_of_the_deck_before_the_charges(tmp_path):
+    with np.load(gmid.table_path("sky130", "tt")) as data:
+        arrays = {name: data[name] for name in data.files
+                  if not any(part in name for part in ("junction", "reverse_v", *gmid.CHARGES))}
+    path = tmp_path / "tt.npz"
+    np.savez(path, **arrays)
+    with pytest.raises(gmid.TableError, match="is missing"):
+        gmid.Table(path)
+
+
+def test_table_with_a_garbled_junction(tmp_path):
+    with np.load(gmid.table_path("sg13g2", "tt")) as data:
+        arrays = {name: data[name] for name in data.files}
+    arrays["sg13_lv_nmos.junction_drain_area"] = arrays["sg13_lv_nmos.junction_drain_area"][:-1]
+    path = tmp_path / "tt.npz"
+    np.savez(path, **arrays)
+    with pytest.raises(gmid.TableError, match="sg13_lv_nmos.junction_drain is garbled"):
         gmid.Table(path)
 
 
