@@ -266,6 +266,25 @@ A tail half's drain noise current i_n enters s1 and refers to the input as i_n R
 
 The thermal part of each SKY130 tail half, 16.78 nV/rtHz, equals 4 k T gamma gm of the half (2.37 pA/rtHz at ss_hot) times R1a (7.09 kOhm), within 3 % (`tests/test_forms.py::test_split_tail_noise_by_hand`). Since gm R1a of a tail half is 2.06 on SKY130, a threshold mismatch between the halves weighs about twice as much in the offset as one between M1 and M2. The SG13G2 noise figures come from stacks whose devices are not all saturated (the stack table), so they stand only beside one another.
 
+## Bandwidth model
+
+`gortunesizer/bandwidth.py` solves the small-signal half circuit of the folded cell at each frequency of the ac bench's sweep: s1 with R1 and M1's whole capacitance matrix (its well on s1), n3 with the diode M3 and the gates of M5, and d5 at the source of the cascode M7. Every gm, gds, charge derivative, overlap and junction comes from the gm/ID tables (`doc/gmid.md`) at the operating point of `budgets.operating_point`. The four figures are then read off the curve as the ac bench reads them.
+
+On the Hdl21 schematic of the committed sizes the model lands within 15 % of the bench on all four figures (`tests/test_bandwidth.py::test_model_against_the_ac_bench`, tt and ss_hot, at a23c1af with the tables of the merged `tables` branch):
+
+| corner | figure | model | bench |
+|---|---|---|---|
+| tt | -3 dB | none up to 10 GHz | none up to 10 GHz |
+| tt | -1 dB | 95.5 MHz | 86.1 MHz |
+| tt | shelf | 79.5 % | 77.9 % |
+| tt | excess phase at 10 MHz | 14.17 deg | 14.42 deg |
+| ss_hot | -3 dB | none up to 10 GHz | none up to 10 GHz |
+| ss_hot | -1 dB | 75.7 MHz | 68.4 MHz |
+| ss_hot | shelf | 78.1 % | 76.4 % |
+| ss_hot | excess phase at 10 MHz | 17.02 deg | 17.27 deg |
+
+The model is not yet used by the sizer, the predictor or the check, which still hold the single pole of n3. By the model the committed cell's shelf lies 0.86 dB above the -3 dB line at ss_hot and 0.56 dB at ff_hot (75.4 %), so a sizer that keeps it 1 dB away would size the cell again.
+
 ## What stays open
 
 - Row noise is unmet on both cells; the tool's cell lowers it (the table above).
