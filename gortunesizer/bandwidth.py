@@ -110,12 +110,10 @@ def figures(hertz, current):
 
 
 # PARTS FROM THE TABLES
-def _unit(table, device, kind, reverse_drain, reverse_source=None):
+def _unit(table, device, reverse_drain, reverse_source=None):
     """One unit's small-signal figures at the bias of budgets.Device `device`, as response() takes them."""
     point, size = device.point, device.size
-    width = size["w"] * size["nf"] * 1e-6
-    per = device.current / device.count / (point["id_w"] * width) if point["id_w"] else 1.0
-    scale = width * per
+    scale = size["w"] * size["nf"] * 1e-6
     cgdo = point["cgdo_w"] * scale
     drain = table.junction(device.model, size["w"] * size["nf"], size["nf"], max(reverse_drain, 0.0), "drain")
     unit = {
@@ -149,11 +147,11 @@ def parts_of(point, sizes, table):
     parts = {
         "r1": point["r1"],
         # M1's drain junction faces its own well, which sits on s1
-        "M1": _unit(table, m1, "pfet", nodes["s1"] - nodes["n3"]),
-        "M3": _unit(table, m3, "nfet", nodes["n3"]),
-        "M5": _unit(table, m5, "nfet", nodes["d5"]),
+        "M1": _unit(table, m1, nodes["s1"] - nodes["n3"]),
+        "M3": _unit(table, m3, nodes["n3"]),
+        "M5": _unit(table, m5, nodes["d5"]),
     }
-    cascode = _unit(table, m7, "nfet", nodes["outp"], nodes["d5"])
+    cascode = _unit(table, m7, nodes["outp"], nodes["d5"])
     parts["M7"] = {"gm": m7.gm, "gds": m7.gds, "css": cascode["css"],
                    "gmbs": _gmbs(table, m7, m7.vds, nodes["d5"])}
     return parts

@@ -1117,17 +1117,20 @@ def hand_values(table, device, l_um=1.0, overdrive=0.3):
 
 
 # ONE DEVICE
-def one_device(kit, corner_name, device, l_um, vds, vsb, vgs_values, folder):
-    """A deck of one device of the table's width: operating point, gate capacitances by AC at 1 MHz and drain
-    noise at 1 MHz through a 1 V/A sense, at each VGS. Returns one dict a point, in amperes, siemens and farads."""
+def _one_device_parts(kit, corner_name, device):
+    """Kit data, device data, polarity, op path and angular frequency of a one-device check deck."""
     kit_data = kit_table(kit)
     corner_of(kit, corner_name)
     if device not in kit_data["devices"]:
         raise GmidError(f"no device '{device}' in kit {kit}")
     data = kit_data["devices"][device]
-    sign = data["polarity"]
-    path = kit_data["path"].format(name="xm", model=data["model"])
-    omega = 2 * math.pi * HERTZ
+    return kit_data, data, data["polarity"], kit_data["path"].format(name="xm", model=data["model"]), 2 * math.pi * HERTZ
+
+
+def one_device(kit, corner_name, device, l_um, vds, vsb, vgs_values, folder):
+    """A deck of one device of the table's width: operating point, gate capacitances by AC at 1 MHz and drain
+    noise at 1 MHz through a 1 V/A sense, at each VGS. Returns one dict a point, in amperes, siemens and farads."""
+    kit_data, data, sign, path, omega = _one_device_parts(kit, corner_name, device)
     lines = [f"* one {device} of the gm/ID table, {kit} {corner_name}", header(kit, corner_name).rstrip("\n"),
              f"Vd d 0 {sign * vds:g} ac 0", f"Vb b 0 {-sign * vsb:g}", "Vg g 0 0 ac 1",
              f"xm d g 0 b {kit_data['instance'].format(model=data['model'], w=WIDTH_UM, l=l_um)}",
@@ -1227,14 +1230,7 @@ def one_unit_junctions(kit, corner_name, device, parameters, drain_v, source_v, 
     """A deck of one gate-off unit with the given instance parameters, its drain and source at their own reverse
     biases. Returns each junction twice, in farads: as the AC bulk current at 1 MHz with that terminal alone
     driven, and as the model's own output."""
-    kit_data = kit_table(kit)
-    corner_of(kit, corner_name)
-    if device not in kit_data["devices"]:
-        raise GmidError(f"no device '{device}' in kit {kit}")
-    data = kit_data["devices"][device]
-    sign = data["polarity"]
-    path = kit_data["path"].format(name="xm", model=data["model"])
-    omega = 2 * math.pi * HERTZ
+    kit_data, data, sign, path, omega = _one_device_parts(kit, corner_name, device)
     lines = [f"* junctions of one {device} unit, {kit} {corner_name}", header(kit, corner_name).rstrip("\n"),
              f"Vd d 0 {sign * drain_v:.9g} ac 0", f"Vs s 0 {sign * source_v:.9g} ac 0", "Vb b 0 0 ac 0",
              f"Vg g 0 {-sign * GATE_OFF_V:.9g}", f"xm d g s b {data['model']} {parameters}", ".control", "op",
