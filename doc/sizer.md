@@ -270,7 +270,7 @@ The thermal part of each SKY130 tail half, 16.78 nV/rtHz, equals 4 k T gamma gm 
 
 `gortunesizer/bandwidth.py` solves the small-signal half circuit of the folded cell at each frequency of the ac bench's sweep: s1 with R1 and M1's whole capacitance matrix (its well on s1), n3 with the diode M3 and the gates of M5, and d5 at the source of the cascode M7. Every gm, gds, charge derivative, overlap and junction comes from the gm/ID tables (`doc/gmid.md`) at the operating point of `budgets.operating_point`. The four figures are then read off the curve as the ac bench reads them.
 
-On the Hdl21 schematic of the committed sizes the model lands within 15 % of the bench on all four figures (`tests/test_bandwidth.py::test_model_against_the_ac_bench`, tt and ss_hot, at a23c1af with the tables of the merged `tables` branch):
+On the Hdl21 schematic of the committed sizes the model lands within 15 % of the bench on all four figures (`.venv/bin/python -m pytest -q -s tests/test_bandwidth.py -k against_the_ac_bench`, tt and ss_hot, on the tree of d1cca2b):
 
 | corner | figure | model | bench |
 |---|---|---|---|
