@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the plan gave findings DR-1 to DR-10 before design work, and the plan was changed as each fix says. A second reading of the plan gave five more cases, R2-1 to R2-5, which we took up with the first SKY130 cell. The review of that cell (main at 8ef6ac8) gave three more, R3-1 to R3-3, and the review after the noise study (main at dd3bafd) gave R4-1 to R4-3. The review after the sizer and the predictions (main at 3f3ac9c) gave R5-1 and R5-2, and DR-15 of the review of the second-kit plan is taken up with them. R6-1, the missing junction capacitance of the template schematic, was taken up with the Hdl21 generators (main at 5cfde9a). Each row below gives the failing case, its severity, what the project did about it, and the test or run that covers it. A row marked ``open`` names the piece of work that will close it.
+The design review of the plan gave findings DR-1 to DR-10 before design work, and the plan was changed as each fix says. A second reading of the plan gave five more cases, R2-1 to R2-5, which we took up with the first SKY130 cell. The review of that cell (main at 8ef6ac8) gave three more, R3-1 to R3-3, and the review after the noise study (main at dd3bafd) gave R4-1 to R4-3. The review after the sizer and the predictions (main at 3f3ac9c) gave R5-1 and R5-2, and DR-15 of the review of the second-kit plan is taken up with them. R6-1, the missing junction capacitance of the template schematic, was taken up with the Hdl21 generators (main at 5cfde9a). DR-11, DR-13 and DR-14 of the review of the second-kit plan were taken up with the sizer's readiness for a second kit, which sized the SKY130 cell again. Each row below gives the failing case, its severity, what the project did about it, and the test or run that covers it. A row marked ``open`` names the piece of work that will close it.
 
 Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130.toml`` on the extracted gm_cell, at the corner named.
 
@@ -139,3 +139,18 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
      - medium
      - Fixed. The schematic comes from the Hdl21 generator, which writes sky130-hdl21's areas and perimeters, and these equal Magic's extraction of the layout on every terminal net of every transistor group (``doc/netlist.md``). The template writes the same. At ss_hot the shelf is now 76.4 % and the -1 dB point 68.4 MHz. gm, supply current and noise moved by 0.1 % or less, the CMFB phase margin fell by 0.7 deg, and the schematic has no -3 dB point below 10 GHz.
      - ``studies/sky130/diffusion_study/run_study.py --corner ss_hot`` (before and after), ``studies/sky130/diffusion_study/layout_diffusion.py`` after ``signoff extract signoff/gm_sky130.toml gm_cell``, and ``tests/test_netlist.py::test_diffusion_of_every_transistor`` and ``test_both_writers_agree_device_by_device``
+   * - DR-11
+     - The SG13G2 cell would be sized with the single-pole bandwidth budget. The sizer held the hand pole of n3 to the row, which lay 2 times under the SKY130 schematic (62.6 against 126.4 MHz at ss_hot on the template's schematic). With SG13G2's 100 MHz row that rejects the long, low-flicker M3 to M6 that its noise row needs.
+     - high
+     - Fixed on SKY130 before SG13G2 is sized. ``gortunesizer/bandwidth.py`` solves the half circuit of s1, n3 and d5 with the input pair's right-half-plane zero, from the tables' charges, overlaps and junctions, and reads the ac bench's four figures off it. The sizer, the predictor and the check use it in place of the pole (``doc/sizer.md``, Bandwidth model). On the re-sized SKY130 schematic it lies within 3.5 % of the bench on all four figures at tt and ss_hot.
+     - ``tests/test_bandwidth.py`` (the model against the ac bench at tt and ss_hot, hand cases of one pole and one zero), ``tests/test_predict.py`` and ``gortunesizer check sky130`` (six of six rows within 15 %)
+   * - DR-13
+     - A split tail 1 makes its noise and mismatch differential. Each tail half's noise current enters the input as i_n R1a, and a current mismatch between the halves gives an offset of dI R1a.
+     - high
+     - Fixed in the budgets. ``python3 -m gortunesizer.budgets KIT --forms`` counts both tail halves in the split form's noise and its offset (``doc/sizer.md``, Noise and offset of the split form). On the SKY130 cell sized with the bandwidth rule each half adds 18.9 nV/rtHz at ss_hot, and 1 % between the halves gives 2.08 mV of offset. No cell of the split form is sized yet.
+     - ``tests/test_forms.py::test_split_tail_noise_by_hand`` (4 k T gamma gm of a half times R1a within 3 % at ss_hot)
+   * - DR-14
+     - The -3 dB figure sat on a cliff. On the extracted SKY130 cell \|Gm\| rested on a shelf at 72 to 82 % of its plateau, just above 70.7 %, so the row read 1817.5 MHz at ss_hot, and the bandwidth model put the shelf 0.86 dB above the line at ss_hot and 0.56 dB at ff_hot.
+     - medium
+     - Fixed. The sizer keeps the model's shelf at least 1 dB from the -3 dB line at every corner, all on one side, and the -3 dB point at 1.15 times the row (``sizer.bandwidth_rule``). SKY130 was sized again: the shelf now lies 3.2 to 4.4 dB under the line on the extracted cell, and the row reads 72.69 MHz at ss_hot against 50 MHz, with every row met before still met (``doc/sizer.md``, Before and after the bandwidth rule). The check compares the -3 dB point, the -1 dB point, the shelf and the excess phase at 10 MHz.
+     - ``tests/test_sizer.py`` (each limit of the rule one step past, corners in both orders, a garbled shelf), ``tests/test_predict.py`` (the four figures, bounds on either side), and the ac bench at every corner in ``signoff run``

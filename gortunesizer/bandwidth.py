@@ -45,29 +45,29 @@ def response(parts, hertz=HERTZ):
     the diode M3 and the gates of M5. d5 is the source of the cascode M7, whose current is the output."""
     _parts(parts)
     m1, m3, m5, m7 = (parts[name] for name in ("M1", "M3", "M5", "M7"))
-    out = np.empty(len(hertz), complex)
-    for index, frequency in enumerate(hertz):
-        s = 2j * math.pi * frequency
+    s = 2j * math.pi * np.asarray(hertz, float)
 
-        # M1: drain and gate currents as a_g vg + a_n vn + a_1 v1, with s1 and the well together
-        a_g = m1["count"] * (m1["gm"] + s * m1["cdg"])
-        a_n = m1["count"] * (m1["gds"] + s * m1["cdd"])
-        b_g = m1["count"] * s * m1["cgg"]
-        b_n = m1["count"] * s * m1["cgd"]
-        a_1, b_1 = -(a_g + a_n), -(b_g + b_n)
+    # M1: drain and gate currents as a_g vg + a_n vn + a_1 v1, with s1 and the well together
+    a_g = m1["count"] * (m1["gm"] + s * m1["cdg"])
+    a_n = m1["count"] * (m1["gds"] + s * m1["cdd"])
+    b_g = m1["count"] * s * m1["cgg"]
+    b_n = m1["count"] * s * m1["cgd"]
+    a_1, b_1 = -(a_g + a_n), -(b_g + b_n)
 
-        diode = m3["cgg"] + m3["cgd"] + m3["cdg"] + m3["cdd"]
-        y3 = m3["count"] * (m3["gm"] + m3["gds"] + s * diode) + m5["count"] * s * m5["cgg"]
+    diode = m3["cgg"] + m3["cgd"] + m3["cdg"] + m3["cdd"]
+    y3 = m3["count"] * (m3["gm"] + m3["gds"] + s * diode) + m5["count"] * s * m5["cgg"]
 
-        # s1: the current into R1 is what the device takes from it; n3: M1's drain current into the diode
-        matrix = np.array([[1 / parts["r1"] - a_1 - b_1, -(a_n + b_n)], [a_1, a_n + y3]])
-        v1, vn = np.linalg.solve(matrix, np.array([a_g + b_g, -a_g]))
+    # s1: the current into R1 is what the device takes from it; n3: M1's drain current into the diode.
+    # The two node equations [[p, q], [u, v]] [v1, vn] = [e, f] at every frequency at once, by Cramer's rule.
+    p, q = 1 / parts["r1"] - a_1 - b_1, -(a_n + b_n)
+    u, v = a_1, a_n + y3
+    e, f = a_g + b_g, -a_g
+    vn = (p * f - u * e) / (p * v - q * u)
 
-        drain = m5["count"] * (m5["gm"] + s * m5["cdg"]) * vn
-        conductance = m7["gm"] + m7["gmbs"] + m7["gds"]
-        load = m5["count"] * m5["cdd"] + m7["css"]
-        out[index] = drain * (m7["gm"] + m7["gmbs"]) / (conductance + s * load)
-    return out
+    drain = m5["count"] * (m5["gm"] + s * m5["cdg"]) * vn
+    conductance = m7["gm"] + m7["gmbs"] + m7["gds"]
+    load = m5["count"] * m5["cdd"] + m7["css"]
+    return drain * (m7["gm"] + m7["gmbs"]) / (conductance + s * load)
 
 
 def figures(hertz, current):
@@ -157,8 +157,30 @@ def parts_of(point, sizes, table):
     return parts
 
 
+def of_point(point, sizes, table):
+    """The ac bench's figures of the cell at one operating point of budgets.operating_point."""
+    return figures(HERTZ, response(parts_of(point, sizes, table)))
+
+
 def predict(sizes, kit, corner, code=8):
     """The ac bench's figures of the cell at one corner, from the tables alone."""
     from . import budgets, gmid
-    point = budgets.operating_point(sizes, kit, corner, code)
-    return figures(HERTZ, response(parts_of(point, sizes, gmid.load(kit, corner))))
+    return of_point(budgets.operating_point(sizes, kit, corner, code), sizes, gmid.load(kit, corner))
+
+
+# OFF THE CLIFF
+LINE_PCT = 100 * 10 ** (LEVELS_DB["bw_mhz"] / 20)
+
+
+def side(shelf_pct, distance_db):
+    """'above' or 'below' where the shelf lies at least distance_db from the -3 dB line, else None. A curve
+    with no shelf up to 1 GHz (shelf_pct None) stays within 1 dB of its plateau there, so it lies above."""
+    if shelf_pct is None:
+        return "above"
+    if not math.isfinite(shelf_pct):
+        raise BandwidthError(f"the shelf {shelf_pct} is not a number")
+    if shelf_pct >= LINE_PCT * 10 ** (distance_db / 20):
+        return "above"
+    if shelf_pct <= LINE_PCT / 10 ** (distance_db / 20):
+        return "below"
+    return None

@@ -1,7 +1,8 @@
 """gortunesizer check: the predictions held against the project's benches on the tool's schematic netlist.
 
 Each binding row is simulated at tt and at the corner where its prediction binds. A row is within when every
-figure of it lands within 15 % of ngspice. The check passes when five of the six rows are within and gm at
+figure of it lands within 15 % of ngspice. The bandwidth row holds the -3 dB frequency, the -1 dB frequency,
+the shelf and the excess phase at 10 MHz; a -3 dB point that both put past the sweep's end agrees. The check passes when five of the six rows are within and gm at
 codes 0, 8 and 15 at tt is each within on its own (the gm-at-codes item of the architecture).
 """
 
@@ -32,6 +33,10 @@ def plan(figures):
         ("linearity", "equation (10) error", "lin_err_pct", "dc", figures["lin_err_pct"]["corner"], "lin_err_pct"),
         ("noise", "input noise at 1 MHz", "vn_1mhz_nv", "noise", figures["vn_1mhz_nv"]["corner"], "vn_1mhz_nv"),
         ("bandwidth", "-3 dB bandwidth", "bw_mhz", "ac", figures["bw_mhz"]["corner"], "bw_mhz"),
+        ("bandwidth", "-1 dB bandwidth", "bw1db_mhz", "ac", figures["bw_mhz"]["corner"], "bw1db_mhz"),
+        ("bandwidth", "shelf", "shelf_pct", "ac", figures["bw_mhz"]["corner"], "shelf_pct"),
+        ("bandwidth", "excess phase at 10 MHz", "exph_10mhz_deg", "ac", figures["bw_mhz"]["corner"],
+         "exph_10mhz_deg"),
         ("supply current", "supply current at code 15", "idd_max_ua", "tune", "ff_cold", "idd_max_ua"),
         ("CMFB phase margin", "phase margin", "pm_deg", "cmfb", figures["pm_deg"]["corner"], "pm_deg"),
     ]
@@ -80,9 +85,16 @@ def compare(figures, results, items):
         if figure is None and (not text or text.startswith("beyond")):
             text = f"no prediction of {name}"
         ok = False
-        if text.startswith("beyond") and figure is not None:
+        predicted_bound = figure is not None and figure.get("beyond")
+        if text.startswith("beyond") and predicted_bound:
+            # both put the point past the sweep: the prediction agrees with the bench's bound
+            ok = result[BOUNDS[simulated]] == figure["value"]
+            text = f"both {text}" + ("" if ok else f", predicted beyond {figure['value']:.4g} MISS")
+        elif text.startswith("beyond") and figure is not None:
             # a figure known only as a bound is never within, and is no failure of the bench
             text += " MISS"
+        elif value is not None and predicted_bound:
+            text = f"predicted beyond {figure['value']:.4g}, the bench found it MISS"
         elif value is not None and figure is not None and value != 0:
             error = figure["value"] / value - 1
             ok = abs(error) <= WITHIN
@@ -90,7 +102,7 @@ def compare(figures, results, items):
         else:
             missing.append(text)
             text += " MISS"
-        shown = "-" if figure is None else f"{figure['value']:.4g}"
+        shown = "-" if figure is None else ">" * bool(figure.get("beyond")) + f"{figure['value']:.4g}"
         measured = "-" if value is None else f"{value:.4g}"
         unit = figure["unit"] if figure else ""
         lines.append(f"{row:18s} {label:28s} {corner:8s} predicted {shown:>9s} {unit:8s} simulated {measured:>9s}  {text}")

@@ -236,18 +236,21 @@ class Cell:
         nodes["c1"] = s1
         return tail, nodes, devices, ("M11a", self.vdd - s1, half, tail)
 
-    def input_stack(self, vicm):
-        ideal = self.ib1 * total_width(self.devices["M11"]) / total_width(self.devices["MB1"]) / 2
+    def _current(self, balance, ideal, tail, where):
+        """The current between 1/20 and 3 times the ideal mirror current at which balance() is zero."""
         try:
-            i0 = brentq(lambda current: self._input_at(current, vicm)[0] - current, ideal / 20, ideal * 3,
-                        xtol=ideal * 1e-7, rtol=1e-9)
+            return brentq(balance, ideal / 20, ideal * 3, xtol=ideal * 1e-7, rtol=1e-9)
         except FormError:
             raise
         except gmid.GridError as error:
-            raise FormError(f"{self.form} form at {self.corner}, vicm {vicm:.3f} V: {error}") from None
+            raise FormError(f"{self.form} form at {self.corner}, {where}: {error}") from None
         except ValueError:
-            raise FormError(f"{self.form} form at {self.corner}: tail 1 finds no operating point at vicm "
-                            f"{vicm:.3f} V") from None
+            raise FormError(f"{self.form} form at {self.corner}: {tail} finds no operating point at {where}") from None
+
+    def input_stack(self, vicm):
+        ideal = self.ib1 * total_width(self.devices["M11"]) / total_width(self.devices["MB1"]) / 2
+        i0 = self._current(lambda current: self._input_at(current, vicm)[0] - current, ideal, "tail 1",
+                           f"vicm {vicm:.3f} V")
         _, nodes, devices, (name, vds, count, tail) = self._input_at(i0, vicm)
         devices[name] = self.device("M11", tail, vds, 0.0, count)
         nodes["inp"] = vicm
@@ -276,16 +279,8 @@ class Cell:
 
     def output_stack(self, n3, vcm):
         ideal = self.ib2 * total_width(self.devices["M12"]) / total_width(self.devices["MB2"]) / 2
-        try:
-            i5 = brentq(lambda current: self._output_at(current, n3, vcm)[0] - current, ideal / 20, ideal * 3,
-                        xtol=ideal * 1e-7, rtol=1e-9)
-        except FormError:
-            raise
-        except gmid.GridError as error:
-            raise FormError(f"{self.form} form at {self.corner}, vcm {vcm:.3f} V: {error}") from None
-        except ValueError:
-            raise FormError(f"{self.form} form at {self.corner}: tail 2 finds no operating point at vcm "
-                            f"{vcm:.3f} V") from None
+        i5 = self._current(lambda current: self._output_at(current, n3, vcm)[0] - current, ideal, "tail 2",
+                           f"vcm {vcm:.3f} V")
         _, nodes, devices, tail = self._output_at(i5, n3, vcm)
         nodes.update(nbc=self.nbc, outp=vcm)
         devices["M12"] = self.device("M12", tail, nodes["t2"], 0.0)

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import budgets, sizer
+from . import bandwidth, budgets, gmid, sizer
 from .corners import ROOT
 from .sizes import load as load_sizes
 from .spec import load as load_spec
@@ -87,16 +87,21 @@ def noise_rms(point):
 
 
 # BANDWIDTH
-def poles(spec, sizes, corner, code=8):
-    """The pole of n3 (gm3 over the gates of M3 and M5 and the gate-drain part of M1) and the pole of each
-    free output on its 0.5 pF (the output conductance of the cascode and the load)."""
-    point = budgets.operating_point(sizes, spec["kit"], corner, code)
-    devices = point["devices"]
+def output_pole(sizes, kit, corner, code=8):
+    """The pole of each free output on its 0.5 pF (the output conductance of the cascode and the load), in Hz."""
+    devices = budgets.operating_point(sizes, kit, corner, code)["devices"]
     m5, m7, m9 = devices["M5"], devices["M7"], devices["M9"]
-    n3 = sizer.bandwidth(spec, sizes, corner, code)
     cascode = m7.gds * m5.gds / (m7.gm + m7.gds + m5.gds)
-    output = (cascode + m9.gds) / (2 * math.pi * LOAD_F)
-    return {"n3": n3, "output": output}
+    return (cascode + m9.gds) / (2 * math.pi * LOAD_F)
+
+
+def bandwidth_corner(bands):
+    """The corner that binds the bandwidth row: the least -3 dB frequency; where |Gm| crosses the line at no
+    corner below 10 GHz, the least -1 dB frequency, then the least shelf."""
+    def key(corner):
+        b = bands[corner]
+        return tuple(math.inf if b[name] is None else b[name] for name in ("bw_mhz", "bw1db_mhz", "shelf_pct"))
+    return min(bands, key=key)
 
 
 # ALL FIGURES
@@ -138,11 +143,26 @@ def predict(kit, sizes_path=None):
     put("vn_1mhz_nv", noise[worst], "nV/rtHz", worst,
         "every device's thermal (tables' gamma) and flicker noise at the short, over gm of (5), the largest over corners")
 
-    bands = {corner: poles(spec, sizes, corner) for corner in CORNERS}
-    worst = min(CORNERS, key=lambda corner: bands[corner]["n3"])
-    put("bw_mhz", bands[worst]["n3"] / 1e6, "MHz", worst,
-        f"pole of n3 and n4, gm3 over the tables' capacitances, the lowest over corners; the outputs' pole on "
-        f"0.5 pF lies at {bands[worst]['output'] / 1e3:.0f} kHz, under the plateau that the bandwidth is taken from")
+    bands = {corner: bandwidth.predict(sizes, kit, corner) for corner in CORNERS}
+    corner = bandwidth_corner(bands)
+    band = bands[corner]
+    model = "the bandwidth model (doc/sizer.md): the half circuit of s1, n3 and d5 from the tables"
+    if band["bw_mhz"] is None:
+        put("bw_mhz", bandwidth.HERTZ[-1] / 1e6, "MHz", corner,
+            f"{model}; the magnitude of Gm stays above the -3 dB line up to the end of the sweep at every corner, so the "
+            "figure is a bound")
+        figures["bw_mhz"]["beyond"] = True
+    else:
+        put("bw_mhz", band["bw_mhz"], "MHz", corner,
+            f"{model}, the lowest -3 dB frequency over corners; the outputs' pole on 0.5 pF lies at "
+            f"{output_pole(sizes, kit, corner) / 1e3:.0f} kHz, under the plateau that the bandwidth is taken from")
+    if band["bw1db_mhz"] is not None:
+        put("bw1db_mhz", band["bw1db_mhz"], "MHz", corner, f"{model}, at the corner of bw_mhz")
+    if band["shelf_pct"] is not None:
+        put("shelf_pct", band["shelf_pct"], "%", corner,
+            f"{model}: the least magnitude of Gm from the -1 dB point to 1 GHz over the plateau, at the corner of bw_mhz")
+    put("exph_10mhz_deg", band["exph_10mhz_deg"], "deg", corner,
+        f"{model}: phase lag at 10 MHz against 1 kHz, at the corner of bw_mhz")
 
     point = budgets.operating_point(sizes, kit, "ff_cold", 15)
     rows, _ = budgets.supply(point, 0.0)
@@ -177,7 +197,8 @@ def report(kit, figures):
              "(12) DR = 20 log(V_max / v_n). M1 and M2 sit in wells tied to their sources, so the body factor "
              "of equation (1) is 1. Every figure comes from the sizes and the gm/ID tables; none is simulated.", "", "| figure | corner | predicted | equation |", "|---|---|---|---|"]
     for name, figure in figures.items():
-        lines.append(f"| {name} | {figure['corner']} | {figure['value']:.4g} {figure['unit']} | {figure['equation']} |")
+        value = ("beyond " if figure.get("beyond") else "") + f"{figure['value']:.4g} {figure['unit']}"
+        lines.append(f"| {name} | {figure['corner']} | {value} | {figure['equation']} |")
     return "\n".join(lines) + "\n"
 
 

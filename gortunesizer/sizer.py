@@ -11,7 +11,7 @@ import math
 import os
 from pathlib import Path
 
-from . import budgets, cmfb_hand, gmid
+from . import bandwidth as bandwidth_model, budgets, cmfb_hand, gmid
 from .corners import ROOT
 from .kits import fact
 from .sizes import RESISTORS, TRANSISTORS, check as check_sizes
@@ -31,8 +31,11 @@ HEADROOM = 0.06      # both kits: V of VDS less VDSAT for tail 1 at ss_cold and 
                      # vicm window), M1's at the lower input of a full-range signal
 TAIL2 = 0.03         # both kits: V of VDS less VDSAT for tail 2 at code 15 at the slow corners (sets R2)
 STACK = 0.05         # both kits: V of VDS less VDSAT for M5 and M7 at every corner
-BANDWIDTH = 1.0      # both kits: hand pole of n3 at ss_hot over the bandwidth row: it lay under the ac bench on
-                     # both SKY130 cells
+BANDWIDTH = 1.15     # both kits: the -3 dB frequency of the bandwidth model over the row at every corner where |Gm|
+                     # crosses the line below 10 GHz; the extracted SKY130 cell's -1 dB point lay down to 0.874
+                     # of the schematic's (ff_hot), and 1 / 0.874 is 1.144
+SHELF_DB = 1.0       # both kits: dB between the model's shelf of |Gm| and the -3 dB line at every corner, all on one
+                     # side, so that the row's figure can't jump across the line (design review DR-14)
 PHASE = 15.0         # both kits: deg of hand phase margin of the common-mode loop over the row (SKY130's
                      # extraction cost 5 to 6 deg)
 
@@ -502,14 +505,50 @@ def cmfb_loop(spec, sizes, corner, code, point=None):
     return cmfb_hand.loop(figures, d["M9"]["count"], d["M9"]["count"])
 
 
-def bandwidth(spec, sizes, corner="ss_hot", code=8):
-    """Hand pole of n3: gm3 over the gates of M3 and M5 and the gate-drain part of M1, in Hz."""
-    point = _op(spec, sizes, corner, code)
-    devices = point["devices"]
-    m1, m3, m5 = devices["M1"], devices["M3"], devices["M5"]
-    d = sizes["devices"]
-    cgd1 = m1.point["cgd_w"] * d["M1"]["w"] * d["M1"]["nf"] * d["M1"]["count"] * 1e-6
-    return m3.gm / (2 * math.pi * (m3.cgg + m5.cgg + cgd1))
+def bandwidth(spec, sizes, corner, code=8):
+    """The ac bench's four figures of the bandwidth model (gortunesizer/bandwidth.py) at one corner."""
+    kit = spec["kit"]
+    try:
+        return bandwidth_model.of_point(_op(spec, sizes, corner, code), sizes, gmid.load(kit, corner))
+    except (bandwidth_model.BandwidthError, gmid.GridError, ValueError) as error:
+        raise Infeasible("bandwidth", f"the bandwidth model can't be solved at {corner} ({error})") from None
+
+
+def _bands(spec, sizes):
+    """The model's figures at every corner, with the side and the first miss of bandwidth_rule."""
+    bands = {corner: bandwidth(spec, sizes, corner) for corner in CORNERS}
+    return (bands, *bandwidth_rule(spec, bands))
+
+
+def bandwidth_rule(spec, bands):
+    """The side of the -3 dB line that every corner's shelf lies on, at least SHELF_DB from it ('above' or
+    'below'; None on a miss), and the text of the first miss: a shelf within SHELF_DB of the line, shelves on
+    both sides, a -3 dB frequency under BANDWIDTH times the row, or a row past the 1 GHz up to which the
+    model reads the shelf."""
+    least = spec["load"]["bandwidth_mhz"] * BANDWIDTH
+    if least > bandwidth_model.SHELF_TO / 1e6:
+        return None, (f"the row times {BANDWIDTH:g}, {least:.0f} MHz, lies past the "
+                      f"{bandwidth_model.SHELF_TO / 1e6:.0f} MHz up to which the bandwidth model reads the shelf")
+    sides = {}
+    for corner in CORNERS:
+        shelf = bands[corner]["shelf_pct"]
+        try:
+            sides[corner] = bandwidth_model.side(shelf, SHELF_DB)
+        except bandwidth_model.BandwidthError as error:
+            raise Infeasible("bandwidth", f"{corner}: {error}") from None
+        if sides[corner] is None:
+            return None, (f"shelf {shelf:.2f} % at {corner} lies within {SHELF_DB:g} dB of the -3 dB line "
+                          f"({bandwidth_model.LINE_PCT / 10 ** (SHELF_DB / 20):.2f} to "
+                          f"{bandwidth_model.LINE_PCT * 10 ** (SHELF_DB / 20):.2f} %)")
+    if len(set(sides.values())) > 1:
+        above = [corner for corner in CORNERS if sides[corner] == "above"]
+        below = [corner for corner in CORNERS if sides[corner] == "below"]
+        return None, f"shelf above the -3 dB line at {', '.join(above)} and below it at {', '.join(below)}"
+    for corner in CORNERS:
+        found = bands[corner]["bw_mhz"]
+        if found is not None and found < least - 1e-9:
+            return None, f"-3 dB at {found:.2f} MHz at {corner}, under {least:.2f} MHz"
+    return sides[CORNERS[0]], None
 
 
 def _stack(spec, sizes):
@@ -597,7 +636,7 @@ def _passes(spec, p, d_volts, i5_top):
 def _evaluate(spec, sizes, figures):
     """The rows the sizer holds, from the budgets."""
     figures["lin_corner"], figures["lin_pct"] = _linearity(spec, sizes)
-    figures["bandwidth_mhz"] = bandwidth(spec, sizes) / 1e6
+    figures["bands"], figures["side"], figures["bandwidth_miss"] = _bands(spec, sizes)
     figures["stack_margin"], figures["stack_where"] = _stack(spec, sizes)
     noise_point = _op(spec, sizes, "ss_hot", 8)
     figures["noise_rows"], figures["noise_nv"] = budgets.noise(noise_point)
@@ -623,9 +662,8 @@ def _check(spec, figures):
     if figures["lin_pct"] > spec["linearity"]["error_pct"] * LINEARITY:
         return "linearity", (f"equation (10) error {figures['lin_pct']:.2f} % at {figures['lin_corner']} over "
                              f"{spec['linearity']['error_pct'] * LINEARITY:.2f} %")
-    if figures["bandwidth_mhz"] < spec["load"]["bandwidth_mhz"] * BANDWIDTH:
-        return "bandwidth", (f"hand pole of n3 {figures['bandwidth_mhz']:.1f} MHz at ss_hot under "
-                             f"{spec['load']['bandwidth_mhz'] * BANDWIDTH:.0f} MHz")
+    if figures["bandwidth_miss"]:
+        return "bandwidth", figures["bandwidth_miss"]
     if figures["stack_margin"] < STACK:
         return "headroom", f"{figures['stack_where']} keeps {1000 * figures['stack_margin']:.0f} mV"
     least = min(figures["shares"].values())
@@ -774,7 +812,7 @@ def choices(spec, best, results):
         if result["miss"] is None:
             g = result["figures"]
             lines.append(f"  L {l3:g}, gm/ID {level:g}: {g['noise_nv']:.1f} nV/rtHz, D {g['d_volts']:.3f} V, "
-                         f"lin {g['lin_pct']:.2f} %, hand pole {g['bandwidth_mhz']:.0f} MHz")
+                         f"lin {g['lin_pct']:.2f} %, shelf {_shelves(g['bands'])} ({g['side']})")
         else:
             rows = ", ".join(f"{d:g} V {miss[0]}" for d, miss in result["tried"])
             lines.append(f"  L {l3:g}, gm/ID {level:g}: no D meets every held row ({rows})")
@@ -797,8 +835,16 @@ def choices(spec, best, results):
                  f"{hand['cc_ff']:.0f} fF: hand phase margin {hand['pm_deg']:.1f} deg at tt, code 15, crossing "
                  f"{hand['ugf_mhz']:.1f} MHz (row {spec['cmfb']['phase_margin_deg']:g} plus {PHASE:g}); M25, M26 "
                  f"{hold['w']} / {hold['l']:g} um")
-    lines.append(f"bandwidth: hand pole of n3 {f['bandwidth_mhz']:.0f} MHz at ss_hot, code 8 (row "
-                 f"{spec['load']['bandwidth_mhz']:g} MHz, at least {BANDWIDTH:g} times)")
+    bands = f["bands"]
+    line = bandwidth_model.LINE_PCT
+    lines.append(f"bandwidth: the model's shelf lies {f['side']} the -3 dB line ({line:.1f} %) by at least "
+                 f"{SHELF_DB:g} dB at every corner, code 8; -3 dB at least {BANDWIDTH:g} times the "
+                 f"{spec['load']['bandwidth_mhz']:g} MHz row where it falls below 10 GHz:")
+    for corner in CORNERS:
+        b = bands[corner]
+        lines.append(f"  {corner}: -3 dB {_mhz(b['bw_mhz'], 'none below 10 GHz')}, -1 dB "
+                     f"{_mhz(b['bw1db_mhz'], 'none below 10 GHz')}, shelf {_pct(b['shelf_pct'])}, excess phase "
+                     f"{b['exph_10mhz_deg']:.2f} deg at 10 MHz")
     limit = spec["noise"]["input_nv"]
     if f["noise_nv"] > limit:
         binds = (f"supply current {f['supply_ua']:.1f} of {f['supply_limit_ua']:.1f} uA at ff_cold, code 15, "
@@ -808,6 +854,27 @@ def choices(spec, best, results):
     else:
         lines.append(f"noise: {f['noise_nv']:.1f} nV/rtHz at ss_hot, 1 MHz (row {limit:g})")
     return lines
+
+
+def _mhz(value, none):
+    return none if value is None else f"{value:.1f} MHz"
+
+
+def _pct(value):
+    return "none up to 1 GHz" if value is None else f"{value:.1f} %"
+
+
+def _shelves(bands):
+    return " to ".join(_pct(value) for value in _range(bands[corner]["shelf_pct"] for corner in CORNERS))
+
+
+def _range(values):
+    """The least and the greatest, with None (no shelf, the top) as the greatest; one value where they agree."""
+    values = list(values)
+    known = [value for value in values if value is not None]
+    low = min(known) if known else None
+    high = None if None in values else max(known)
+    return [low] if low == high else [low, high]
 
 
 def render(sizes):

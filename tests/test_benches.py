@@ -117,7 +117,8 @@ def n3_pole(unit):
 
 
 # listed in signoff/pending as misses:bandwidth_diode_pole
-@pytest.mark.xfail(strict=True, reason="the schematic's |Gm| stays above the -3 dB line up to 10 GHz")
+@pytest.mark.xfail(strict=True, reason="the input pair's right-half-plane zero lifts the -3 dB point past 1.25 times "
+                   "the single pole of n3")
 def test_bandwidth_against_diode_pole(runs):
     figures, _ = runs("ac", BENCHES / "ac.sp")
     unit, _ = runs("poles", CASES / "gm_poles.sp")
@@ -384,7 +385,7 @@ FAILURES = [
     ("dc_short_sweep", "dc.sp", False,
      [("dc Vid -0.15 0.15 0.005", "dc Vid -0.15 0.1 0.005")], ("lin_err_pct", "gm_dc_us")),
     ("ac_no_rolloff", "ac.sp", False,
-     [("ac dec 20 1e5 1e10", "ac dec 20 1e5 1e8")], ("bw_mhz", "plateau_us", "shelf_pct")),
+     [("ac dec 20 1e5 1e10", "ac dec 20 1e5 7e7")], ("bw_mhz", "plateau_us", "shelf_pct")),
     ("ac_no_1db_point", "ac.sp", False,
      [("ac dec 20 1e5 1e10", "ac dec 20 1e5 3e7")], ("bw_mhz", "plateau_us", "bw1db_mhz", "shelf_pct")),
     ("ac_short_sweep_below_10mhz", "ac.sp", False,

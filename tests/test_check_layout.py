@@ -186,8 +186,9 @@ def test_moved_m1_unit_fails(tmp_path):
 # SWAPPED UNITS
 @pytest.mark.parametrize("patch, item", [
     ("r1_segments_swapped.patch", "R1a/R1b  centroid offset  1200.0 nm"),
-    # with the committed 12 M3 and 20 M5 units
-    ("m3_m5_units_swapped.patch", "M3-M6    centroid offset  1429.3 nm"),
+    # with the committed 10 M3 and 18 M5 units: the two swapped units lie d apart, and M3 and M5 move
+    # d/10 and d/18 in opposite directions (1429.3 nm with 12 and 20 units before the re-size)
+    ("m3_m5_units_swapped.patch", "M3-M6    centroid offset  1667.6 nm"),
 ])
 def test_swapped_units_fail(tmp_path, patch, item):
     result = check(draw_patched(CASES / patch, tmp_path))

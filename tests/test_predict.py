@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gortunesizer import budgets, check, cli, gmid, predict
+from gortunesizer import bandwidth, budgets, check, cli, gmid, predict
 from gortunesizer.sizes import load as load_sizes
 from gortunesizer.spec import load as load_spec
 
@@ -29,8 +29,8 @@ def test_committed_predictions_are_current(figures):
 
 
 def test_every_figure_names_its_equation_and_corner(figures):
-    for name in ("gm_min", "gm_max", "gm_ratio", "lin_err_pct", "vn_1mhz_nv", "bw_mhz", "idd_max_ua", "pm_deg",
-                 "dr_db"):
+    for name in ("gm_min", "gm_max", "gm_ratio", "lin_err_pct", "vn_1mhz_nv", "bw_mhz", "bw1db_mhz", "shelf_pct",
+                 "exph_10mhz_deg", "idd_max_ua", "pm_deg", "dr_db"):
         assert name in figures and figures[name]["equation"] and figures[name]["corner"] in predict.CORNERS
     for corner in predict.CORNERS:
         for code in predict.CODES:
@@ -69,19 +69,28 @@ def test_m5_noise_by_hand():
                                                   rel=1e-9)
 
 
-def test_n3_pole_by_hand(figures):
-    point = budgets.operating_point(SIZES, "sky130", figures["bw_mhz"]["corner"], 8)
-    devices, d = point["devices"], SIZES["devices"]
+def test_bandwidth_figures_are_the_models_at_the_binding_corner(figures):
+    # the model itself is held against the ac bench in tests/test_bandwidth.py
+    bands = {corner: bandwidth.predict(SIZES, "sky130", corner) for corner in predict.CORNERS}
+    corner = figures["bw_mhz"]["corner"]
+    assert bands[corner]["bw_mhz"] == min(band["bw_mhz"] for band in bands.values())
+    for name in ("bw_mhz", "bw1db_mhz", "shelf_pct", "exph_10mhz_deg"):
+        assert figures[name]["corner"] == corner
+        assert figures[name]["value"] == pytest.approx(bands[corner][name], rel=1e-12)
 
-    def gate(name):
-        size = d[name]
-        return devices[name].point["cgg_w"] * size["w"] * size["nf"] * size["count"] * 1e-6
 
-    m1 = d["M1"]
-    capacitance = gate("M3") + gate("M5") + devices["M1"].point["cgd_w"] * m1["w"] * m1["nf"] * m1["count"] * 1e-6
-    hand = devices["M3"].gm / (2 * math.pi * capacitance) / 1e6
-    print(f"n3: {devices['M3'].gm * 1e6:.1f} uS over {capacitance * 1e15:.0f} fF, {hand:.1f} MHz")
-    assert figures["bw_mhz"]["value"] == pytest.approx(hand, rel=1e-9)
+def band(bw, bw1db, shelf):
+    return {"bw_mhz": bw, "bw1db_mhz": bw1db, "shelf_pct": shelf, "exph_10mhz_deg": 10.0}
+
+
+@pytest.mark.parametrize("order", [("ss_hot", "ff_hot"), ("ff_hot", "ss_hot")])
+def test_bandwidth_corner_in_either_order(order):
+    # the least -3 dB frequency binds; a corner with none below 10 GHz never does while another has one
+    assert predict.bandwidth_corner({order[0]: band(80.0, 40.0, 50.0), order[1]: band(81.0, 30.0, 40.0),
+                                     "tt": band(None, 20.0, 75.0)}) == order[0]
+    # with no -3 dB point anywhere, the least -1 dB frequency, then the least shelf
+    assert predict.bandwidth_corner({order[0]: band(None, 60.0, 80.0), order[1]: band(None, 61.0, 75.0)}) == order[0]
+    assert predict.bandwidth_corner({order[0]: band(None, None, 80.0), order[1]: band(None, None, 81.0)}) == order[0]
 
 
 def test_dynamic_range_from_its_parts(figures):
@@ -182,6 +191,33 @@ def test_a_bandwidth_past_the_sweep_is_a_miss_and_no_failure(figures, beyond):
     assert bandwidth.endswith(f"beyond {beyond:.4g}, past the sweep MISS")
     assert not missing and not verdict
     assert "rows within 15 %: 5 of 6 (bandwidth missed)" in lines
+
+
+@pytest.mark.parametrize("bound, ok", [(1e4, True), (5e3, False)])
+def test_a_predicted_bound_agrees_with_the_same_bound_only(figures, bound, ok):
+    predicted = dict(figures, bw_mhz=dict(figures["bw_mhz"], value=1e4, beyond=True))
+    results = fake(figures, drop="bw_mhz")
+    results["ac", figures["bw_mhz"]["corner"]]["bw_beyond_mhz"] = bound
+    lines, verdict, missing = check.compare(predicted, results, check.plan(predicted))
+    line = [line for line in lines if "-3 dB bandwidth" in line][0]
+    assert line.split()[-1] != "MISS" if ok else line.endswith("MISS")
+    assert not missing and not verdict
+
+
+def test_a_predicted_bound_against_a_found_point_is_a_miss(figures):
+    predicted = dict(figures, bw_mhz=dict(figures["bw_mhz"], value=1e4, beyond=True))
+    lines, verdict, missing = check.compare(predicted, fake(figures), check.plan(predicted))
+    line = [line for line in lines if "-3 dB bandwidth" in line][0]
+    assert "predicted beyond 1e+04, the bench found it MISS" in line
+    assert "rows within 15 %: 5 of 6 (bandwidth missed)" in lines
+
+
+@pytest.mark.parametrize("name", ["bw1db_mhz", "shelf_pct", "exph_10mhz_deg"])
+def test_each_bandwidth_figure_counts(figures, name):
+    # one of the row's four figures 20 % off misses the row, in either sense
+    for factor in (1.2, 1 / 1.2):
+        lines, verdict, _ = check.compare(figures, fake(figures, scale=(name, factor)), check.plan(figures))
+        assert "rows within 15 %: 5 of 6 (bandwidth missed)" in lines and not verdict
 
 
 def test_a_bound_does_not_stand_for_another_figure(figures):

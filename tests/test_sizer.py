@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from gortunesizer import budgets, cli, cmfb_hand, gmid, sizer
+from gortunesizer import bandwidth, budgets, cli, cmfb_hand, gmid, sizer
 from gortunesizer.sizes import load as load_sizes
 from gortunesizer.spec import load as load_spec
 
@@ -141,7 +141,16 @@ def test_supply_no_choice_meets(tmp_path, one_knob, committed, capsys):
 def test_bandwidth_no_choice_meets(tmp_path, one_knob, monkeypatch, committed, capsys):
     monkeypatch.setattr(sizer, "D_MAX", 0.7)
     assert size("sky130", "--spec", str(spec_file(tmp_path, **{"load.bandwidth_mhz": "2000.0"}))) == 1
-    assert "no choice meets row bandwidth (hand pole of n3" in capsys.readouterr().err
+    assert "no choice meets row bandwidth (the row times 1.15, 2300 MHz, lies past the 1000 MHz" in capsys.readouterr().err
+
+
+def test_bandwidth_under_the_row_meets_no_choice(tmp_path, monkeypatch, committed, capsys):
+    # the committed length and level put the shelf under the line, where -3 dB lies near 80 MHz at ss_hot
+    monkeypatch.setattr(sizer, "CORE_LENGTHS", (1.5,))
+    monkeypatch.setattr(sizer, "CORE_GM_ID", (18.0,))
+    monkeypatch.setattr(sizer, "D_MAX", 0.7)
+    assert size("sky130", "--spec", str(spec_file(tmp_path, **{"load.bandwidth_mhz": "500.0"}))) == 1
+    assert "no choice meets row bandwidth (-3 dB at" in capsys.readouterr().err
 
 
 # THE ROW THE KIT CAN'T REACH
@@ -198,7 +207,7 @@ def figures_at_limits():
         "gm0_us": target * (1 - sizer.GM_BOTTOM), "gm0_corner": "ff_cold",
         "span": SPEC["gain"]["tuning_ratio"] * (1 + sizer.SPAN),
         "lin_pct": SPEC["linearity"]["error_pct"] * sizer.LINEARITY, "lin_corner": "ff_cold",
-        "bandwidth_mhz": SPEC["load"]["bandwidth_mhz"] * sizer.BANDWIDTH,
+        "bandwidth_miss": None,
         "stack_margin": sizer.STACK, "stack_where": "M5",
         "shares": {"tt": sizer.SHARE, "ss_hot": sizer.SHARE - 0.005},
     }
@@ -206,7 +215,7 @@ def figures_at_limits():
 
 STEPS = {"supply_ua": (1e-3, "supply_current"), "gm15_us": (-1e-3, "tune_high_end"),
          "gm0_us": (1e-3, "tune_low_end"), "span": (-1e-4, "tune_span"), "lin_pct": (1e-4, "linearity"),
-         "bandwidth_mhz": (-1e-3, "bandwidth"), "stack_margin": (-1e-4, "headroom")}
+         "stack_margin": (-1e-4, "headroom")}
 
 
 def test_at_the_limits_every_row_is_held():
@@ -265,3 +274,48 @@ def test_cmfb_loop_from_the_tables_against_the_schematic(tmp_path):
     assert abs(tables["pm_deg"] - schematic["pm_deg"]) < 5
     assert tables["ugf_mhz"] / schematic["ugf_mhz"] == pytest.approx(1, abs=0.15)
     assert tables["cc_ff"] / schematic["cc_ff"] == pytest.approx(1, abs=0.15)
+
+
+# THE BANDWIDTH RULE: one step past each limit, and the corners in both orders
+LINE = bandwidth.LINE_PCT
+ABOVE, BELOW = LINE * 10 ** (sizer.SHELF_DB / 20), LINE / 10 ** (sizer.SHELF_DB / 20)
+LEAST = SPEC["load"]["bandwidth_mhz"] * sizer.BANDWIDTH
+
+
+def bands(shelf, bw=None, **corners):
+    out = {corner: {"shelf_pct": shelf, "bw_mhz": bw, "bw1db_mhz": None, "exph_10mhz_deg": 10.0}
+           for corner in sizer.CORNERS}
+    for corner, (corner_shelf, corner_bw) in corners.items():
+        out[corner] = dict(out[corner], shelf_pct=corner_shelf, bw_mhz=corner_bw)
+    return out
+
+
+@pytest.mark.parametrize("shelf, bw, side", [(ABOVE, None, "above"), (None, None, "above"),
+                                             (BELOW, LEAST, "below"), (0.0, 1e4, "below")])
+def test_bandwidth_rule_at_its_limits(shelf, bw, side):
+    assert sizer.bandwidth_rule(SPEC, bands(shelf, bw)) == (side, None)
+
+
+@pytest.mark.parametrize("shelf, bw, text", [(ABOVE - 1e-3, None, "within 1 dB"), (BELOW + 1e-3, LEAST, "within 1 dB"),
+                                             (BELOW, LEAST - 1e-3, "-3 dB at")])
+def test_bandwidth_rule_one_step_past(shelf, bw, text):
+    side, miss = sizer.bandwidth_rule(SPEC, bands(shelf, bw))
+    assert side is None and text in miss
+
+
+@pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
+def test_bandwidth_rule_holds_one_side(order):
+    # every corner off the cliff, but not on one side
+    side, miss = sizer.bandwidth_rule(SPEC, bands(90.0, None, **{order[0]: (50.0, 100.0)}))
+    assert side is None and f"below it at {order[0]}" in miss
+
+
+@pytest.mark.parametrize("order", [("ss_hot", "ff_hot"), ("ff_hot", "ss_hot")])
+def test_bandwidth_rule_finds_the_slow_corner_in_either_order(order):
+    side, miss = sizer.bandwidth_rule(SPEC, bands(50.0, 100.0, **{order[0]: (50.0, LEAST - 1)}))
+    assert side is None and f"at {order[0]}, under" in miss
+
+
+def test_bandwidth_rule_garbled_shelf_fails():
+    with pytest.raises(sizer.Infeasible, match="not a number"):
+        sizer.bandwidth_rule(SPEC, bands(float("nan")))

@@ -32,7 +32,7 @@ Each knob then keeps the least D that meets every held row:
 | gm at code 0 | 95 uS at most at every corner |
 | span at tt | 1.442 at least |
 | linearity | 0.9 % at most at every corner |
-| bandwidth | hand pole of n3 at ss_hot of 50 MHz or more |
+| bandwidth | the bandwidth model's shelf at least 1 dB from the -3 dB line at every corner, all on one side, and -3 dB at 57.5 MHz or more wherever it falls below 10 GHz (Bandwidth model, below) |
 | stack | M5 and M7 keep 50 mV at every corner and code |
 | R1 share | 0.755 at least |
 
@@ -45,36 +45,39 @@ Each margin is a gap that the carried cell showed between the budgets and the RC
 - **gm.** The budgets put gm 4 to 5 % above the schematic's. The carried cell's 107.6 uS at ss_hot and code 15 read 101.65 uS after extraction. The tool's first sized cell, at 7.5 % margin, read 102.2 uS on the schematic at ss_hot (the tune bench at ss_hot on that cell's netlist, in a copy of the tree outside the repository), so the margin was raised to 9 %.
 - **Linearity.** The budgets read 0.85 % at ff_cold where the extracted carried cell read 0.76 % at its worst.
 - **Supply current.** The budgets read about 1 % high.
-- **Bandwidth.** The hand pole of n3 lay under the ac bench's bandwidth on both cells: 87 against 118 MHz at tt on the carried schematic, and 73 against 159 MHz on the tool's (`tests/test_benches.py::test_bandwidth_against_diode_pole`, `misses:bandwidth_diode_pole`). The sizer therefore holds the hand pole to the row itself. With a factor of 1.2, three knobs met every row: L 1 um at gm/ID 18 and 16, and L 1.5 um at gm/ID 14. The least noise among them was at L 1 um, gm/ID 18: 101.2 nV/rtHz predicted, and 105.2 at ss_hot in a sign-off run of that cell outside the repository. That is more than the carried cell, because the shorter M3 to M6 carry more flicker noise.
+- **Bandwidth.** The extracted cell's -1 dB point lay down to 0.874 of the schematic's (ff_hot, the cell sized before the bandwidth model), and 1 / 0.874 is 1.144, so the sizer holds the model's -3 dB point to 1.15 times the row. Before the model, the sizer held the hand pole of n3 to the row itself, because that pole lay under the ac bench on both earlier cells: 87 against 118 MHz at tt on the carried schematic and 73 against 159 MHz on the tool's first (`misses:bandwidth_diode_pole`).
 
 ## What the tool chose
 
 From `design/sky130/budgets.md` (`gortunesizer size sky130`):
 
-- vicm 0.33 V, the top of the window 0.238 to 0.335 V.
-- Ib1 4.19 uA, with 247.4 uA predicted at ff_cold and code 15.
-- D 0.613 V, with a predicted worst linearity of 0.88 % at ff_cold. r is 1.634 at code 8.
-- R1 is four segments of 5.48 um, 6.16 kOhm at tt, for 109.0 uS at code 15 at ss_hot. The least share is 0.760, at ss_hot.
-- The DAC base is 24 units of 0.214 uA. The span at tt is 1.447, and gm at code 0 is 84.3 uS at ff_cold.
-- M3 to M6 run at L 1.5 um and gm/ID 18: 12 and 20 units of 4.70 um, with a predicted noise of 86.8 nV/rtHz at ss_hot. Four of the 12 knobs met every held row: L 1 um at gm/ID 18 (101.2 nV/rtHz) and 16 (113.4), and L 1.5 um at 18 (86.8) and 14 (103.6).
-- M1 and M2 take L 0.5 um and 16 units of 5 x 5.05 um, at gm/ID 17.3.
+- vicm 0.33 V, the top of the window 0.267 to 0.337 V.
+- Ib1 3.86 uA, with 247.4 uA predicted at ff_cold and code 15.
+- D 0.637 V, with a predicted worst linearity of 0.82 % at ff_cold. r is 1.849 at code 8.
+- R1 is four segments of 6.31 um, 6.92 kOhm at tt, for 109.0 uS at code 15 at ss_hot. The least share is 0.760, at ss_hot.
+- The DAC base is 24 units of 0.223 uA. The span at tt is 1.449, and gm at code 0 is 84.2 uS at ff_cold.
+- M3 to M6 run at L 1.5 um and gm/ID 18: 10 and 18 units of 5.20 um, with a predicted noise of 93.0 nV/rtHz at ss_hot. Three of the 12 knobs met every held row: L 1 um at gm/ID 18 (101.2 nV/rtHz, shelf above the line), and L 1.5 um at 18 (93.0) and 14 (103.6), shelf under it.
+- M1 and M2 take L 0.35 um and 8 units of 5 x 5.1 um, at gm/ID 16.8.
+- The bandwidth model puts the shelf at 47.6 to 49.6 % of the plateau, under the -3 dB line at every corner, and the -3 dB point at 81.6 MHz at ss_hot, the lowest.
 - The Miller plates are 5 x 4.5 / 2 um, for a C_c of 155 fF and 66.9 deg in the two-pole formulas, with their figures from the tables (tt, code 15).
+
+Before the bandwidth model, the sizer chose the same knob with 12 and 20 units of 4.70 um, M1 and M2 at L 0.5 um in 16 units, R1 of 4 x 5.48 um and Ib1 4.19 uA, for a predicted 86.8 nV/rtHz. By the model that cell's shelf lay 0.86 dB above the -3 dB line at ss_hot and 0.56 dB at ff_hot, inside the 1 dB of the rule. Under the rule the same knob meets every held row from D 0.637 V in place of 0.613 V, with the sizes above, and its predicted noise rises by 7 %, to 93.0 nV/rtHz (the list of knobs in `design/sky130/budgets.md` gives the row that each D missed).
 
 ### Sizes beside the hand-carried cell
 
 | group | hand-carried (noise study) | tool | why the tool differs |
 |---|---|---|---|
 | vicm | 0.30 V | 0.33 V | top of its window; the carried cell kept 88 mV on tail 1 at ss_cold |
-| Ib1, DAC | 4.0 uA; 20 + code units of 0.25 uA | 4.19 uA; 24 + code units of 0.214 uA | Ib1 takes what the supply row leaves; B is the largest that keeps the span and gm at code 0 in their margins |
-| M1, M2 | 8 units of 5 x 5 / 0.35 um | 16 units of 5 x 5.05 / 0.5 um | a share of 0.76 at every corner, where the carried cell had 0.756 at ss_hot; L 0.5 um is the shortest length that gave gm/gds of 40 at tt within 16 units |
-| M3 to M6 | 6 and 10 units of 7.5 / 1.5 um | 12 and 20 units of 4.7 / 1.5 um | the same length, at gm/ID 18 at mid-tune, with the ratio of counts 2 % from Ib2 / Ib1 (carried: 5 %) |
-| R1a, R1b | 4 x 5.9 um | 4 x 5.48 um | gm at code 15 of 109 uS at ss_hot by the budgets |
+| Ib1, DAC | 4.0 uA; 20 + code units of 0.25 uA | 3.86 uA; 24 + code units of 0.223 uA | Ib1 takes what the supply row leaves; B is the largest that keeps the span and gm at code 0 in their margins |
+| M1, M2 | 8 units of 5 x 5 / 0.35 um | 8 units of 5 x 5.1 / 0.35 um | a share of 0.76 at every corner, where the carried cell had 0.756 at ss_hot; L 0.35 um is the shortest length that gives gm/gds of 40 at tt |
+| M3 to M6 | 6 and 10 units of 7.5 / 1.5 um | 10 and 18 units of 5.2 / 1.5 um | the same length, at gm/ID 18 at mid-tune, with the ratio of counts 2.6 % from Ib2 / Ib1 (carried: 5 %) |
+| R1a, R1b | 4 x 5.9 um | 4 x 6.31 um | gm at code 15 of 109 uS at ss_hot by the budgets |
 | R2 | 2 segments | 2 segments | tail 2 keeps 30 mV at code 15 |
-| M7, M8 | 4 x 5 / 0.5 um | 4 x 5.2 / 0.5 um | gm/ID 15.5 |
+| M7, M8 | 4 x 5 / 0.5 um | 4 x 5.4 / 0.5 um | gm/ID 15.5 |
 | M9, M10; M19, M20 | 8 units of 4 / 1 um; one each | 8 units of 4.35 / 1 um; one each | gm/ID 8.7, and the 4.35 um least unit |
-| tails | 4 / 1 um units | 4.35 / 1 um units | the least unit width |
-| M13 to M16 | 4 / 0.5 um | 4.55 / 0.5 um | gm/ID 20 |
-| MC1, MC2 | 5 / 0.5 um | 5.2 / 0.5 um | the cascode row's finger |
+| tails | 4 / 1 um units | 4.35 / 1 um (tail 1) and 4.5 / 1 um (tail 2) units | the least unit width, and gm/ID 14.5 in tail 2 |
+| M13 to M16 | 4 / 0.5 um | 4.75 / 0.5 um | gm/ID 20 |
+| MC1, MC2 | 5 / 0.5 um | 5.4 / 0.5 um | the cascode row's finger |
 | M21 to M24 | 5 x 4 / 2 um | 5 x 4.5 / 2 um | 65 deg in the two-pole formulas, figures from the tables |
 
 ## Rows after RC extraction
@@ -101,6 +104,31 @@ Both columns come from `signoff run signoff/gm_sky130.toml` on the RC-extracted 
 | cell area | | 12986 um^2 | | 22766 um^2 | |
 
 DRC, LVS, extraction, the layout check and the four planted faults pass on both cells. The tool's cell meets every row that the carried cell meets. It lowers the noise by 5 %, the offset sigma by 13 % and the cascade shortfall by 12 mV, and it raises the dynamic range by 1.3 dB. Against that, it takes 75 % more area (32 more units in M3 to M6, 16 more in M1 and M2) and gives up half the span margin and 2 dB of PSRR.
+
+### Before and after the bandwidth rule
+
+The bandwidth rule (design review DR-14) sized the cell again. Both columns come from `signoff run signoff/gm_sky130.toml` on the RC-extracted cell: before is the clean-clone CI run at 5213ea7, after is a run of the whole configuration on the tree that re-sized the cell, with its layout drawn again from the new sizes. Each figure is the worst over the corners, at the corner named.
+
+| row | limit | before | after |
+|---|---|---|---|
+| tune_low_end, gm at code 0 | at most 100 uS | 79.73 uS, ff_cold | 78.97 uS, ff_cold |
+| tune_high_end, gm at code 15 | at least 100 uS | 103.82 uS, ss_hot | 102.64 uS, ss_hot |
+| tune_span | at least 1.4 | 1.442 | 1.440 |
+| tune_monotonic | 1 | 1 | 1 |
+| linearity, equation (10) | at most 1 % | 0.795 %, ff_cold | 0.670 %, ff_cold |
+| noise at 1 MHz | at most 45 nV/rtHz | 90.66, ss_hot, unmet | 96.82, ss_hot, unmet |
+| bandwidth | at least 50 MHz | 1817.5 MHz, ss_hot, on the shelf | 72.69 MHz, ss_hot |
+| supply current | at most 250 uA | 241.97 uA, ff_cold | 242.21 uA, ff_cold |
+| CMFB phase margin | at least 50 deg | 59.58 deg, ss_hot | 59.84 deg, ss_hot |
+| cmfb_step_agreement | at most 2 | 1.105, tt | 1.113, tt |
+| stretch: CM error | at most 25 mV | 2.53 mV, ss_cold | 2.78 mV, ss_cold |
+| stretch: PSRR at 1 MHz | at least 40 dB | 47.50 dB, ss_hot | 48.10 dB, ss_hot |
+| stretch: offset sigma, 30 samples | at most 2 mV | 6.60 mV, tt, missed | 5.86 mV, tt, missed |
+| stretch: dynamic range | at least 60 dB | 56.22 dB, ff_hot, missed | 55.67 dB, ff_hot, missed |
+| stretch: cascade margin | at least 0 mV | -392.8 mV, ss_cold, missed | -388.0 mV, ss_cold, missed |
+| cell area | | 22894 um^2 | 20260 um^2 |
+
+Every row met before stays met. DRC, LVS, extraction and the layout check pass, and the four layout faults are caught in that run. The fault `r1_halved` was written again for the new R1 segments, and the clean-clone CI run of the change runs it and `gain_ratio_inverted`. Over 300 samples the offset sigma reads 5.77 mV after, against 5.34 mV before (`signoff sim signoff/gm_sky130.toml offset --corner tt --samples 300`). The bandwidth row now reads a real -3 dB point with 45 % margin, where before it read the far end of a shelf 0.33 dB above the line. The noise, already unmet, rises by 6.8 %, and the linearity error falls by 16 %.
 
 **Bandwidth on the extracted cell.** |Gm| of the tool's extracted cell at ss_hot falls from its 47.9 uS plateau to 42.4 uS at 63 MHz (-1.1 dB) and to 36.9 uS at 158 MHz (-2.3 dB). From 250 MHz to 1 GHz it stays between 35.1 and 35.6 uS, 73 to 74 % of the plateau and just above the -3 dB level, and the -3 dB point comes only at 2.03 GHz. These points are from `ac_curve.txt` of the ac bench in a `signoff run signoff/gm_sky130.toml` of these sizes in a copy of the tree, whose bandwidth figure (2033.9 MHz at ss_hot) equals that of the CI runs at 3994d78 and 2bf5788. On the template's schematic, which carried no diffusion areas or perimeters, the same bench read 126 MHz at ss_hot (`python3 -m gortunesizer.simulate sky130 benches/sky130/ac.sp --corner ss_hot` at 5cfde9a). On the Hdl21 schematic, which carries them, |Gm| stays above the -3 dB line up to the end of the sweep at 10 GHz, and the bench prints `bw_beyond_mhz = 10000` in place of `bw_mhz` (`doc/netlist.md`). In all three, |Gm| is within 3 dB of its plateau at 50 MHz, so the row is met. This change also moved the bench's sweep from 1 GHz to 10 GHz, because the tool's first sized cell at L 1 um stayed above -3 dB up to 1 GHz at three corners and gave no figure.
 
@@ -134,6 +162,18 @@ With the dummies of the plate and plate-bias rows (`doc/layout_sky130.md`), the 
 
 The -1 dB point, the shelf and the excess phase moved by less than 0.2 % of their values, while the -3 dB point moved by 216 MHz at ss_hot and by up to 528 MHz at ff_cold. This is the cliff of design review DR-14: the shelf lies only 0.33 dB above the -3 dB line at ss_hot and 0.19 dB at ff_hot, so a small change of the wiring moves the point where the curve finally crosses it.
 
+**After the bandwidth rule.** The cell sized with the rule keeps its shelf under the line, and every corner has a -3 dB point. The run is the whole `signoff run signoff/gm_sky130.toml` of the table Before and after the bandwidth rule, read from the ac bench's log at each corner:
+
+| corner | bw_mhz | bw1db_mhz | shelf_pct | exph_10mhz_deg |
+|---|---|---|---|---|
+| tt | 93.58 | 41.70 | 46.44 | 11.05 |
+| ss_cold | 93.87 | 40.86 | 47.56 | 11.28 |
+| ss_hot | 72.69 | 33.24 | 42.74 | 13.55 |
+| ff_cold | 114.74 | 50.46 | 49.14 | 9.27 |
+| ff_hot | 85.49 | 39.64 | 43.38 | 11.52 |
+
+The shelf lies 4.4 dB (ss_hot) to 3.2 dB (ff_cold) under the -3 dB line, so a change of the wiring moves the -3 dB point with the curve's slope and not across a shelf. The excess phase at 10 MHz fell by 2.3 (ff_cold) to 3.4 deg (ss_hot) against the cell before.
+
 On the extracted cell the excess phase at 10 MHz lies between 11.6 deg (ff_cold) and 17.0 deg (ss_hot), which a single pole at 48.8 and 32.7 MHz would give. Against the template's schematic, extraction moved it by 0.1 deg at tt and 0.5 deg at ss_hot and lifted the shelf by 15 and 11 points. The Hdl21 schematic lies within 0.6 deg, 0.7 points of shelf and 0.4 % of the -1 dB point of the extracted cell at tt, and within 0.3 deg, 3.0 points and 13 % at ss_hot.
 
 ## Predicted against simulated
@@ -142,19 +182,24 @@ On the extracted cell the excess phase at 10 MHz lies between 11.6 deg (ff_cold)
 
 | row | figure | corner | predicted | simulated | error |
 |---|---|---|---|---|---|
-| gm at codes | gm at code 0 | tt | 79.93 uS | 78.07 uS | +2.4 % |
-| gm at codes | gm at code 8 | tt | 100.3 uS | 97.61 uS | +2.8 % |
-| gm at codes | gm at code 15 | tt | 115.6 uS | 113.0 uS | +2.3 % |
-| tuning range | gm at code 0 | ff_cold | 84.26 uS | 82.39 uS | +2.3 % |
-| tuning range | gm at code 15 | ss_hot | 109.0 uS | 107.0 uS | +1.9 % |
-| tuning range | span | tt | 1.447 | 1.448 | -0.1 % |
-| linearity | equation (10) error | ff_cold | 0.884 % | 0.888 % | -0.5 % |
-| noise | input noise at 1 MHz | ss_hot | 86.84 nV/rtHz | 88.19 nV/rtHz | -1.5 % |
-| bandwidth | -3 dB bandwidth | ss_hot | 62.62 MHz | past 10 GHz | miss |
-| supply current | at code 15 | ff_cold | 242.4 uA | 241.7 uA | +0.3 % |
-| CMFB phase margin | phase margin | ss_cold | 67.13 deg | 66.97 deg | +0.2 % |
+| gm at codes | gm at code 0 | tt | 79.87 uS | 77.25 uS | +3.4 % |
+| gm at codes | gm at code 8 | tt | 100.1 uS | 96.48 uS | +3.7 % |
+| gm at codes | gm at code 15 | tt | 115.8 uS | 111.6 uS | +3.8 % |
+| tuning range | gm at code 0 | ff_cold | 84.19 uS | 81.53 uS | +3.3 % |
+| tuning range | gm at code 15 | ss_hot | 109.0 uS | 105.6 uS | +3.3 % |
+| tuning range | span | tt | 1.449 | 1.444 | +0.3 % |
+| linearity | equation (10) error | ff_cold | 0.821 % | 0.743 % | +10.4 % |
+| noise | input noise at 1 MHz | ss_hot | 93.01 nV/rtHz | 94.38 nV/rtHz | -1.5 % |
+| bandwidth | -3 dB bandwidth | ss_hot | 81.63 MHz | 78.94 MHz | +3.4 % |
+| bandwidth | -1 dB bandwidth | ss_hot | 38.13 MHz | 37.73 MHz | +1.0 % |
+| bandwidth | shelf | ss_hot | 47.62 % | 46.66 % | +2.1 % |
+| bandwidth | excess phase at 10 MHz | ss_hot | 13.67 deg | 13.92 deg | -1.8 % |
+| supply current | at code 15 | ff_cold | 242.4 uA | 242.0 uA | +0.2 % |
+| CMFB phase margin | phase margin | ss_cold | 66.75 deg | 66.54 deg | +0.3 % |
 
-These are the figures of `gortunesizer check sky130` at 59c595e, on the Hdl21 schematic. Five of the six rows lie within 15 %, and so does gm at each of the three codes, so the check passes (`tests/test_invariants.py::test_prediction_check_passes`). The miss is the bandwidth. The predictor takes the pole of n3 from gm3 and the gate capacitances of the tables. On the template's schematic the ac bench read twice that (126.4 MHz, -50.5 %), and on the Hdl21 schematic |Gm| never falls 3 dB below its plateau up to 10 GHz. The bench then prints the end of its sweep as `bw_beyond_mhz`, and the check counts the row as a miss without failing on a missing figure. The same gap stands as `misses:bandwidth_diode_pole`, where the hand sum of n3 from the schematic's own operating point fell short by about the same factor (2.18 at tt on the template's schematic), and where the Hdl21 schematic prints no -3 dB point at all. What a single pole of n3 leaves out is the right-half-plane zero of the input pair (Bandwidth on the extracted cell, above), which holds |Gm| up past the pole and moves the -3 dB point out. The dynamic range of equation (12) is predicted as 56.5 dB at ff_hot, from 220 mV rms at 1 % THD over 332 uV rms. The sign-off run of the extracted cell read 56.2 dB at ff_hot (221 mV rms over 343 uV rms). It is not one of the six rows.
+These are the figures of `gortunesizer check sky130` on the Hdl21 schematic of the cell sized with the bandwidth rule, run on the tree that re-sized it. All six rows lie within 15 %, and so does gm at each of the three codes, so the check passes (`tests/test_invariants.py::test_prediction_check_passes`). The bandwidth row is within when all four of its figures are: the -3 dB point, the -1 dB point, the shelf and the excess phase at 10 MHz, each from the bandwidth model at the corner of the lowest -3 dB point. Where neither the model nor the bench finds a -3 dB point up to the end of the sweep, the two bounds agree; a bound on one side only is a miss.
+
+Before the bandwidth model the predictor took the single pole of n3, and the check at 59c595e read 62.62 MHz at ss_hot against no -3 dB point up to 10 GHz on the schematic of the cell before, a miss that left five of six rows. The same gap stands as `misses:bandwidth_diode_pole`: on the cell sized with the rule, the bench's 97.2 MHz at tt lies 1.38 times over the hand pole of n3 from the schematic's own operating point. The dynamic range of equation (12) is predicted as 56.5 dB at ff_hot, from 235 mV rms at 1 % THD over 353 uV rms. The sign-off run of the extracted cell read 55.7 dB at ff_hot (224 mV rms over 368 uV rms). It is not one of the six rows.
 
 Under the planted fault `tests/faults/gain_ratio_inverted.patch`, the predictor takes gm3 / gm5 in place of gm5 / gm3. The check then finds gm at all three codes off by more than 15 %, and the tuning range row as well. It exits with `check: FAIL: gm at codes`, in the fault run of `signoff run` and in `tests/test_predict.py`.
 
@@ -203,7 +248,7 @@ Where `design/KIT/sizes.json` exists, its currents and every device that a form 
 
 The sizer's rule for MC1, MC2 (gm/ID 21 on 2 uA) places the cascode gate where SKY130's thresholds need it. Without a sizes file the module therefore places the cascode gate at each corner so that M5 keeps exactly its 50 mV, and the vcm floor is then the least that tail 2, M5 and M7 allow. On SG13G2 no length of the NMOS follower reaches the sizer's gm/gds of 40 at VDS 0.6 V, so the length with the most gm/gds within 16 units stands (L 0.5 um, 32.8), and the printout says so.
 
-The tables below come from `python3 -m gortunesizer.budgets sky130 --forms` and `python3 -m gortunesizer.budgets sg13g2 --forms` at the commit that added this section. The printout also lists every size and the stack at each corner.
+The tables below come from `python3 -m gortunesizer.budgets sky130 --forms` and `python3 -m gortunesizer.budgets sg13g2 --forms`, SKY130's on the sizes of the bandwidth rule and SG13G2's at the commit that added this section (the SG13G2 printout did not change with the re-size). The printout also lists every size and the stack at each corner.
 
 ### Windows and cascade margin
 
@@ -211,15 +256,15 @@ Each bound names the device that sets it, or the rail. vicm is that of the sizes
 
 | kit | form | vicm (V) | corner | vicm window (V) | vcm window (V) | cascade margin (mV) |
 |---|---|---|---|---|---|---|
-| SKY130 | series | 1.61 | ss_cold | 1.837 (M11) to 1.610 (rail) | 0.707 (M7) to 1.503 (M9) | -334 |
-| | | | ss_hot | 1.763 (M12) to 1.610 (rail) | 0.667 to 1.468 | -295 |
-| | | | ff_hot | 1.731 (M11) to 1.790 (rail) | 0.626 to 1.638 | -93 |
-| SKY130 | folded | 0.33 | ss_cold | 0.117 (M1) to 0.333 (M11) | 0.699 (M7) to 1.470 (M9) | -366 |
-| | | | ss_hot | 0.230 to 0.464 | 0.662 to 1.443 | -198 |
-| | | | ff_hot | 0.237 to 0.647 | 0.624 to 1.625 | 23 |
-| SKY130 | split | 0.45 | ss_cold | 0.119 (M1) to 0.453 (M11a) | 0.699 (M7) to 1.470 (M9) | -246 |
-| | | | ss_hot | 0.233 to 0.583 | 0.662 to 1.443 | -80 |
-| | | | ff_hot | 0.239 to 0.765 | 0.624 to 1.625 | 142 |
+| SKY130 | series | 1.61 | ss_cold | 1.837 (M11) to 1.610 (rail) | 0.704 (M7) to 1.501 (M9) | -337 |
+| | | | ss_hot | 1.771 (M12) to 1.610 (rail) | 0.664 to 1.466 | -304 |
+| | | | ff_hot | 1.729 (M11) to 1.790 (rail) | 0.622 to 1.634 | -95 |
+| SKY130 | folded | 0.33 | ss_cold | 0.134 (M1) to 0.338 (M11) | 0.696 (M7) to 1.466 (M9) | -358 |
+| | | | ss_hot | 0.253 to 0.474 | 0.659 to 1.439 | -185 |
+| | | | ff_hot | 0.267 to 0.667 | 0.620 to 1.621 | 47 |
+| SKY130 | split | 0.46 | ss_cold | 0.137 (M1) to 0.466 (M11a) | 0.696 (M7) to 1.466 (M9) | -230 |
+| | | | ss_hot | 0.256 to 0.601 | 0.659 to 1.438 | -58 |
+| | | | ff_hot | 0.269 to 0.794 | 0.620 to 1.621 | 174 |
 | SG13G2 | series | 0.99 | ss_cold | 0.985 (M11) to 1.040 (rail) | 0.532 (M7) to 0.901 (M9) | -84 |
 | | | | ss_hot | 0.923 (M11) to 1.040 (rail) | 0.662 to 0.865 | -59 |
 | | | | ff_hot | 0.774 (M11) to 1.160 (rail) | 0.796 to 0.981 | 185 |
@@ -230,27 +275,27 @@ Each bound names the device that sets it, or the rail. vicm is that of the sizes
 | | | | ss_hot | 0.425 to 0.400, empty | 0.643 to 0.866 | -243 |
 | | | | ff_hot | 0.466 to 0.606 | 0.670 to 0.986 | -63 |
 
-Splitting tail 1 lifts the top of the vicm window by 120 mV on SKY130 and by 88 mV on SG13G2 at ss_cold. That is close to the drop of R1 (195 and 149 mV) less the 75 mV that each tail half now loses to the signal. On SG13G2 it still leaves the folded forms without a vicm window at both slow corners, and the series form has a window at every corner but only 55 mV wide at ss_cold. No form has a cascade margin of zero or more at a slow corner on either kit. The SKY130 series form keeps no vicm window at all, because at 1.61 V its tail 1 is in triode at ss_cold (-45 mV of VDS - VDSAT) as design review DR-1 found.
+Splitting tail 1 lifts the top of the vicm window by 128 mV on SKY130 and by 88 mV on SG13G2 at ss_cold. That is close to the drop of R1 (202 and 149 mV) less the 75 mV that each tail half now loses to the signal. On SG13G2 it still leaves the folded forms without a vicm window at both slow corners, and the series form has a window at every corner but only 55 mV wide at ss_cold. No form has a cascade margin of zero or more at a slow corner on either kit. The SKY130 series form keeps no vicm window at all, because at 1.61 V its tail 1 is in triode at ss_cold (-45 mV of VDS - VDSAT) as design review DR-1 found.
 
-The folded SKY130 cell reads -366 mV here against -468 mV in the cm bench (review case R2-1). The bench ends the vicm window where gm moves by 2 % (310 mV) and the vcm window where the output settles 25 mV off vcm (777 mV), which comes before M7 leaves saturation (`doc/form_study_sky130.md`, Observations). These stacks hold the sizer's margins and leave the CMFB pair out, so they are the looser figure.
+The folded SKY130 cell reads -358 mV here against -388 mV in the cm bench on its extracted cell at ss_cold (the sign-off run of Before and after the bandwidth rule). The bench takes vicm up to 385 mV, where gm moves by 2 %, above this stack's top of 338 mV, which keeps 60 mV on tail 1; it ends the vcm window at 773 mV, where the output settles 25 mV off vcm, above the 696 mV at which M7 keeps 50 mV (`doc/form_study_sky130.md`, Observations). These stacks hold the sizer's margins and leave the CMFB pair out, so the two figures differ in what they ask of each device.
 
 ### Stacks at ss_cold
 
 | node (V) | SKY130 series | SKY130 folded | SKY130 split | SG13G2 series | SG13G2 folded | SG13G2 split |
 |---|---|---|---|---|---|---|
-| inp | 1.610 | 0.330 | 0.450 | 0.990 | 0.380 | 0.420 |
-| c1 | | 1.500 | 1.425 | | 0.988 | 0.882 |
-| s1 | 0.800 | 1.305 | 1.425 | 0.652 | 0.838 | 0.882 |
-| n3 | 0.685 | 0.897 | 0.902 | 0.543 | 0.575 | 0.602 |
-| t1 | 0.035 | 0.195 | 0.199 | 0.195 | 0.224 | 0.245 |
-| t2 | 0.035 | 0.190 | 0.195 | 0.181 | 0.209 | 0.232 |
-| d5 | 0.578 | 0.557 | 0.557 | 0.353 | 0.381 | 0.405 |
-| I0 R1 | 0.115 | 0.195 | 0 | 0.109 | 0.149 | 0 |
-| tail 1, VDS - VDSAT (mV) | -45 | 63 | 63 less 75 | 63 | -10 | 21 less 75 |
-| M1, VDS - VDSAT (mV) | 786 less 75 | 279 less 75 | 394 less 75 | 313 less 75 | 77 less 75 | 92 less 75 |
-| tail 2, VDS - VDSAT (mV) | -65 | 90 | 94 | 48 | 75 | 99 |
+| inp | 1.610 | 0.330 | 0.460 | 0.990 | 0.380 | 0.420 |
+| c1 | | 1.500 | 1.427 | | 0.988 | 0.882 |
+| s1 | 0.802 | 1.298 | 1.427 | 0.652 | 0.838 | 0.882 |
+| n3 | 0.681 | 0.906 | 0.911 | 0.543 | 0.575 | 0.602 |
+| t1 | 0.032 | 0.202 | 0.206 | 0.195 | 0.224 | 0.245 |
+| t2 | 0.031 | 0.196 | 0.199 | 0.181 | 0.209 | 0.232 |
+| d5 | 0.575 | 0.553 | 0.553 | 0.353 | 0.381 | 0.405 |
+| I0 R1 | 0.121 | 0.202 | 0 | 0.109 | 0.149 | 0 |
+| tail 1, VDS - VDSAT (mV) | -46 | 68 | 66 less 75 | 63 | -10 | 21 less 75 |
+| M1, VDS - VDSAT (mV) | 784 less 75 | 260 less 75 | 384 less 75 | 313 less 75 | 77 less 75 | 92 less 75 |
+| tail 2, VDS - VDSAT (mV) | -70 | 95 | 99 | 48 | 75 | 99 |
 
-`tests/test_forms.py` holds each SKY130 stack against an operating point of a schematic of that form at ss_cold (`.venv/bin/python -m pytest -q tests/test_forms.py -k against_the_schematic -s`). The folded form runs on `design/sky130/gm_cell.spice`, and the split and series forms on the template netlist of the same sizes with tail 1 moved or the input stage replaced. Every node lies within 20 mV. The folded and split stacks lie within 1.0 mV of the schematic. The series stack lies 9.9 to 10.7 mV low at n3, t1 and t2, where tail 1 sits at a VDS of 35 to 46 mV, under the tables' least VDS of 50 mV.
+`tests/test_forms.py` holds each SKY130 stack against an operating point of a schematic of that form at ss_cold (`.venv/bin/python -m pytest -q tests/test_forms.py -k against_the_schematic -s`). The folded form runs on `design/sky130/gm_cell.spice`, and the split and series forms on the template netlist of the same sizes with tail 1 moved or the input stage replaced. Every node lies within 20 mV. The folded and split stacks lie within 1.6 mV of the schematic. The series stack lies 11.7 to 13.6 mV low at n3, t1 and t2, where tail 1 sits at a VDS of 32 to 45 mV, under the tables' least VDS of 50 mV.
 
 ### Noise and offset of the split form
 
@@ -258,19 +303,36 @@ A tail half's drain noise current i_n enters s1 and refers to the input as i_n R
 
 | figure | SKY130 folded | SKY130 split | SG13G2 folded | SG13G2 split |
 |---|---|---|---|---|
-| each tail half (nV/rtHz) | | 17.3 | | 16.0 |
-| total input noise (nV/rtHz) | 86.8 | 90.4 | 49.2 | 54.8 |
-| offset from 1 % between R1a and R1b (mV) | 1.99 | 0 | 1.57 | 0 |
-| offset from 1 % between the tail halves (mV) | 0 | 2.01 | 0 | 1.65 |
-| offset from 1 mV of threshold between the tail halves (mV) | 0 | 2.06 | 0 | 1.66 |
+| each tail half (nV/rtHz) | | 18.9 | | 16.0 |
+| total input noise (nV/rtHz) | 93.0 | 96.9 | 49.2 | 54.8 |
+| offset from 1 % between R1a and R1b (mV) | 2.07 | 0 | 1.57 | 0 |
+| offset from 1 % between the tail halves (mV) | 0 | 2.08 | 0 | 1.65 |
+| offset from 1 mV of threshold between the tail halves (mV) | 0 | 2.19 | 0 | 1.66 |
 
-The thermal part of each SKY130 tail half, 16.78 nV/rtHz, equals 4 k T gamma gm of the half (2.37 pA/rtHz at ss_hot) times R1a (7.09 kOhm), within 3 % (`tests/test_forms.py::test_split_tail_noise_by_hand`). Since gm R1a of a tail half is 2.06 on SKY130, a threshold mismatch between the halves weighs about twice as much in the offset as one between M1 and M2. The SG13G2 noise figures come from stacks whose devices are not all saturated (the stack table), so they stand only beside one another.
+The thermal part of each SKY130 tail half, 18.27 nV/rtHz, equals the square root of 4 k T gamma gm of the half (2.29 pA/rtHz at ss_hot) times R1a (7.98 kOhm), within 3 % (`tests/test_forms.py::test_split_tail_noise_by_hand`). Since gm R1a of a tail half is 2.19 on SKY130, a threshold mismatch between the halves weighs about twice as much in the offset as one between M1 and M2. The SG13G2 noise figures come from stacks whose devices are not all saturated (the stack table), so they stand only beside one another.
 
 ## Bandwidth model
 
 `gortunesizer/bandwidth.py` solves the small-signal half circuit of the folded cell at each frequency of the ac bench's sweep: s1 with R1 and M1's whole capacitance matrix (its well on s1), n3 with the diode M3 and the gates of M5, and d5 at the source of the cascode M7. Every gm, gds, charge derivative, overlap and junction comes from the gm/ID tables (`doc/gmid.md`) at the operating point of `budgets.operating_point`. The four figures are then read off the curve as the ac bench reads them.
 
-On the Hdl21 schematic of the committed sizes the model lands within 15 % of the bench on all four figures (`.venv/bin/python -m pytest -q -s tests/test_bandwidth.py -k against_the_ac_bench`, tt and ss_hot, on the tree of d1cca2b):
+### The model against the bench
+
+On the Hdl21 schematic the model lands within 15 % of the ac bench on all four figures at tt and ss_hot (`.venv/bin/python -m pytest -q -s tests/test_bandwidth.py -k against_the_ac_bench`). The extracted column is the sign-off run of the table Before and after the bandwidth rule.
+
+| corner | figure | model | schematic | extracted |
+|---|---|---|---|---|
+| tt | -3 dB | 100.6 MHz | 97.2 MHz | 93.6 MHz |
+| tt | -1 dB | 46.8 MHz | 46.2 MHz | 41.7 MHz |
+| tt | shelf | 49.0 % | 48.1 % | 46.4 % |
+| tt | excess phase at 10 MHz | 11.32 deg | 11.56 deg | 11.05 deg |
+| ss_hot | -3 dB | 81.6 MHz | 78.9 MHz | 72.7 MHz |
+| ss_hot | -1 dB | 38.1 MHz | 37.7 MHz | 33.2 MHz |
+| ss_hot | shelf | 47.6 % | 46.7 % | 42.7 % |
+| ss_hot | excess phase at 10 MHz | 13.67 deg | 13.92 deg | 13.55 deg |
+
+Against the extracted cell the model lies 7.5 % (tt) and 12.3 % (ss_hot) high at -3 dB and up to 14.7 % high at -1 dB (ss_hot), since it leaves the wiring out. The rule's factor of 1.15 on the -3 dB point covers that, and the extracted cell keeps 72.7 MHz against the 50 MHz row.
+
+On the cell sized before the rule (run on the tree of d1cca2b, schematic only):
 
 | corner | figure | model | bench |
 |---|---|---|---|
@@ -283,11 +345,21 @@ On the Hdl21 schematic of the committed sizes the model lands within 15 % of the
 | ss_hot | shelf | 78.1 % | 76.4 % |
 | ss_hot | excess phase at 10 MHz | 17.02 deg | 17.27 deg |
 
-The model is not yet used by the sizer, the predictor or the check, which still hold the single pole of n3. By the model the committed cell's shelf lies 0.86 dB above the -3 dB line at ss_hot and 0.56 dB at ff_hot (75.4 %), so a sizer that keeps it 1 dB away would size the cell again.
+### The rule of the sizer
+
+The sizer reads the model at every corner, at code 8, and holds two rules (`sizer.bandwidth_rule`, design review DR-14):
+
+- every shelf lies at least 1 dB from the -3 dB line (70.8 % of the plateau), and all on one side: 79.4 % or more at every corner, or 63.1 % or less at every corner. A curve with no shelf up to 1 GHz counts as above the line. Shelves on both sides of the line would let the row's figure jump between a pole and the end of a shelf from corner to corner.
+- wherever |Gm| crosses the -3 dB line below 10 GHz, it does so at 1.15 times the row or more (57.5 MHz on SKY130). A row whose 1.15 times lies past 1 GHz, up to which the model reads the shelf, meets no choice.
+
+The model carries no pole past those of n3 and d5. A shelf above the line stands in it for a bandwidth past 10 GHz, while the extracted cell before the rule fell off its shelf between 1.8 and 3.7 GHz. The rule bounds the row at 1 GHz for that reason. Each limit of the rule has a case one step past it in `tests/test_sizer.py`, with the corners in both orders and a garbled shelf.
+
+On SKY130 the rule leaves three of the 12 knobs (What the tool chose): L 1 um at gm/ID 18 with its shelf above the line (86.1 % or no shelf), and L 1.5 um at gm/ID 18 and 14 with their shelves under it (47.6 to 49.6 % and 39.3 to 40.5 %). The least noise is under the line.
 
 ## What stays open
 
-- Row noise is unmet on both cells; the tool's cell lowers it (the table above).
+- Row noise is unmet on every cell. The bandwidth rule raised it by 7 % on SKY130 (Before and after the bandwidth rule).
 - The bias block and the SG13G2 cell are not sized yet: `sizer:sizing` in `signoff/pending`.
-- The D search rises in 50 mV steps, so a knob that meets every row only between two steps is passed over. For eight of the 12 knobs no D met every held row. Most of their attempts failed on an empty input window or on gm at code 15 (the list in `budgets.md`).
-- The choice of knob rests on the predicted noise. For the chosen cell the prediction, 86.8 nV/rtHz at ss_hot, lies 1.5 % under the schematic's 88.2 (`python3 -m gortunesizer.simulate sky130 benches/sky130/noise.sp --corner ss_hot` on the Hdl21 schematic) and 4.3 % under the extracted cell's 90.7. Knobs whose predictions lie closer than that are not told apart.
+- The D search rises in 50 mV steps, so a knob that meets every row only between two steps is passed over. For nine of the 12 knobs no D met every held row. Most of their attempts failed on an empty input window or on gm at code 15 (the list in `budgets.md`).
+- The choice of knob rests on the predicted noise. For the chosen cell the prediction, 93.0 nV/rtHz at ss_hot, lies 1.5 % under the schematic's 94.4 (`gortunesizer check sky130`) and 3.9 % under the extracted cell's 96.8. Knobs whose predictions lie closer than that are not told apart.
+- The bandwidth model leaves out the wiring and every pole past n3 and d5 (The rule of the sizer).

@@ -8,54 +8,59 @@ Each choice with the figure that decided it, from the tables alone, in the order
 
 ```
 form: folded (from sky130.toml); M1 and M2 sit in wells tied to their sources, so their body factor is 1
-vicm: 0.33 V, the top of the input window 0.238 to 0.335 V (tail 1 keeps 60 mV at ss_cold, M1 keeps 60 mV at ss_hot and ff_hot with half the 150 mV input range taken off)
-Ib1: 4.19 uA into ib1, 1:16 into tail 1: the supply current at ff_cold and code 15 is 247.4 uA with the 5 uA bias allowance, against 247.5 uA (1 % under the row)
-r: 1.634 at code 8 (Ib2 / Ib1 into the tails); D = I5 / gm = 0.613 V, the least on a 12.5 mV step with the worst linearity 0.88 % (ff_cold) under 0.90 %
-R1: 4 segments of 5.48 um at w 1.41 um, 6.16 kOhm at tt: gm at code 15 is 109.0 uS at ss_hot, the slowest corner (9.0 % over 100); R1 share 0.760 at ss_hot, the least (DR-4 asks 0.75)
-DAC: base 24 units of 0.214 uA: span 1.447 at tt (row 1.4, 3 % margin), gm at code 0 84.3 uS at ff_cold, the fastest corner (5 % under 100), the largest base that holds both
-M3 to M6: L 1.5 um at gm/ID 18 at tt, code 8; 12 and 20 units of 4.70 um (density apart by 2.0 % at mid-tune): the least noise, 86.8 nV/rtHz at ss_hot, of the 4 of 12 levels and lengths that meet every held row
-  L 1, gm/ID 18: 101.2 nV/rtHz, D 0.637 V, lin 0.73 %, hand pole 116 MHz
-  L 1, gm/ID 16: 113.4 nV/rtHz, D 0.650 V, lin 0.86 %, hand pole 153 MHz
+vicm: 0.33 V, the top of the input window 0.267 to 0.337 V (tail 1 keeps 60 mV at ss_cold, M1 keeps 60 mV at ss_hot and ff_hot with half the 150 mV input range taken off)
+Ib1: 3.86 uA into ib1, 1:16 into tail 1: the supply current at ff_cold and code 15 is 247.4 uA with the 5 uA bias allowance, against 247.5 uA (1 % under the row)
+r: 1.849 at code 8 (Ib2 / Ib1 into the tails); D = I5 / gm = 0.637 V, the least on a 12.5 mV step with the worst linearity 0.82 % (ff_cold) under 0.90 %
+R1: 4 segments of 6.31 um at w 1.41 um, 6.92 kOhm at tt: gm at code 15 is 109.0 uS at ss_hot, the slowest corner (9.0 % over 100); R1 share 0.760 at ss_hot, the least (DR-4 asks 0.75)
+DAC: base 24 units of 0.223 uA: span 1.449 at tt (row 1.4, 3 % margin), gm at code 0 84.2 uS at ff_cold, the fastest corner (5 % under 100), the largest base that holds both
+M3 to M6: L 1.5 um at gm/ID 18 at tt, code 8; 10 and 18 units of 5.20 um (density apart by 2.6 % at mid-tune): the least noise, 93.0 nV/rtHz at ss_hot, of the 3 of 12 levels and lengths that meet every held row
+  L 1, gm/ID 18: 101.2 nV/rtHz, D 0.637 V, lin 0.73 %, shelf 86.1 % to none up to 1 GHz (above)
+  L 1, gm/ID 16: no D meets every held row (0.5 V tune_high_end, 0.55 V tune_high_end, 0.6 V headroom, 0.65 V bandwidth, 0.7 V headroom, 0.75 V headroom, 0.8 V headroom, 0.85 V headroom, 0.9 V headroom, 0.95 V headroom, 1 V supply_current)
   L 1, gm/ID 14: no D meets every held row (0.5 V tune_high_end, 0.55 V tune_high_end, 0.6 V headroom, 0.65 V linearity, 0.7 V headroom, 0.75 V headroom, 0.8 V headroom, 0.85 V headroom, 0.9 V headroom, 0.95 V headroom, 1 V headroom, 1.05 V supply_current)
   L 1, gm/ID 12: no D meets every held row (0.5 V tune_high_end, 0.55 V tune_high_end, 0.6 V tune_high_end, 0.65 V tune_high_end, 0.7 V headroom, 0.75 V headroom, 0.8 V headroom, 0.85 V headroom, 0.9 V headroom, 0.95 V headroom, 1 V supply_current)
-  L 1.5, gm/ID 18: 86.8 nV/rtHz, D 0.613 V, lin 0.88 %, hand pole 63 MHz
+  L 1.5, gm/ID 18: 93.0 nV/rtHz, D 0.637 V, lin 0.82 %, shelf 47.6 % to 49.6 % (below)
   L 1.5, gm/ID 16: no D meets every held row (0.5 V tune_high_end, 0.55 V tune_low_end, 0.6 V tune_low_end, 0.65 V supply_current, 0.7 V supply_current, 0.75 V headroom, 0.8 V headroom, 0.85 V headroom, 0.9 V headroom, 0.95 V supply_current)
-  L 1.5, gm/ID 14: 103.6 nV/rtHz, D 0.700 V, lin 0.77 %, hand pole 87 MHz
+  L 1.5, gm/ID 14: 103.6 nV/rtHz, D 0.700 V, lin 0.77 %, shelf 39.3 % to 40.5 % (below)
   L 1.5, gm/ID 12: no D meets every held row (0.5 V tune_high_end, 0.55 V tune_high_end, 0.6 V headroom, 0.65 V tune_high_end, 0.7 V headroom, 0.75 V headroom, 0.8 V headroom, 0.85 V headroom, 0.9 V headroom, 0.95 V headroom, 1 V headroom, 1.05 V supply_current)
   L 2, gm/ID 18: no D meets every held row (0.5 V tune_high_end, 0.55 V tune_low_end, 0.6 V tune_low_end, 0.65 V bandwidth, 0.7 V bandwidth, 0.75 V headroom, 0.8 V headroom, 0.85 V headroom, 0.9 V headroom, 0.95 V supply_current)
   L 2, gm/ID 16: no D meets every held row (0.5 V tune_high_end, 0.55 V tune_low_end, 0.6 V tune_low_end, 0.65 V tune_low_end, 0.7 V bandwidth, 0.75 V headroom, 0.8 V headroom, 0.85 V headroom, 0.9 V headroom, 0.95 V supply_current)
   L 2, gm/ID 14: no D meets every held row (0.5 V tune_high_end, 0.55 V tune_low_end, 0.6 V tune_low_end, 0.65 V tune_high_end, 0.7 V headroom, 0.75 V headroom, 0.8 V headroom, 0.85 V headroom, 0.9 V headroom, 0.95 V headroom, 1 V headroom, 1.05 V supply_current)
   L 2, gm/ID 12: no D meets every held row (0.5 V tune_high_end, 0.55 V tune_high_end, 0.6 V headroom, 0.65 V tune_high_end, 0.7 V headroom, 0.75 V headroom, 0.8 V headroom, 0.85 V headroom, 0.9 V headroom, 0.95 V headroom, 1 V headroom, 1.05 V supply_current)
-M1, M2: L 0.5 um, the shortest with gm/gds 88 at tt (at least 40); 16 units of 5 x 5.05 um at gm/ID 17.3 for the R1 share
-R2: 2 segments of the R1 segment: tail 2 keeps 52 mV at code 15 at ss_hot (at least 30)
-M7, M8: 4 x 5.20 / 0.5 um at gm/ID 15.5; the least stack margin is 141 mV (M5 at ff_hot, code 15)
+M1, M2: L 0.35 um, the shortest with gm/gds 46 at tt (at least 40); 8 units of 5 x 5.10 um at gm/ID 16.8 for the R1 share
+R2: 2 segments of the R1 segment: tail 2 keeps 56 mV at code 15 at ss_hot (at least 30)
+M7, M8: 4 x 5.40 / 0.5 um at gm/ID 15.5; the least stack margin is 131 mV (M5 at ff_hot, code 15)
 M9, M10: 8 units of 4.35 / 1 um at gm/ID 8.7; M19, M20 one unit each (CMFB mirror 1:8)
-M11, MB1: 1:16 of 4.35 / 1 um at gm/ID 10.5; M12, MB2, M17, M18: 4.35 / 1 um at gm/ID 14.5
-M13 to M16: 4.55 / 0.5 um at gm/ID 20; MC1, MC2: 1 x 5.20 / 0.5 um (the cascode row's finger) near gm/ID 21 on 2 uA
-CMFB compensation: M21 to M24 5 x 4.50 / 2 um, C_c 155 fF: hand phase margin 67.3 deg at tt, code 15, crossing 28.3 MHz (row 50 plus 15); M25, M26 0.42 / 20 um
-bandwidth: hand pole of n3 63 MHz at ss_hot, code 8 (row 50 MHz, at least 1 times)
-UNMET row noise: best predicted 86.8 nV/rtHz at ss_hot, 1 MHz (row 45); the budgets that bind: supply current 247.4 of 247.5 uA at ff_cold, code 15, which holds Ib1, and linearity 0.88 % at ff_cold, which holds D
+M11, MB1: 1:16 of 4.35 / 1 um at gm/ID 10.5; M12, MB2, M17, M18: 4.50 / 1 um at gm/ID 14.5
+M13 to M16: 4.75 / 0.5 um at gm/ID 20; MC1, MC2: 1 x 5.40 / 0.5 um (the cascode row's finger) near gm/ID 21 on 2 uA
+CMFB compensation: M21 to M24 5 x 4.50 / 2 um, C_c 155 fF: hand phase margin 66.9 deg at tt, code 15, crossing 29.4 MHz (row 50 plus 15); M25, M26 0.42 / 20 um
+bandwidth: the model's shelf lies below the -3 dB line (70.7 %) by at least 1 dB at every corner, code 8; -3 dB at least 1.15 times the 50 MHz row where it falls below 10 GHz:
+  tt: -3 dB 100.6 MHz, -1 dB 46.8 MHz, shelf 49.0 %, excess phase 11.32 deg at 10 MHz
+  ss_cold: -3 dB 96.2 MHz, -1 dB 44.5 MHz, shelf 49.4 %, excess phase 11.88 deg at 10 MHz
+  ss_hot: -3 dB 81.6 MHz, -1 dB 38.1 MHz, shelf 47.6 %, excess phase 13.67 deg at 10 MHz
+  ff_cold: -3 dB 120.0 MHz, -1 dB 55.9 MHz, shelf 49.6 %, excess phase 9.56 deg at 10 MHz
+  ff_hot: -3 dB 100.5 MHz, -1 dB 47.2 MHz, shelf 47.7 %, excess phase 11.28 deg at 10 MHz
+UNMET row noise: best predicted 93.0 nV/rtHz at ss_hot, 1 MHz (row 45); the budgets that bind: supply current 247.4 of 247.5 uA at ff_cold, code 15, which holds Ib1, and linearity 0.82 % at ff_cold, which holds D
 ```
 
 ## Noise at ss_hot, code 8, 1 MHz
 
-gm 95.0 uS from equation (5) with the tables' gm5 / gm3. Thermal noise from the tables' gamma, flicker from their flicker figure, each device's drain noise carried to the short-circuit output. The tails, R2, the references and the common-mode loop carry common-mode noise only and are left out.
+gm 95.1 uS from equation (5) with the tables' gm5 / gm3. Thermal noise from the tables' gamma, flicker from their flicker figure, each device's drain noise carried to the short-circuit output. The tails, R2, the references and the common-mode loop carry common-mode noise only and are left out.
 
 | device | thermal (pA/rtHz at the output) | flicker (pA/rtHz) | input (nV/rtHz) |
 |---|---|---|---|
-| M5 | 2.83 | 1.70 | 34.7 |
-| M6 | 2.83 | 1.70 | 34.7 |
-| M3 | 3.76 | 2.25 | 46.1 |
-| M4 | 3.76 | 2.25 | 46.1 |
-| M1 | 0.47 | 0.20 | 5.4 |
-| M2 | 0.47 | 0.20 | 5.4 |
-| M9 | 1.49 | 0.49 | 16.4 |
-| M10 | 1.49 | 0.49 | 16.4 |
-| M7 | 0.03 | 0.11 | 1.2 |
-| M8 | 0.03 | 0.11 | 1.2 |
-| R1a | 1.10 | 0.00 | 11.6 |
-| R1b | 1.10 | 0.00 | 11.6 |
-| total | | | 86.8 |
+| M5 | 2.89 | 1.85 | 36.1 |
+| M6 | 2.89 | 1.85 | 36.1 |
+| M3 | 4.07 | 2.56 | 50.5 |
+| M4 | 4.07 | 2.56 | 50.5 |
+| M1 | 0.52 | 0.30 | 6.3 |
+| M2 | 0.52 | 0.30 | 6.3 |
+| M9 | 1.51 | 0.50 | 16.7 |
+| M10 | 1.51 | 0.50 | 16.7 |
+| M7 | 0.03 | 0.13 | 1.4 |
+| M8 | 0.03 | 0.13 | 1.4 |
+| R1a | 1.17 | 0.00 | 12.3 |
+| R1b | 1.17 | 0.00 | 12.3 |
+| total | | | 93.0 |
 
 Row noise asks 45 nV/rtHz.
 
@@ -63,11 +68,11 @@ Row noise asks 45 nV/rtHz.
 
 | branch | uA |
 |---|---|
-| tail 1 (M11) | 76.8 |
-| ib1 diode (MB1) | 4.9 |
-| tail 2 (M12) | 124.7 |
-| ib2 diode (MB2) | 8.3 |
-| common-mode tails (M17, M18) | 15.6 |
+| tail 1 (M11) | 70.8 |
+| ib1 diode (MB1) | 4.6 |
+| tail 2 (M12) | 130.1 |
+| ib2 diode (MB2) | 8.7 |
+| common-mode tails (M17, M18) | 16.3 |
 | cascode bias (MC1, MC2) | 2.0 |
 | iref | 10.0 |
 | bias block amplifier (allowance) | 5.0 |
@@ -79,32 +84,32 @@ Row supply_current asks 250 uA at most.
 
 | device | VDS (V) | VDSAT (V) | margin (mV) |
 |---|---|---|---|
-| M11 | 0.210 | 0.147 | 63 |
-| M1 | 0.407 | 0.053 | 354 |
-| M3 | 0.702 | 0.080 | 623 |
-| M5 | 0.366 | 0.083 | 283 |
-| M12 | 0.191 | 0.101 | 90 |
-| M7 | 0.343 | 0.094 | 249 |
-| M9 | 0.810 | 0.185 | 625 |
-| M13 | 0.274 | 0.062 | 212 |
+| M11 | 0.210 | 0.142 | 67 |
+| M1 | 0.392 | 0.057 | 335 |
+| M3 | 0.704 | 0.080 | 624 |
+| M5 | 0.358 | 0.084 | 273 |
+| M12 | 0.196 | 0.101 | 95 |
+| M7 | 0.347 | 0.095 | 252 |
+| M9 | 0.810 | 0.189 | 621 |
+| M13 | 0.270 | 0.062 | 208 |
 | M17 | 0.191 | 0.101 | 90 |
 
 | node | V |
 |---|---|
-| ib1 | 0.514 |
-| ib2 | 0.715 |
-| ibc | 1.398 |
-| nbc | 0.639 |
-| s1 | 1.305 |
+| ib1 | 0.521 |
+| ib2 | 0.716 |
+| ibc | 1.395 |
+| nbc | 0.637 |
+| s1 | 1.298 |
 | c1 | 1.500 |
-| t1 | 0.195 |
-| n3 | 0.897 |
-| t2 | 0.191 |
-| d5 | 0.557 |
+| t1 | 0.202 |
+| n3 | 0.906 |
+| t2 | 0.196 |
+| d5 | 0.553 |
 | outp | 0.900 |
-| cmfb_i | 0.464 |
+| cmfb_i | 0.459 |
 | tc1 | 0.191 |
-| x | 0.465 |
+| x | 0.461 |
 
 ## Linearity and gm from the large-signal transfer
 
@@ -112,11 +117,11 @@ The input pair, the diodes and the outer pair solved with the tables' I-V laws o
 
 | corner | gm(0) at code 8 (uS) | error (%) |
 |---|---|---|
-| tt | 100.3 | 0.67 |
-| ss_cold | 100.3 | 0.63 |
-| ss_hot | 95.1 | 0.61 |
-| ff_cold | 105.7 | 0.88 |
-| ff_hot | 100.2 | 0.80 |
+| tt | 100.1 | 0.61 |
+| ss_cold | 100.3 | 0.41 |
+| ss_hot | 95.1 | 0.40 |
+| ff_cold | 105.5 | 0.82 |
+| ff_hot | 99.7 | 0.66 |
 
 Row linearity asks 1 % at most.
 
@@ -124,10 +129,10 @@ Row linearity asks 1 % at most.
 
 | corner | R1 / (R1 + 1/gm1), code 15 | gm at code 0, R1 halved (uS) |
 |---|---|---|
-| tt | 0.776 | 130.2 |
-| ss_cold | 0.785 | 131.3 |
-| ss_hot | 0.760 | 122.4 |
-| ff_cold | 0.790 | 139.0 |
-| ff_hot | 0.761 | 128.6 |
+| tt | 0.777 | 130.3 |
+| ss_cold | 0.787 | 131.5 |
+| ss_hot | 0.760 | 122.1 |
+| ff_cold | 0.791 | 138.9 |
+| ff_hot | 0.761 | 128.1 |
 
-Row tune_low_end fails with R1 halved wherever gm at code 0 exceeds 100 uS. The least margin is +22.4 uS at ss_hot.
+Row tune_low_end fails with R1 halved wherever gm at code 0 exceeds 100 uS. The least margin is +22.1 uS at ss_hot.

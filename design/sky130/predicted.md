@@ -6,27 +6,30 @@ Equations of *Tunable bipolar OTA and OTA-C filter* in the cell's terms: (1) gm_
 
 | figure | corner | predicted | equation |
 |---|---|---|---|
-| gm_code0_tt | tt | 79.93 uS | (5) with (1): gm5/gm3 1.269 times 1 / (R1 12.32 kOhm + 2/gm1 3.56 kOhm); (6) gives 96.2 uS |
-| gm_code8_tt | tt | 100.3 uS | (5) with (1): gm5/gm3 1.593 times 1 / (R1 12.32 kOhm + 2/gm1 3.56 kOhm); (6) gives 127.8 uS |
-| gm_code15_tt | tt | 115.6 uS | (5) with (1): gm5/gm3 1.836 times 1 / (R1 12.32 kOhm + 2/gm1 3.56 kOhm); (6) gives 153.9 uS |
-| gm_code0_ss_cold | ss_cold | 80.53 uS | (5) with (1): gm5/gm3 1.410 times 1 / (R1 13.74 kOhm + 2/gm1 3.77 kOhm); (6) gives 98.1 uS |
-| gm_code8_ss_cold | ss_cold | 100.2 uS | (5) with (1): gm5/gm3 1.755 times 1 / (R1 13.74 kOhm + 2/gm1 3.77 kOhm); (6) gives 129.5 uS |
-| gm_code15_ss_cold | ss_cold | 115.4 uS | (5) with (1): gm5/gm3 2.020 times 1 / (R1 13.74 kOhm + 2/gm1 3.77 kOhm); (6) gives 156.1 uS |
-| gm_code0_ss_hot | ss_hot | 76.13 uS | (5) with (1): gm5/gm3 1.421 times 1 / (R1 14.18 kOhm + 2/gm1 4.48 kOhm); (6) gives 96.6 uS |
-| gm_code8_ss_hot | ss_hot | 94.99 uS | (5) with (1): gm5/gm3 1.772 times 1 / (R1 14.18 kOhm + 2/gm1 4.48 kOhm); (6) gives 127.2 uS |
-| gm_code15_ss_hot | ss_hot | 109 uS | (5) with (1): gm5/gm3 2.034 times 1 / (R1 14.18 kOhm + 2/gm1 4.48 kOhm); (6) gives 152.1 uS |
-| gm_code0_ff_cold | ff_cold | 84.26 uS | (5) with (1): gm5/gm3 1.120 times 1 / (R1 10.51 kOhm + 2/gm1 2.79 kOhm); (6) gives 95.6 uS |
-| gm_code8_ff_cold | ff_cold | 105.7 uS | (5) with (1): gm5/gm3 1.406 times 1 / (R1 10.51 kOhm + 2/gm1 2.79 kOhm); (6) gives 127.1 uS |
-| gm_code15_ff_cold | ff_cold | 122.8 uS | (5) with (1): gm5/gm3 1.632 times 1 / (R1 10.51 kOhm + 2/gm1 2.79 kOhm); (6) gives 154.6 uS |
-| gm_code0_ff_hot | ff_hot | 79.75 uS | (5) with (1): gm5/gm3 1.135 times 1 / (R1 10.84 kOhm + 2/gm1 3.40 kOhm); (6) gives 95.7 uS |
-| gm_code8_ff_hot | ff_hot | 100.2 uS | (5) with (1): gm5/gm3 1.427 times 1 / (R1 10.84 kOhm + 2/gm1 3.40 kOhm); (6) gives 127.0 uS |
-| gm_code15_ff_hot | ff_hot | 116.4 uS | (5) with (1): gm5/gm3 1.657 times 1 / (R1 10.84 kOhm + 2/gm1 3.40 kOhm); (6) gives 154.0 uS |
-| gm_min | ff_cold | 84.26 uS | (5) with (1) at code 0, the highest over corners |
+| gm_code0_tt | tt | 79.87 uS | (5) with (1): gm5/gm3 1.424 times 1 / (R1 13.85 kOhm + 2/gm1 3.98 kOhm); (6) gives 96.8 uS |
+| gm_code8_tt | tt | 100.1 uS | (5) with (1): gm5/gm3 1.784 times 1 / (R1 13.85 kOhm + 2/gm1 3.98 kOhm); (6) gives 128.6 uS |
+| gm_code15_tt | tt | 115.8 uS | (5) with (1): gm5/gm3 2.064 times 1 / (R1 13.85 kOhm + 2/gm1 3.98 kOhm); (6) gives 155.8 uS |
+| gm_code0_ss_cold | ss_cold | 80.41 uS | (5) with (1): gm5/gm3 1.579 times 1 / (R1 15.45 kOhm + 2/gm1 4.19 kOhm); (6) gives 98.7 uS |
+| gm_code8_ss_cold | ss_cold | 100.3 uS | (5) with (1): gm5/gm3 1.969 times 1 / (R1 15.45 kOhm + 2/gm1 4.19 kOhm); (6) gives 130.8 uS |
+| gm_code15_ss_cold | ss_cold | 115.4 uS | (5) with (1): gm5/gm3 2.265 times 1 / (R1 15.45 kOhm + 2/gm1 4.19 kOhm); (6) gives 157.7 uS |
+| gm_code0_ss_hot | ss_hot | 75.95 uS | (5) with (1): gm5/gm3 1.594 times 1 / (R1 15.95 kOhm + 2/gm1 5.04 kOhm); (6) gives 97.2 uS |
+| gm_code8_ss_hot | ss_hot | 95.08 uS | (5) with (1): gm5/gm3 1.996 times 1 / (R1 15.95 kOhm + 2/gm1 5.04 kOhm); (6) gives 128.7 uS |
+| gm_code15_ss_hot | ss_hot | 109 uS | (5) with (1): gm5/gm3 2.288 times 1 / (R1 15.95 kOhm + 2/gm1 5.04 kOhm); (6) gives 154.0 uS |
+| gm_code0_ff_cold | ff_cold | 84.19 uS | (5) with (1): gm5/gm3 1.257 times 1 / (R1 11.80 kOhm + 2/gm1 3.12 kOhm); (6) gives 96.3 uS |
+| gm_code8_ff_cold | ff_cold | 105.4 uS | (5) with (1): gm5/gm3 1.574 times 1 / (R1 11.80 kOhm + 2/gm1 3.12 kOhm); (6) gives 128.1 uS |
+| gm_code15_ff_cold | ff_cold | 122.3 uS | (5) with (1): gm5/gm3 1.825 times 1 / (R1 11.80 kOhm + 2/gm1 3.12 kOhm); (6) gives 155.7 uS |
+| gm_code0_ff_hot | ff_hot | 79.51 uS | (5) with (1): gm5/gm3 1.274 times 1 / (R1 12.19 kOhm + 2/gm1 3.84 kOhm); (6) gives 96.3 uS |
+| gm_code8_ff_hot | ff_hot | 99.71 uS | (5) with (1): gm5/gm3 1.597 times 1 / (R1 12.19 kOhm + 2/gm1 3.84 kOhm); (6) gives 127.8 uS |
+| gm_code15_ff_hot | ff_hot | 115.6 uS | (5) with (1): gm5/gm3 1.852 times 1 / (R1 12.19 kOhm + 2/gm1 3.84 kOhm); (6) gives 155.0 uS |
+| gm_min | ff_cold | 84.19 uS | (5) with (1) at code 0, the highest over corners |
 | gm_max | ss_hot | 109 uS | (5) with (1) at code 15, the lowest over corners |
-| gm_ratio | tt | 1.447  | (5) with (1): gm at code 15 over code 0 |
-| lin_err_pct | ff_cold | 0.8837 % | (10) over +-150 mV at code 8 from the tables' transfer, the largest over corners |
-| vn_1mhz_nv | ss_hot | 86.84 nV/rtHz | every device's thermal (tables' gamma) and flicker noise at the short, over gm of (5), the largest over corners |
-| bw_mhz | ss_hot | 62.62 MHz | pole of n3 and n4, gm3 over the tables' capacitances, the lowest over corners; the outputs' pole on 0.5 pF lies at 548 kHz, under the plateau that the bandwidth is taken from |
+| gm_ratio | tt | 1.449  | (5) with (1): gm at code 15 over code 0 |
+| lin_err_pct | ff_cold | 0.8208 % | (10) over +-150 mV at code 8 from the tables' transfer, the largest over corners |
+| vn_1mhz_nv | ss_hot | 93.01 nV/rtHz | every device's thermal (tables' gamma) and flicker noise at the short, over gm of (5), the largest over corners |
+| bw_mhz | ss_hot | 81.63 MHz | the bandwidth model (doc/sizer.md): the half circuit of s1, n3 and d5 from the tables, the lowest -3 dB frequency over corners; the outputs' pole on 0.5 pF lies at 580 kHz, under the plateau that the bandwidth is taken from |
+| bw1db_mhz | ss_hot | 38.13 MHz | the bandwidth model (doc/sizer.md): the half circuit of s1, n3 and d5 from the tables, at the corner of bw_mhz |
+| shelf_pct | ss_hot | 47.62 % | the bandwidth model (doc/sizer.md): the half circuit of s1, n3 and d5 from the tables: the least magnitude of Gm from the -1 dB point to 1 GHz over the plateau, at the corner of bw_mhz |
+| exph_10mhz_deg | ss_hot | 13.67 deg | the bandwidth model (doc/sizer.md): the half circuit of s1, n3 and d5 from the tables: phase lag at 10 MHz against 1 kHz, at the corner of bw_mhz |
 | idd_max_ua | ff_cold | 242.4 uA | sum of the branches at code 15 (the bias amplifier's allowance left out, as in the tune bench) |
-| pm_deg | ss_cold | 67.13 deg | two-pole model of the common-mode loop (doc/cmfb_sky130.md) at code 15, the least over corners and codes |
-| dr_db | ff_hot | 56.45 dB | (12): 220 mV rms at 1 % THD over 332 uV rms from 1 kHz to 20 MHz, the least over corners |
+| pm_deg | ss_cold | 66.75 deg | two-pole model of the common-mode loop (doc/cmfb_sky130.md) at code 15, the least over corners and codes |
+| dr_db | ff_hot | 56.47 dB | (12): 235 mV rms at 1 % THD over 353 uV rms from 1 kHz to 20 MHz, the least over corners |
