@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .kits import fact
 from .sizes import HAND, SIZER, SizesError, kit_devices, load, resistor_model
-from .topology import GROUPS, PINS, instances, number
+from .topology import PINS, form_of, instances, number
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -51,7 +51,7 @@ def render(sizes, source="design/sky130/sizes.json"):
     placed = instances(sizes)
     out = [f"* gm_cell, written by the template of gortunesizer.netlist from {source}; do not edit",
            f".subckt gm_cell {PINS}"]
-    for title, names in GROUPS:
+    for title, names in form_of(sizes).groups:
         out.append(f"* {title}")
         out += [instance_line(kit, instance) for instance in placed if instance.device in names]
     out += [".ends gm_cell", ""]

@@ -10,7 +10,7 @@ from pathlib import Path
 from .corners import ROOT
 from .spice import logical_lines
 from .spice import words as spice_words
-from .topology import FOLDED, PINS, RESISTORS
+from .topology import FOLDED, FOLDED_RESISTORS, PINS
 from .sizes import SizesError, kit_devices, load
 
 HERTZ = 1e6
@@ -228,7 +228,7 @@ def map_cell(elements, pins, sizes, kit="sky130"):
     devices_of_kit = kit_devices(kit)
     resistor_prefix = devices_of_kit[devices_of_kit["resistor"]]
     known = set(PINS.split()) | {net for nets in FOLDED.values() for net in nets}
-    known |= {net for nets in RESISTORS.values() for net in nets}
+    known |= {net for nets in FOLDED_RESISTORS.values() for net in nets}
 
     devices, segments = {}, {}
     for key, words in elements.items():
@@ -297,7 +297,7 @@ def _resistor_chains(segments, elements, known):
     mapped = {}
     for keys in chains.values():
         ends = sorted(net for key in keys for net in segments[key][:2] if net in known)
-        found = [name for name, pair in RESISTORS.items() if sorted(pair) == ends]
+        found = [name for name, pair in FOLDED_RESISTORS.items() if sorted(pair) == ends]
         if len(found) != 1:
             listed = " ".join(elements[key][0] for key in sorted(keys))
             raise SplitError(f"cannot map resistor {listed}: ends {' '.join(ends) or 'none'} "
@@ -381,7 +381,7 @@ def split(folder, netlist=None, kit="sky130", sizes_path=None):
         for kind in KINDS:
             row[f"{kind}_nv"] = math.sqrt(group["parts"][kind]) / gain * 1e9 if group["whole"] else None
         table.append(row)
-    order = list(FOLDED) + list(RESISTORS)
+    order = list(FOLDED) + list(FOLDED_RESISTORS)
     table.sort(key=lambda row: (-round(row["share_pct"], 3),
                                 order.index(row["device"]) if row["device"] in order else len(order),
                                 row["device"]))

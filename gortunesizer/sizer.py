@@ -190,7 +190,7 @@ def assemble(spec, p):
     d["R1a"] = {"type": resistor, "w": width, "l": p["r1_l"], "segments": R1_SEGMENTS}
     d["R1b"] = dict(d["R1a"])
     d["R2"] = {"type": resistor, "w": width, "l": p["r1_l"], "segments": p["r2_segments"]}
-    d = {name: d[name] for name in TRANSISTORS + RESISTORS}
+    d = {name: d[name] for name in TRANSISTORS + RESISTORS["folded"]}
     return {
         "status": f"written by gortunesizer size {kit} from specs/{kit}.toml and the gm/ID tables; do not edit",
         "kit": kit, "form": spec["form"], "vicm": p["vicm"], "vcm": _round(VCM_SHARE * vdd, 0.01),

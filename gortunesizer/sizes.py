@@ -9,7 +9,7 @@ from .kits import KitError, fact
 TRANSISTORS = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11", "M12",
                "M13", "M14", "M15", "M16", "M17", "M18", "M19", "M20", "M21", "M22", "M23", "M24",
                "M25", "M26", "MB1", "MB2", "MC1", "MC2")
-RESISTORS = ("R1a", "R1b", "R2")
+RESISTORS = {"folded": ("R1a", "R1b", "R2"), "series": ("R1a", "R1b")}  # by form
 REFERENCES = ("ib1_ua", "ib2_unit_ua", "ib2_base_units", "ibc_ua", "iref_ua", "vref_v")
 
 
@@ -72,8 +72,9 @@ def check(table, kit, path, origin=SIZER):
         raise SizesError(f"{path}: key 'status' must come first and say '{said}'")
     if table.get("kit") != kit:
         raise SizesError(f"{path}: key 'kit' is {table.get('kit')!r}, not '{kit}'")
-    if table.get("form") not in ("folded", "series"):
-        raise SizesError(f"{path}: key 'form' must be 'folded' or 'series'")
+    if not isinstance(table.get("form"), str) or table["form"] not in RESISTORS:
+        raise SizesError(f"{path}: key 'form' is {table.get('form')!r}, not 'folded' or 'series'")
+    resistors = RESISTORS[table["form"]]
     sizes = {"kit": kit, "form": table["form"]}
     for key in ("vicm", "vcm"):
         sizes[key] = _number(table, key, str(path))
@@ -101,7 +102,7 @@ def check(table, kit, path, origin=SIZER):
         }
         if sizes["devices"][name]["w"] < fact(kit, "least_w") or sizes["devices"][name]["l"] < fact(kit, "least_l"):
             raise SizesError(f"devices.{name}: w or l is below the kit's minimum")
-    for name in RESISTORS:
+    for name in resistors:
         entry = parts.get(name)
         if not isinstance(entry, dict):
             raise SizesError(f"devices: key '{name}' is missing")
@@ -119,9 +120,9 @@ def check(table, kit, path, origin=SIZER):
             "l": _number(entry, "l", f"devices.{name}"),
             "segments": _number(entry, "segments", f"devices.{name}", whole=True),
         }
-    unknown = sorted(set(parts) - set(TRANSISTORS) - set(RESISTORS))
+    unknown = sorted(set(parts) - set(TRANSISTORS) - set(resistors))
     if unknown:
-        raise SizesError(f"devices: unknown key '{unknown[0]}'")
+        raise SizesError(f"devices: unknown key '{unknown[0]}' for the {table['form']} form")
     return sizes
 
 

@@ -1,5 +1,7 @@
 """The wiring of gm_cell, which the Hdl21 generator and the template writer both read."""
 
+from typing import NamedTuple
+
 from .sizes import SizesError
 
 PINS = "inp inn outp outn vcm cmfb_o cmfb_i ib1 ib2 ibc vdd vss"
@@ -46,13 +48,13 @@ FOLDED = {
 # (0.1 to 0.5 V apart) would not.
 
 # end, end; the body of every segment sits on vss
-RESISTORS = {
+FOLDED_RESISTORS = {
     "R1a": ("c1", "s1"),
     "R1b": ("c1", "s2"),
     "R2": ("t1", "vss"),
 }
 
-GROUPS = (
+FOLDED_GROUPS = (
     ("INPUT PAIR AND TAIL 1", ("MB1", "M11", "M1", "M2")),
     ("DEGENERATION AND LIFT", ("R1a", "R1b", "R2")),
     ("DIODES, OUTER PAIR AND TAIL 2", ("M3", "M4", "M5", "M6", "MB2", "M12")),
@@ -61,7 +63,48 @@ GROUPS = (
     ("COMMON-MODE COMPENSATION", ("M21", "M23", "M25", "M22", "M24", "M26")),
 )
 
-FORMS = {"folded": FOLDED}
+# series form: the folded wiring from M3 on, below NMOS followers and an NMOS tail 1
+# A positive input raises the currents of M3 and M5 here, where it lowers them in the folded form,
+# so M7 and M8 take swapped outputs to keep the sign of gm.
+SERIES = dict(
+    FOLDED,
+    MB1=("ib1", "ib1", "vss", "vss"),
+    M11=("t1", "ib1", "vss", "vss"),
+    M1=("vdd", "inp", "s1", "vss"),
+    M2=("vdd", "inn", "s2", "vss"),
+    M7=("outn", "ibc", "d5", "vss"),
+    M8=("outp", "ibc", "d6", "vss"),
+)
+
+# the diodes M3 and M4 sit on t1 itself, so there is no R2
+SERIES_RESISTORS = {
+    "R1a": ("s1", "n3"),
+    "R1b": ("s2", "n4"),
+}
+
+SERIES_GROUPS = (
+    ("FOLLOWERS AND TAIL 1", ("MB1", "M11", "M1", "M2")),
+    ("DEGENERATION", ("R1a", "R1b")),
+) + FOLDED_GROUPS[2:]
+
+
+class Form(NamedTuple):
+    wiring: dict         # transistor: drain gate source bulk
+    resistors: dict      # resistor: end end
+    groups: tuple        # netlist sections in order
+
+
+FORMS = {
+    "folded": Form(FOLDED, FOLDED_RESISTORS, FOLDED_GROUPS),
+    "series": Form(SERIES, SERIES_RESISTORS, SERIES_GROUPS),
+}
+
+
+def form_of(sizes):
+    form = sizes["form"]
+    if form not in FORMS:
+        raise SizesError(f"form '{form}' has no topology table (known: {', '.join(FORMS)})")
+    return FORMS[form]
 
 
 class Instance:
@@ -80,25 +123,30 @@ class Instance:
 def instances(sizes):
     """Every instance of the cell in netlist order. Units and segments are separate instances, so
     that LVS and the layout match them one for one."""
-    form = sizes["form"]
-    if form not in FORMS:
-        raise SizesError(f"form '{form}' has no topology table yet")
-    wiring = FORMS[form]
+    form = form_of(sizes)
+    devices = sizes["devices"]
+    names = [name for _, group in form.groups for name in group]
+    for name in names:
+        if name not in devices:
+            raise SizesError(f"devices: key '{name}' is missing, which the {sizes['form']} form places")
+    for name in devices:
+        if name not in names:
+            raise SizesError(f"devices: key '{name}' has no place in the {sizes['form']} form")
+
     placed = []
-    for _, names in GROUPS:
-        for name in names:
-            size = sizes["devices"][name]
-            if name in RESISTORS:
-                ends = RESISTORS[name]
-                segments = size["segments"]
-                nodes = [ends[0]] + [f"{name.lower()}_{index}" for index in range(1, segments)] + [ends[1]]
-                placed += [Instance(f"{name}_{index + 1}", name, "resistor", (nodes[index], nodes[index + 1], "vss"),
-                                    size["w"], size["l"]) for index in range(segments)]
-                continue
-            count = size["count"]
-            width = size["w"] * size["nf"]
-            placed += [Instance(name if count == 1 else f"{name}_{index + 1}", name, size["type"], wiring[name],
-                                width, size["l"], size["nf"]) for index in range(count)]
+    for name in names:
+        size = devices[name]
+        if name in form.resistors:
+            ends = form.resistors[name]
+            segments = size["segments"]
+            nodes = [ends[0]] + [f"{name.lower()}_{index}" for index in range(1, segments)] + [ends[1]]
+            placed += [Instance(f"{name}_{index + 1}", name, "resistor", (nodes[index], nodes[index + 1], "vss"),
+                                size["w"], size["l"]) for index in range(segments)]
+            continue
+        count = size["count"]
+        width = size["w"] * size["nf"]
+        placed += [Instance(name if count == 1 else f"{name}_{index + 1}", name, size["type"], form.wiring[name],
+                            width, size["l"], size["nf"]) for index in range(count)]
     return placed
 
 

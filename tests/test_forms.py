@@ -5,10 +5,9 @@ from pathlib import Path
 import pytest
 
 from gortunesizer import budgets, forms, gmid, simulate
-from gortunesizer.netlist import instance_line, render
+from gortunesizer.netlist import render
 from gortunesizer.sizes import SizesError, load as load_sizes
 from gortunesizer.spec import SpecError, load as load_spec
-from gortunesizer.topology import Instance
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
@@ -41,35 +40,9 @@ def split_cell(sizes, folder):
     return path
 
 
-def series_cell(base, sizes, folder):
-    """The folded template of the base sizes with its input stage and lift replaced by the series form's
-    followers, NMOS tail 1 and R1 from each source to its diode; M7 and M8 swap outputs, because a
-    positive input raises M5 in the series form."""
-    text = template(base)
-    start, end = text.index("* INPUT PAIR AND TAIL 1"), text.index("* DIODES, OUTER PAIR AND TAIL 2")
-    devices = sizes["devices"]
-    lines = ["* FOLLOWERS AND TAIL 1"]
-    wiring = {"MB1": ("ib1", "ib1", "vss", "vss"), "M11": ("t1", "ib1", "vss", "vss"),
-              "M1": ("vdd", "inp", "s1", "vss"), "M2": ("vdd", "inn", "s2", "vss")}
-    for name, nets in wiring.items():
-        size = devices[name]
-        for index in range(size["count"]):
-            label = name if size["count"] == 1 else f"{name}_{index + 1}"
-            lines.append(instance_line("sky130", Instance(label, name, size["type"], nets, size["w"] * size["nf"],
-                                                          size["l"], size["nf"])))
-    lines.append("* DEGENERATION")
-    for name, ends in (("R1a", ("s1", "n3")), ("R1b", ("s2", "n4"))):
-        size = devices[name]
-        nodes = [ends[0]] + [f"{name.lower()}_{index}" for index in range(1, size["segments"])] + [ends[1]]
-        for index in range(size["segments"]):
-            lines.append(instance_line("sky130", Instance(f"{name}_{index + 1}", name, "resistor",
-                                                          (nodes[index], nodes[index + 1], "vss"), size["w"],
-                                                          size["l"])))
-    swap = {"outp": "outn", "outn": "outp"}
-    rest = [" ".join(swap.get(word, word) for word in line.split()) if re.match(r"XM[78]\s", line) else line
-            for line in text[end:].splitlines()]
+def series_cell(sizes, folder):
     path = folder / "series_cell.spice"
-    path.write_text(text[:start] + "\n".join(lines) + "\n" + "\n".join(rest) + "\n")
+    path.write_text(render(sizes, "gortunesizer.forms.sizes_of(sky130, series)"))
     return path
 
 
@@ -108,7 +81,7 @@ def test_series_stack_against_the_schematic(sky130, tmp_path):
     for name in ("M3", "M5", "M7", "M9", "M12", "MB2", "MC1", "MC2"):
         assert sizes["devices"][name] == base["devices"][name]
     assert "R2" not in sizes["devices"]
-    against_schematic(sky130, "series", series_cell(base, sizes, tmp_path), CASES / "forms_series.sp", tmp_path)
+    against_schematic(sky130, "series", series_cell(sizes, tmp_path), CASES / "forms_series.sp", tmp_path)
 
 
 def test_folded_stack_is_the_budgets_operating_point(sky130):

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from gortunesizer import noise_split, simulate
-from gortunesizer.topology import FOLDED, RESISTORS
+from gortunesizer.topology import FOLDED, FOLDED_RESISTORS
 from gortunesizer.noise_split import SplitError, generators, map_cell, read_netlist, read_raw, split
 from gortunesizer.sizes import load
 
@@ -49,7 +49,7 @@ def test_bench_figures_are_the_split_totals(run, result):
 def test_groups_and_unit_counts(result):
     units = {row["device"]: row["units"] for row in result["groups"]}
     expected = {name: SIZES["devices"][name]["count"] for name in FOLDED}
-    expected |= {name: SIZES["devices"][name]["segments"] for name in RESISTORS}
+    expected |= {name: SIZES["devices"][name]["segments"] for name in FOLDED_RESISTORS}
     expected["Rb"] = 1
     assert units == expected
 
