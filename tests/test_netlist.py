@@ -7,14 +7,16 @@ from pathlib import Path
 
 import pytest
 
-from gortunesizer import simulate, spice
+from gortunesizer import forms, simulate, spice
 from gortunesizer.netlist import render
-from gortunesizer.sizes import load
-from gortunesizer.topology import RESISTORS
+from gortunesizer.sizes import RESISTORS, TRANSISTORS, SizesError, load, reference_currents
+from gortunesizer.spec import load as load_spec
+from gortunesizer.topology import FOLDED_RESISTORS, FORMS, instances
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design/sky130/sizes.json"
 SG13G2_SIZES = ROOT / "tests/cases/sg13g2_sizes.json"
+SG13G2_SERIES = ROOT / "tests/cases/sg13g2_series_sizes.json"
 HDL21_PYTHON = ROOT / ".venv-hdl21/bin/python"
 PINS = "inp inn outp outn vcm cmfb_o cmfb_i ib1 ib2 ibc vdd vss".split()
 MODELS = {"sky130": re.compile(r"sky130_fd_pr__(nfet_01v8|pfet_01v8|res_high_po_\w+)"),
@@ -93,7 +95,7 @@ def test_instance_counts(written):
     names = [re.sub(r"_\d+$", "", name[1:]) for name in placed(written)]
     assert set(names) == {name.lower() for name in devices}
     for name, size in devices.items():
-        expected = size["segments"] if name in RESISTORS else size["count"]
+        expected = size["segments"] if name in FOLDED_RESISTORS else size["count"]
         assert names.count(name.lower()) == expected, name
 
 
@@ -233,3 +235,162 @@ def test_sg13g2_netlist_loads_with_the_kit_models(sg13g2, tmp_path):
 def test_sg13g2_template_agrees(sg13g2):
     text = render(load(SG13G2_SIZES, "sg13g2", "first cut"), str(SG13G2_SIZES))
     assert spice.instances(text, "gm_cell") == placed(sg13g2)
+
+
+# SERIES FORM
+def sky130_series_sizes(folder):
+    """The series form on SKY130 as gortunesizer.forms gives it: the sizes file's currents and output
+    stage, with followers, tail 1 and R1 by the rules of the forms study."""
+    base = load(SIZES, "sky130")
+    sizes = forms.sizes_of(load_spec("sky130"), "series", base)
+    # neither writer reads vicm, so the folded cell's stands in
+    table = {"status": "first cut of the series form, from gortunesizer.forms.sizes_of", "kit": "sky130",
+             "form": "series", "vicm": base["vicm"], "vcm": sizes["vcm"], "references": sizes["references"],
+             "devices": sizes["devices"]}
+    path = folder / "sky130_series_sizes.json"
+    path.write_text(json.dumps(table))
+    return path
+
+
+@pytest.fixture(scope="module")
+def series(tmp_path_factory):
+    """The sizes file and the Hdl21 netlist of the series form on one kit, made once per kit."""
+    made = {}
+
+    def netlist(kit):
+        if kit not in made:
+            folder = tmp_path_factory.mktemp(f"series_{kit}")
+            path = SG13G2_SERIES if kit == "sg13g2" else sky130_series_sizes(folder)
+            result, out = generate(folder, "--sizes", str(path), kit=kit)
+            assert result.returncode == 0, result.stderr
+            made[kit] = path, out
+        return made[kit]
+    return netlist
+
+
+@pytest.mark.parametrize("form", FORMS)
+def test_topology_places_what_the_sizes_check_asks_for(form):
+    table = FORMS[form]
+    names = [name for _, group in table.groups for name in group]
+    assert sorted(names) == sorted(TRANSISTORS + RESISTORS[form])
+    assert set(table.wiring) == set(TRANSISTORS)
+    assert set(table.resistors) == set(RESISTORS[form])
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_series_writers_agree_instance_by_instance(series, kit):
+    path, netlist = series(kit)
+    hdl21 = placed(netlist)
+    plain = spice.instances(render(load(path, kit, "first cut"), str(path)), "gm_cell")
+    assert list(hdl21) == list(plain)
+    for name in hdl21:
+        assert hdl21[name] == plain[name], name
+    assert spice.pins(netlist.read_text(), "gm_cell") == PINS
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_series_wiring(series, kit):
+    path, netlist = series(kit)
+    devices = load(path, kit, "first cut")["devices"]
+    nodes = {name: terminals for name, (terminals, _, _) in placed(netlist).items()}
+    assert nodes["xmb1"] == ["ib1", "ib1", "vss", "vss"]
+    assert nodes["xm11_1"] == ["t1", "ib1", "vss", "vss"]
+    assert nodes["xm1_1"] == ["vdd", "inp", "s1", "vss"]
+    assert nodes["xm2_1"] == ["vdd", "inn", "s2", "vss"]
+    assert nodes["xm3_1"] == ["n3", "n3", "t1", "vss"]
+    assert nodes["xm7"] == ["outn", "ibc", "d5", "vss"]
+    assert nodes["xm8"] == ["outp", "ibc", "d6", "vss"]
+    for name, start, end in (("r1a", "s1", "n3"), ("r1b", "s2", "n4")):
+        segments = devices[name.replace("r1", "R1")]["segments"]
+        assert nodes[f"x{name}_1"][0] == start and nodes[f"x{name}_{segments}"][1] == end
+    assert not [name for name in nodes if name.startswith("xr2")]
+
+
+def test_series_sizes_pass_the_driver(series, tmp_path):
+    path, _ = series("sky130")
+    result, out = write_netlist(tmp_path, "--sizes", str(path))
+    assert result.returncode == 0, result.stderr
+    assert "with Hdl21" in result.stdout
+    assert placed(out) == placed(series("sky130")[1])
+
+
+def test_sg13g2_series_operating_point(series, tmp_path):
+    path, netlist = series("sg13g2")
+    sizes = load(path, "sg13g2", "first cut")
+    currents = reference_currents(sizes, forms.CODE)
+    extra = (f".param vin_cm={sizes['vicm']:g} vcm={sizes['vcm']:g} "
+             + " ".join(f"{name}={value:g}" for name, value in currents.items()))
+    figures = simulate.run("sg13g2", ROOT / "tests/cases/sg13g2_series_op.sp", "tt", tmp_path, netlists=[netlist],
+                           extra=extra)
+
+    # the references, tail 1, tail 2 and the CMFB tails as their mirrors set them
+    devices = sizes["devices"]
+
+    def ratio(name, reference):
+        def width(size):
+            return size["w"] * size["nf"] * size["count"]
+        return width(devices[name]) / width(devices[reference])
+    mirrored = (sum(currents.values()) + currents["ib1"] * ratio("M11", "MB1")
+                + currents["ib2"] * (ratio("M12", "MB2") + ratio("M17", "MB2") + ratio("M18", "MB2"))) * 1e6
+    common = (figures["outp_v"] + figures["outn_v"]) / 2
+    print(f"supply {figures['supply_ua']:.2f} uA against {mirrored:.2f} uA from the mirror ratios; output common "
+          f"mode {common:.4f} V against vcm {sizes['vcm']:g} V; " + ", ".join(
+              f"{name} {value:.4f}" for name, value in figures.items() if name.endswith("_v")))
+    assert 0.85 * mirrored < figures["supply_ua"] < 1.1 * mirrored
+    assert abs(common - sizes["vcm"]) < 0.02
+    assert abs(figures["outp_v"] - figures["outn_v"]) < 1e-3
+    assert figures["t1_v"] < figures["n3_v"] < figures["s1_v"] < sizes["vicm"]
+
+
+def test_sg13g2_series_case_is_what_forms_gives():
+    given = forms.sizes_of(load_spec("sg13g2"), "series")
+    case = load(SG13G2_SERIES, "sg13g2", "first cut")
+    assert case["references"] == given["references"] and case["vcm"] == given["vcm"]
+    for name, size in given["devices"].items():
+        assert case["devices"][name] == size, name
+
+
+# BAD INPUT OF THE FORMS
+def test_folded_sizes_without_r2_are_refused(tmp_path):
+    stderr = refused(tmp_path, edited_sizes(tmp_path, lambda table: table["devices"].pop("R2")))
+    assert "'R2' is missing" in stderr
+
+
+def test_series_sizes_with_r2_are_refused(tmp_path):
+    def add(table):
+        table["devices"]["R2"] = dict(table["devices"]["R1a"])
+    path = edited_sizes(tmp_path, add, source=SG13G2_SERIES)
+    with pytest.raises(SizesError, match="'R2' for the series form"):
+        load(path, "sg13g2", "first cut")
+    result, out = generate(tmp_path, "--sizes", str(path), kit="sg13g2")
+    assert result.returncode == 1 and not out.exists()
+    assert "'R2'" in result.stderr
+
+
+def test_series_sizes_missing_a_device_are_refused(tmp_path):
+    path = edited_sizes(tmp_path, lambda table: table["devices"].pop("M11"), source=SG13G2_SERIES)
+    result, out = generate(tmp_path, "--sizes", str(path), kit="sg13g2")
+    assert result.returncode == 1 and not out.exists()
+    assert "'M11' is missing" in result.stderr
+
+
+def test_form_without_table_is_refused(tmp_path):
+    stderr = refused(tmp_path, edited_sizes(tmp_path, lambda table: table.update(form="split")))
+    assert "'split'" in stderr
+    sizes = load(SIZES, "sky130")
+    with pytest.raises(SizesError, match="form 'split' has no topology table"):
+        instances(dict(sizes, form="split"))
+
+
+@pytest.mark.parametrize("form, name", [("folded", "M3"), ("series", "R1b")])
+def test_topology_names_a_missing_device(form, name):
+    sizes = load(SIZES, "sky130")
+    devices = {key: value for key, value in sizes["devices"].items() if key != name}
+    with pytest.raises(SizesError, match=f"'{name}' is missing, which the {form} form places"):
+        instances(dict(sizes, form=form, devices=devices))
+
+
+def test_topology_names_a_device_without_place():
+    sizes = load(SIZES, "sky130")
+    with pytest.raises(SizesError, match="'R2' has no place in the series form"):
+        instances(dict(sizes, form="series"))

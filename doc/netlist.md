@@ -10,6 +10,22 @@ The schematic netlist of gm_cell, `design/KIT/gm_cell.spice`, is what LVS, the b
 
 The wiring (which device joins which nets) is one table, `gortunesizer/topology.py`, with the unit and segment naming in its `instances()`. The template writer in `gortunesizer/netlist.py` reads the same table and writes the same parameters as the kit packages. `tests/test_netlist.py` holds the two netlists of the SKY130 cell equal instance by instance (terminals, model and every parameter), and the tune bench at tt gives the same gm at codes 0, 8 and 15 on both within 0.1 %. The same holds for the SG13G2 test sizes in `tests/cases/sg13g2_sizes.json`, whose Hdl21 netlist ngspice loads with the kit's PSP and R3 models for one operating point at tt (`tests/cases/sg13g2_op.sp`).
 
+## The two forms
+
+`gortunesizer/topology.py` holds one wiring table per form, each with its resistor ends and netlist sections, and `instances()` picks the table by the `form` key of the sizes file. Both writers place only what `instances()` returns. The folded form is the SKY130 cell. The series form is the one `specs/sg13g2.toml` names, and its table is the folded one from M3 on, with these changes:
+
+| device | folded | series |
+|---|---|---|
+| MB1, M11 (tail 1) | PMOS from vdd, M11 drain on c1 | NMOS to vss, M11 drain on t1 |
+| M1, M2 | PMOS, drains on n3 and n4, bulk on their own source | NMOS followers, drains on vdd, bulk on vss |
+| R1a, R1b | c1 to s1, c1 to s2 | s1 to n3, s2 to n4 |
+| R2 | t1 to vss | none, M3 and M4 sit on t1 |
+| M7, M8 | drains on outp, outn | drains on outn, outp |
+
+M7 and M8 swap outputs because a positive input raises the currents of M3 and M5 in the series form, where it lowers them in the folded form. The sizes check asks for R2 in a folded file and refuses it in a series file. A form without a table, a missing device or a device that the form does not place stops both writers with an error that names it.
+
+`tests/test_netlist.py` holds the two writers equal instance by instance on the series form for both kits. The SKY130 series sizes are those of `gortunesizer.forms.sizes_of` on the folded cell's output stage, and the SG13G2 ones are `tests/cases/sg13g2_series_sizes.json`. That file takes MC1, MC2 and M13 to M26 from the first cut, which `sizes_of` leaves out, so it serves the writers and is not a sized cell. With it, `pytest tests/test_netlist.py -k sg13g2_series_operating_point -s` (SG13G2 tt, code 8, inputs at 0.99 V) gives a supply current of 189.7 uA against 199.2 uA from the mirror ratios, and outputs at 0.5954 V against vcm 0.6 V. M5 keeps only 32 mV of VDS there (t2 0.231 V, d5 0.263 V), because the first cut's MC1 and MC2 place the cascode gate low.
+
 ## The template as fallback
 
 `make netlist` runs `python3 -m gortunesizer.netlist KIT --hdl21-python .venv-hdl21/bin/python`. The driver checks the sizes first, so a missing device, an unknown device type or an unknown kit stops it with an error that names it, and nothing is written. It then runs the generator. Where the interpreter is missing, or hdl21 or the kit package does not import, or netlisting fails, it writes the template's netlist instead and prints one line:
