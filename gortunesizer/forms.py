@@ -707,36 +707,41 @@ def sizes_of(spec, form, base=None):
 
 
 # THE STUDY
+def base_sizes(kit, sizes_path=None):
+    """The sizes file the stacks start from: the one given, else design/KIT/sizes.json where it exists."""
+    for corner in ("tt", "ff_cold") + CORNERS + tuple(sizer.CORNERS):
+        gmid.load(kit, corner)
+    default = ROOT / f"design/{kit}/sizes.json"
+    if sizes_path or default.exists():
+        return load_sizes(Path(sizes_path) if sizes_path else default, kit)
+    return None
+
+
+def evaluate(spec, form, base):
+    """Sizes, windows, stacks and cascade margin of one form, with noise and offset for the folded forms."""
+    sizes = sizes_of(spec, form, base)
+    cells = {corner: Cell(spec, sizes, corner) for corner in CORNERS}
+    inputs = {corner: cells[corner].input_window(sizes["vcm"]) for corner in CORNERS}
+    if sizes["vicm"] is None:
+        rails = (RAIL, min(cells[corner].vdd for corner in CORNERS) - RAIL)
+        sizes["vicm"] = nominal_vicm(inputs.values(), sizes["vcm"], rails)
+    stacks = {corner: cells[corner].stack(sizes["vicm"], sizes["vcm"]) for corner in CORNERS}
+    outputs = {corner: cells[corner].output_window(stacks[corner]["nodes"]["n3"]) for corner in CORNERS}
+    margins = {corner: cascade_margin(inputs[corner], outputs[corner]) for corner in CORNERS}
+    item = {"sizes": sizes, "inputs": inputs, "outputs": outputs, "stacks": stacks, "cascade": margins}
+    if FAMILY[form] == "folded":
+        item["noise"] = noise(stacks[NOISE_CORNER])
+        item["offset"] = offset(stacks[NOISE_CORNER])
+    return item
+
+
 def study(kit, sizes_path=None, spec_path=None):
     """Sizes, windows, stacks, cascade margin, and the noise and offset of the folded and split forms."""
     if kit not in KITS:
         raise FormError(f"unknown kit '{kit}' (known: {', '.join(KITS)})")
     spec = load_spec(kit, spec_path)
-    for corner in ("tt", "ff_cold") + CORNERS + tuple(sizer.CORNERS):
-        gmid.load(kit, corner)
-    default = ROOT / f"design/{kit}/sizes.json"
-    path = Path(sizes_path) if sizes_path else default
-    base = None
-    if sizes_path or default.exists():
-        base = load_sizes(path, kit)
-    out = {"kit": kit, "spec": spec, "forms": {}}
-    for form in FORMS:
-        sizes = sizes_of(spec, form, base)
-        cells = {corner: Cell(spec, sizes, corner) for corner in CORNERS}
-        inputs = {corner: cells[corner].input_window(sizes["vcm"]) for corner in CORNERS}
-        if sizes["vicm"] is None:
-            rails = (RAIL, min(cells[corner].vdd for corner in CORNERS) - RAIL)
-            sizes["vicm"] = nominal_vicm(inputs.values(), sizes["vcm"], rails)
-        stacks = {corner: cells[corner].stack(sizes["vicm"], sizes["vcm"]) for corner in CORNERS}
-        outputs = {corner: cells[corner].output_window(stacks[corner]["nodes"]["n3"]) for corner in CORNERS}
-        margins = {corner: cascade_margin(inputs[corner], outputs[corner]) for corner in CORNERS}
-        out["forms"][form] = {"sizes": sizes, "inputs": inputs, "outputs": outputs, "stacks": stacks,
-                              "cascade": margins}
-    for form in ("folded", "split"):
-        point = out["forms"][form]["stacks"][NOISE_CORNER]
-        out["forms"][form]["noise"] = noise(point)
-        out["forms"][form]["offset"] = offset(point)
-    return out
+    base = base_sizes(kit, sizes_path)
+    return {"kit": kit, "spec": spec, "forms": {form: evaluate(spec, form, base) for form in FORMS}}
 
 
 # NOISE AND OFFSET

@@ -193,7 +193,7 @@ def assemble(spec, p):
     d = {name: d[name] for name in TRANSISTORS + RESISTORS}
     return {
         "status": f"written by gortunesizer size {kit} from specs/{kit}.toml and the gm/ID tables; do not edit",
-        "kit": kit, "form": spec["form"], "vicm": p["vicm"], "vcm": _round(VCM_SHARE * vdd, 0.01),
+        "kit": kit, "form": "folded", "vicm": p["vicm"], "vcm": _round(VCM_SHARE * vdd, 0.01),
         "references": {"ib1_ua": p["ib1_ua"], "ib2_unit_ua": p["unit_ua"], "ib2_base_units": p["base"],
                        "ibc_ua": IBC_UA, "iref_ua": spec["references"]["iref_ua"],
                        "vref_v": spec["references"]["vref_v"]},
@@ -736,16 +736,26 @@ CHECKED = ("supply_current", "tune_high_end", "tune_low_end", "tune_span", "line
 def size(kit, spec_path=None, jobs=1):
     """Every knob of M3 to M6, and the one with the least noise at ss_hot among those that meet every held row."""
     spec = load_spec(kit, spec_path)
-    if kit not in budgets.MODELS:
-        raise SizerError(f"kit '{kit}': the sizer sizes {', '.join(budgets.MODELS)} only; the {kit} cell is sized "
-                         "when it is drawn")
-    if spec["form"] != "folded":
-        raise SizerError(f"{spec['path']}: the sizer draws the folded form only (form = {spec['form']!r})")
     known = gmid.corners(kit)
     for corner in CORNERS:
         if corner not in known:
             raise SizerError(f"corner '{corner}' is not a corner of {kit} (corners: {', '.join(known)})")
         gmid.load(kit, corner)
+
+    # form; forms imports this module, so its chooser is imported here
+    from . import form_choice, forms
+    try:
+        choice = form_choice.for_spec(spec)
+    except forms.FormError as error:
+        raise SizerError(f"{spec['path']}: no form chosen: {error}") from None
+    if choice["form"] is None:
+        raise SizerError(form_choice.unfit(choice))
+    spec["choice"] = choice
+    if choice["form"] != "folded":
+        raise SizerError(f"{spec['path']}: the sizer draws the folded form only ({form_choice.line(choice)})")
+    if kit not in budgets.MODELS:
+        raise SizerError(f"kit '{kit}': the sizer sizes {', '.join(budgets.MODELS)} only; the {kit} cell is sized "
+                         "when it is drawn")
     knobs = [(length, level) for length in CORE_LENGTHS for level in CORE_GM_ID]
     path = str(spec_path or path_of(kit))
     if jobs > 1:
@@ -772,14 +782,15 @@ def pick(results, where="spec"):
 # REPORT
 def choices(spec, best, results):
     """The choices in the issue's order, each with the figure that decided it."""
+    from . import form_choice
     p, sizes, f = best["p"], best["sizes"], best["figures"]
     kit = spec["kit"]
     target = spec["gain"]["gm_us"]
     refs = sizes["references"]
     lines = []
     low, high = f["window"]
-    lines.append(f"form: {spec['form']} (from {Path(spec['path']).name}); M1 and M2 sit in wells tied to their "
-                 "sources, so their body factor is 1")
+    lines.append(f"{form_choice.line(spec['choice'])}; M1 and M2 sit in wells tied to their sources, so their body "
+                 "factor is 1")
     lines.append(f"vicm: {sizes['vicm']:.2f} V, the top of the input window {low:.3f} to {high:.3f} V (tail 1 keeps "
                  f"{1000 * HEADROOM:.0f} mV at ss_cold, M1 keeps {1000 * HEADROOM:.0f} mV at ss_hot and ff_hot with "
                  f"half the {spec['linearity']['range_mv']:g} mV input range taken off)")

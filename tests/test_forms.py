@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from gortunesizer import budgets, forms, gmid, simulate
+from gortunesizer import budgets, corners, form_choice, forms, gmid, simulate
 from gortunesizer.netlist import instance_line, render
 from gortunesizer.sizes import SizesError, load as load_sizes
 from gortunesizer.spec import SpecError, load as load_spec
@@ -272,3 +272,149 @@ def test_garbled_sizes_name_the_file(tmp_path):
         forms.study("sky130", path)
     with pytest.raises(SizesError, match="missing"):
         forms.study("sky130", tmp_path / "absent.json")
+
+
+# THE CHOICE OF FORM
+def bounds(low, high, low_by="M1", high_by="M11"):
+    return {"low": low, "high": high, "low_by": low_by, "high_by": high_by, "limits": {}, "empty": low > high}
+
+
+def stacks(vicm=0.50, vcm=0.60, inputs=(0.40, 0.60), outputs=(0.50, 0.70), cascade=(0.01, 0.01, 0.01),
+           noise=None, corner=None, at_corner=None):
+    """A study of one form with the same windows at every corner, except at_corner's vicm window at corner."""
+    item = {"sizes": {"vicm": vicm, "vcm": vcm},
+            "inputs": {name: bounds(*inputs) for name in forms.CORNERS},
+            "outputs": {name: bounds(*outputs, "M7", "M9") for name in forms.CORNERS},
+            "cascade": dict(zip(forms.CORNERS, cascade))}
+    if corner:
+        item["inputs"][corner] = bounds(*at_corner)
+    if noise is not None:
+        item["noise"] = ([], noise)
+    return item
+
+
+def fake_spec(form="series", noise=45.0):
+    return {"kit": "sg13g2", "form": form, "path": "specs/sg13g2.toml", "noise": {"input_nv": noise}}
+
+
+def survey(spec, items):
+    asked = []
+
+    def evaluate(form):
+        asked.append(form)
+        item = items[form]
+        if isinstance(item, Exception):
+            raise item
+        return item
+    return form_choice.survey(spec, evaluate, 0.0), asked
+
+
+def test_spec_form_chosen_on_sky130():
+    choice = form_choice.for_spec(load_spec("sky130"))
+    assert choice["form"] == "folded" and choice["reason"] == "spec"
+    assert list(choice["items"]) == ["folded"]
+    assert form_choice.line(choice).startswith("form: folded (from sky130.toml), which fits")
+
+
+# listed in signoff/pending as misses:sg13g2_series_vcm
+@pytest.mark.xfail(strict=True, reason="vcm at half the 1.2 V supply lies under the series form's vcm window at "
+                                       "ss_hot and ff_hot")
+def test_spec_form_chosen_on_sg13g2():
+    choice = form_choice.for_spec(load_spec("sg13g2"))
+    print(choice["misfits"])
+    assert choice["form"] == "series" and choice["reason"] == "spec"
+
+
+@pytest.mark.parametrize("inputs, fits", [((0.501, 0.500), False), ((0.500, 0.500), True)])
+def test_window_empty_by_one_millivolt(inputs, fits):
+    item = stacks(vicm=0.50, corner="ss_hot", at_corner=inputs)
+    misfit = form_choice.misfit("series", item)
+    if fits:
+        assert misfit is None
+    else:
+        assert misfit == "series at ss_hot: vicm window empty, 0.501 V (M1) over 0.500 V (M11)"
+
+
+@pytest.mark.parametrize("vcm, text", [(0.499, "vcm 0.499 V under its window, 0.500 V (M7) to 0.700 V (M9)"),
+                                       (0.701, "vcm 0.701 V over its window, 0.500 V (M7) to 0.700 V (M9)"),
+                                       (0.500, None), (0.700, None)])
+def test_vcm_just_outside_and_on_its_window(vcm, text):
+    misfit = form_choice.misfit("folded", stacks(vcm=vcm))
+    assert misfit == (text and f"folded at ss_cold: {text}")
+
+
+def test_first_failing_corner_is_named():
+    item = stacks(corner="ff_hot", at_corner=(0.55, 0.45))
+    item["outputs"]["ss_hot"] = bounds(0.65, 0.70, "M7", "M9")
+    assert form_choice.misfit("split", item).startswith("split at ss_hot: vcm 0.600 V under")
+
+
+def test_device_short_over_the_whole_reach():
+    item = stacks(corner="ss_cold", at_corner=(1.0, 0.1))
+    item["inputs"]["ss_cold"].update(low_by="M11", high_by="M11", limits={"M11": ("never", math.nan)})
+    assert "vicm window empty, M11 short over the whole reach" in form_choice.misfit("series", item)
+
+
+def test_spec_form_that_fits_is_the_only_one_evaluated():
+    choice, asked = survey(fake_spec(), {"series": stacks(cascade=(-0.1, -0.1, -0.1)), "folded": stacks(),
+                                         "split": stacks()})
+    assert choice["form"] == "series" and asked == ["series"]
+
+
+@pytest.mark.parametrize("order", [("folded", "split"), ("split", "folded")])
+def test_most_rows_met_in_either_order(order):
+    more, fewer = order
+    items = {"series": stacks(vcm=0.40), more: stacks(cascade=(0.01, 0.01, 0.01), noise=40.0),
+             fewer: stacks(cascade=(-0.02, 0.01, 0.01), noise=40.0)}
+    choice, asked = survey(fake_spec(), items)
+    assert choice["form"] == more and choice["reason"] == "rows"
+    assert asked == ["series", "folded", "split"]
+    assert [met for _, met in choice["rows"][more]] == [True] * 4
+    assert form_choice.line(choice).startswith(f"form: {more}, which meets 4 of the 4 rows")
+
+
+@pytest.mark.parametrize("order", [("folded", "split"), ("split", "folded")])
+def test_least_shortfall_breaks_a_tie_in_either_order(order):
+    less, more = order
+    items = {"series": forms.FormError("no operating point"), less: stacks(cascade=(-0.010, -0.030, 0.01)),
+             more: stacks(cascade=(-0.031, -0.010, 0.01))}
+    choice, _ = survey(fake_spec(), items)
+    assert choice["form"] == less
+    assert choice["shortfall"][less] == pytest.approx(30.0) and choice["shortfall"][more] == pytest.approx(31.0)
+    assert choice["misfits"]["series"] == "series: no operating point"
+
+
+def test_noise_row_counts_only_where_the_study_has_one():
+    item = stacks(noise=45.1)
+    assert [row for row, _ in form_choice.rows(item, fake_spec(), 0.0)][-1] == "noise at ss_hot"
+    assert not form_choice.rows(item, fake_spec(), 0.0)[-1][1]
+    assert form_choice.rows(stacks(noise=45.0), fake_spec(), 0.0)[-1][1]
+    assert len(form_choice.rows(stacks(), fake_spec(), 0.0)) == 3
+
+
+def test_no_form_fits_names_every_form_and_stack():
+    items = {"series": stacks(vcm=0.40), "folded": stacks(corner="ss_cold", at_corner=(0.37, 0.29)),
+             "split": forms.FormError("M1 at ss_cold: its source voltage does not settle")}
+    choice, _ = survey(fake_spec(), items)
+    assert choice["form"] is None
+    text = form_choice.unfit(choice)
+    assert "series at ss_cold: vcm 0.400 V under its window, 0.500 V (M7)" in text
+    assert "folded at ss_cold: vicm window empty, 0.370 V (M1) over 0.290 V (M11)" in text
+    assert "split: M1 at ss_cold: its source voltage does not settle" in text
+
+
+def test_cascade_row_read_from_the_limits():
+    assert form_choice.least_cascade_mv("sg13g2") == 0.0
+    with pytest.raises(forms.FormError, match="'nokit'"):
+        form_choice.least_cascade_mv("nokit")
+
+
+@pytest.mark.parametrize("text, error", [("[[spec]]\nname = \"noise\"\nmax = 1\n", "no row cascade_margin"),
+                                         ("[[spec]]\nname = \"cascade_margin\"\nmin = \"zero\"\n", "no numeric min"),
+                                         ("[[spec]\n", "can't read")])
+def test_garbled_cascade_row_fails(tmp_path, monkeypatch, text, error):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    monkeypatch.setitem(corners.LIMITS, "sg13g2", str(path))
+    with pytest.raises(forms.FormError, match=error):
+        form_choice.least_cascade_mv("sg13g2")

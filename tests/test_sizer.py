@@ -90,9 +90,70 @@ def test_nokit(committed, capsys):
     assert "nokit" in capsys.readouterr().err
 
 
-def test_kit_without_a_cell_yet(committed, capsys):
+def chosen(monkeypatch, form):
+    """The chooser held to one form that fits, so that the sizer goes on to its own checks."""
+    from gortunesizer import form_choice
+
+    def fits(spec, sizes_path=None, every=False):
+        return {"form": form, "reason": "spec", "named": spec["form"], "spec_path": spec["path"],
+                "items": {form: {"sizes": {"vicm": 0.5, "vcm": 0.6},
+                                 "inputs": {corner: {"low": 0.4, "high": 0.6, "low_by": "M1", "high_by": "M11"}
+                                            for corner in ("ss_cold", "ss_hot", "ff_hot")},
+                                 "outputs": {corner: {"low": 0.5, "high": 0.7, "low_by": "M7", "high_by": "M9"}
+                                             for corner in ("ss_cold", "ss_hot", "ff_hot")}}},
+                "misfits": {form: None}, "rows": {form: []}, "shortfall": {form: 0.0}, "least_mv": 0.0}
+    monkeypatch.setattr(form_choice, "for_spec", fits)
+
+
+def test_kit_without_a_cell_yet(monkeypatch, committed, capsys):
+    chosen(monkeypatch, "folded")
     assert size("sg13g2") == 1
     assert "sizes sky130 only" in capsys.readouterr().err
+
+
+def test_chosen_form_not_folded_stops(monkeypatch, committed, capsys):
+    chosen(monkeypatch, "series")
+    assert size("sg13g2") == 1
+    assert "the sizer draws the folded form only (form: series (from sg13g2.toml), which fits" in capsys.readouterr().err
+
+
+def sg13g2_spec(tmp_path, old, new):
+    path = tmp_path / "sg13g2.toml"
+    text = (ROOT / "specs/sg13g2.toml").read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.fixture
+def no_sg13g2_sizes():
+    folder = ROOT / "design/sg13g2"
+    assert not (folder / "sizes.json").exists()
+    yield
+    assert not (folder / "sizes.json").exists()
+    assert not list(folder.glob("*.part"))
+
+
+def test_supply_that_leaves_no_form_a_window(tmp_path, committed, no_sg13g2_sizes, capsys):
+    # vdd 0.8 V puts vcm at 0.4 V, under every form's vcm window, and the folded forms have no vicm window
+    path = sg13g2_spec(tmp_path, "vdd_v = 1.2", "vdd_v = 0.8")
+    assert size("sg13g2", "--spec", str(path)) == 1
+    error = capsys.readouterr().err
+    assert "no form of gm_cell fits its vicm and vcm windows" in error
+    assert "series at ss_cold: vcm 0.400 V under its window" in error
+    assert "folded at ss_cold: vicm window empty" in error and "split at ss_cold: vicm window empty" in error
+
+
+def test_supply_under_the_spec_range_stops(tmp_path, committed, no_sg13g2_sizes, capsys):
+    path = sg13g2_spec(tmp_path, "vdd_v = 1.2", "vdd_v = 0.6")
+    assert size("sg13g2", "--spec", str(path)) == 1
+    assert "'supply.vdd_v' is 0.6, outside 0.8 to 5" in capsys.readouterr().err
+
+
+def test_garbled_form_name(tmp_path, committed, no_sg13g2_sizes, capsys):
+    path = sg13g2_spec(tmp_path, 'form = "series"', 'form = "seires"')
+    assert size("sg13g2", "--spec", str(path)) == 1
+    assert "key 'form' must be 'folded' or 'series' ('seires')" in capsys.readouterr().err
 
 
 def test_missing_table(tmp_path, monkeypatch, committed, capsys):
@@ -169,6 +230,13 @@ def sized():
     finally:
         sizer.CORE_LENGTHS, sizer.CORE_GM_ID = saved
     return spec, best, results
+
+
+def test_first_choice_is_the_form(sized):
+    spec, best, results = sized
+    line = sizer.choices(spec, best, results)[0]
+    assert line.startswith("form: folded (from sky130.toml), which fits its vicm and vcm windows")
+    assert line == BUDGETS_PATH.read_text().split("```\n")[1].splitlines()[0]
 
 
 def test_same_sizes_as_committed(sized):
