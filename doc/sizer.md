@@ -8,7 +8,7 @@ Every figure below comes from `gortunesizer/budgets.py`: the cell's operating po
 
 The sizer tries 12 inversion levels and lengths of M3 to M6: L of 1, 1.5 and 2 um, each at gm/ID 18, 16, 14 and 12 at tt and code 8. This is the main design variable of the architecture. For each of them it searches the degeneration voltage D = I5 / gm at code 15. D sets linearity, since both pairs are driven by the same D, and D rises in steps of 50 mV from 0.5 V to the first value that meets every held row. It is then bisected down to a 12.5 mV step. For one pair of knob and D the steps run in the issue's order, twice over, and then Ib1 and R1 once more:
 
-1. **Form and vicm.** The form is the spec's. M1 and M2 sit in wells tied to their sources, so their body factor is 1. vicm is the top of the input window, on a 10 mV step, because the target is vicm = vcm. The window is where tail 1 keeps 60 mV above VDSAT at ss_cold, and M1 keeps 60 mV at ss_hot and ff_hot after half the 150 mV input range is taken off its VSD.
+1. **Form and vicm.** The form is the spec's where its stacks fit their windows (The choice of form), and the sizer draws the folded form only, so it stops on any other. M1 and M2 sit in wells tied to their sources, so their body factor is 1. vicm is the top of the input window, on a 10 mV step, because the target is vicm = vcm. The window is where tail 1 keeps 60 mV above VDSAT at ss_cold, and M1 keeps 60 mV at ss_hot and ff_hot after half the 150 mV input range is taken off its VSD.
 2. **Ib1 and r.** Ib1 is as large as the supply row allows, at ff_cold and code 15, with the spec's 5 uA allowance for the bias block's amplifier and 1 % below the row. The budget is linear in Ib1, so two points give it. Tail 2 at code 15 is D times the gm target, so r = Ib2 / Ib1 follows.
 3. **R1.** R1 is the length of four segments of 1.41 um that gives gm at code 15 of the target plus 9 % at the slowest corner. M1 is resized at each step of that search to keep the R1 share at 0.76 or more at every corner. M1 takes the shortest length whose gm/gds is 40 or more at tt, 5 fingers to a unit and at most 16 units.
 4. **DAC.** The base B is the largest that gives a span at tt 3 % over the row and gm at code 0 at the fastest corner 5 % under the target. The current at code 15 is held while B moves.
@@ -297,6 +297,32 @@ The folded SKY130 cell reads -358 mV here against -388 mV in the cm bench on its
 
 `tests/test_forms.py` holds each SKY130 stack against an operating point of a schematic of that form at ss_cold (`.venv/bin/python -m pytest -q tests/test_forms.py -k against_the_schematic -s`). The folded form runs on `design/sky130/gm_cell.spice`, and the split and series forms on the template netlist of the same sizes with tail 1 moved or the input stage replaced. Every node lies within 20 mV. The folded and split stacks lie within 1.6 mV of the schematic. The series stack lies 11.7 to 13.6 mV low at n3, t1 and t2, where tail 1 sits at a VDS of 32 to 45 mV, under the tables' least VDS of 50 mV.
 
+### The choice of form
+
+Before any search the sizer decides the form from these stacks, on the sizes that the printout takes. A form fits where, at ss_cold, ss_hot and ff_hot, its vicm window and its vcm window each hold something and hold the form's vicm and vcm, both ends counted in the window. A form that does not fit is named by the first corner and window that fail, with the devices or rails that bound it.
+
+- Where the spec's form fits, it is taken, and no other form is evaluated. The first line of the sizer's choices then gives the least room of vicm and of vcm to their windows.
+- Otherwise every form is evaluated, and among those that fit the sizer takes the one that meets the most rows the stacks can judge. These are the cascade margin row of the limits file (at least 0 mV) at each of the three corners, and the noise row of the spec where the study has a noise figure (the folded forms at ss_hot). The least cascade shortfall at the worst corner breaks a tie.
+- Where no form fits, the sizer stops with an error that names every form and its failing stack, and it writes no file.
+
+The code is in `gortunesizer/form_choice.py`. The comparison of every form runs outside CI as a study, and CI sizes only the chosen form:
+
+```
+taskset -c 5,6,7 .venv/bin/python studies/sg13g2/form_choice/run_study.py sg13g2
+```
+
+It printed the table below for SG13G2 at the commit that added this section. SG13G2 has no sizes file yet, so the figures depend on `specs/sg13g2.toml` and the gm/ID tables alone.
+
+| form | fits | first failing stack |
+|---|---|---|
+| series | no | at ss_hot: vcm 0.600 V under its window, 0.662 V (M7) to 0.865 V (M9) |
+| folded | no | at ss_cold: vicm window empty, 0.367 V (M1) over 0.291 V (M11) |
+| split | no | at ss_cold: vicm window empty, 0.390 V (M1) over 0.379 V (M11a) |
+
+No form of SG13G2 fits, so `gortunesizer size sg13g2` stops here. The series form keeps vicm 0.99 V inside its vicm window at every corner, but vcm at half the supply lies under its vcm window at ss_hot and at ff_hot (0.796 V, M7). The three vcm windows of the series form overlap only from 0.796 to 0.865 V. The test that expects the series form to be chosen is listed as `misses:sg13g2_series_vcm` in `signoff/pending`.
+
+The same study on SKY130 (`run_study.py sky130`, on the committed `sizes.json`) finds the folded form fitting, with vicm 0.33 V 8 mV under the top of its window at ss_cold (0.338 V, M11) and vcm 0.90 V 204 mV over the bottom of its window at ss_cold (0.696 V, M7). The split form fits as well and the series form does not (vicm window empty at ss_cold, 1.837 V (M11) over 1.610 V (rail)). Both folded forms meet one row of four, the cascade margin at ff_hot, with a shortfall of 358 mV (folded) and 230 mV (split), so the split form would be taken on SKY130 if the spec named the series form.
+
 ### Noise and offset of the split form
 
 A tail half's drain noise current i_n enters s1 and refers to the input as i_n R1a, R1a being one side's half of R1. Both halves are counted, so the split form adds sqrt(2) i_n R1a to the folded form's budget. A current mismatch dI between the halves gives an offset of dI R1a, and R1 no longer adds one, because it carries no DC. Noise is input-referred at ss_hot, code 8 and 1 MHz, thermal and flicker together, and the offset is at ss_hot.
@@ -360,6 +386,8 @@ On SKY130 the rule leaves three of the 12 knobs (What the tool chose): L 1 um at
 
 - Row noise is unmet on every cell. The bandwidth rule raised it by 7 % on SKY130 (Before and after the bandwidth rule).
 - The bias block and the SG13G2 cell are not sized yet: `sizer:sizing` in `signoff/pending`.
+- No form of SG13G2 fits its windows with vcm at half the supply (The choice of form).
+- On SKY130 the choice reads the committed `sizes.json`, so its folded form is judged at the vicm that the sizer chose before.
 - The D search rises in 50 mV steps, so a knob that meets every row only between two steps is passed over. For nine of the 12 knobs no D met every held row. Most of their attempts failed on an empty input window or on gm at code 15 (the list in `budgets.md`).
 - The choice of knob rests on the predicted noise. For the chosen cell the prediction, 93.0 nV/rtHz at ss_hot, lies 1.5 % under the schematic's 94.4 (`gortunesizer check sky130`) and 3.9 % under the extracted cell's 96.8. Knobs whose predictions lie closer than that are not told apart.
 - The bandwidth model leaves out the wiring and every pole past n3 and d5 (The rule of the sizer).

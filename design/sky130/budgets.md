@@ -7,7 +7,7 @@
 Each choice with the figure that decided it, from the tables alone, in the order the sizer takes them.
 
 ```
-form: folded (from sky130.toml); M1 and M2 sit in wells tied to their sources, so their body factor is 1
+form: folded (from sky130.toml), which fits its vicm and vcm windows at ss_cold, ss_hot, ff_hot: vicm 0.33 V keeps 8 mV to 0.338 V (M11) at ss_cold and vcm 0.90 V keeps 204 mV to 0.696 V (M7) at ss_cold, the least; M1 and M2 sit in wells tied to their sources, so their body factor is 1
 vicm: 0.33 V, the top of the input window 0.267 to 0.337 V (tail 1 keeps 60 mV at ss_cold, M1 keeps 60 mV at ss_hot and ff_hot with half the 150 mV input range taken off)
 Ib1: 3.86 uA into ib1, 1:16 into tail 1: the supply current at ff_cold and code 15 is 247.4 uA with the 5 uA bias allowance, against 247.5 uA (1 % under the row)
 r: 1.849 at code 8 (Ib2 / Ib1 into the tails); D = I5 / gm = 0.637 V, the least on a 12.5 mV step with the worst linearity 0.82 % (ff_cold) under 0.90 %
