@@ -289,6 +289,16 @@ def test_spec_form_chosen_on_sky130():
     assert form_choice.line(choice).startswith("form: folded (from sky130.toml), which fits")
 
 
+# listed in signoff/pending as misses:sky130_choice_without_sizes
+@pytest.mark.xfail(strict=True, reason="the forms' first cut of SKY130 finds no length of M1 for the R1 share")
+def test_spec_form_chosen_on_sky130_from_the_spec_and_tables_alone(monkeypatch):
+    # the sizer sizes from the spec and the tables, so its choice must not need the sizes it wrote last
+    monkeypatch.setattr(forms, "base_sizes", lambda kit, sizes_path=None: None)
+    choice = form_choice.for_spec(load_spec("sky130"))
+    print(choice["misfits"])
+    assert choice["form"] == "folded" and choice["reason"] == "spec"
+
+
 # listed in signoff/pending as misses:sg13g2_series_vcm
 @pytest.mark.xfail(strict=True, reason="vcm at half the 1.2 V supply lies under the series form's vcm window at "
                                        "ss_hot and ff_hot")

@@ -107,7 +107,7 @@ DRC, LVS, extraction, the layout check and the four planted faults pass on both 
 
 ### Before and after the bandwidth rule
 
-The bandwidth rule (design review DR-14) sized the cell again. Both columns come from `signoff run signoff/gm_sky130.toml` on the RC-extracted cell: before is the clean-clone CI run at 5213ea7, after is a run of the whole configuration on the tree that re-sized the cell, with its layout drawn again from the new sizes. Each figure is the worst over the corners, at the corner named.
+The bandwidth rule (design review DR-14) sized the cell again. Both columns come from `signoff run signoff/gm_sky130.toml` on the RC-extracted cell: before is the clean-clone CI run at 5213ea7, after is the clean-clone CI run at 520750a on two cores, with the layout drawn again from the new sizes (a run on the working tree before that commit gave the same figures). Each figure is the worst over the corners, at the corner named.
 
 | row | limit | before | after |
 |---|---|---|---|
@@ -128,7 +128,7 @@ The bandwidth rule (design review DR-14) sized the cell again. Both columns come
 | stretch: cascade margin | at least 0 mV | -392.8 mV, ss_cold, missed | -388.0 mV, ss_cold, missed |
 | cell area | | 22894 um^2 | 20260 um^2 |
 
-Every row met before stays met. DRC, LVS, extraction and the layout check pass, and the four layout faults are caught in that run. The fault `r1_halved` was written again for the new R1 segments, and the clean-clone CI run of the change runs it and `gain_ratio_inverted`. Over 300 samples the offset sigma reads 5.77 mV after, against 5.34 mV before (`signoff sim signoff/gm_sky130.toml offset --corner tt --samples 300`). The bandwidth row now reads a real -3 dB point with 45 % margin, where before it read the far end of a shelf 0.33 dB above the line. The noise, already unmet, rises by 6.8 %, and the linearity error falls by 16 %.
+Every row met before stays met. DRC, LVS, extraction and the layout check pass, and the four layout faults are caught in that run. The fault `r1_halved` was written again for the new R1 segments, and the CI run at 520750a caught all six faults. Over 300 samples the offset sigma reads 5.77 mV after, against 5.34 mV before (`signoff sim signoff/gm_sky130.toml offset --corner tt --samples 300`). The bandwidth row now reads a real -3 dB point with 45 % margin, where before it read the far end of a shelf 0.33 dB above the line. The noise, already unmet, rises by 6.8 %, and the linearity error falls by 16 %.
 
 **Bandwidth on the extracted cell.** |Gm| of the tool's extracted cell at ss_hot falls from its 47.9 uS plateau to 42.4 uS at 63 MHz (-1.1 dB) and to 36.9 uS at 158 MHz (-2.3 dB). From 250 MHz to 1 GHz it stays between 35.1 and 35.6 uS, 73 to 74 % of the plateau and just above the -3 dB level, and the -3 dB point comes only at 2.03 GHz. These points are from `ac_curve.txt` of the ac bench in a `signoff run signoff/gm_sky130.toml` of these sizes in a copy of the tree, whose bandwidth figure (2033.9 MHz at ss_hot) equals that of the CI runs at 3994d78 and 2bf5788. On the template's schematic, which carried no diffusion areas or perimeters, the same bench read 126 MHz at ss_hot (`python3 -m gortunesizer.simulate sky130 benches/sky130/ac.sp --corner ss_hot` at 5cfde9a). On the Hdl21 schematic, which carries them, |Gm| stays above the -3 dB line up to the end of the sweep at 10 GHz, and the bench prints `bw_beyond_mhz = 10000` in place of `bw_mhz` (`doc/netlist.md`). In all three, |Gm| is within 3 dB of its plateau at 50 MHz, so the row is met. This change also moved the bench's sweep from 1 GHz to 10 GHz, because the tool's first sized cell at L 1 um stayed above -3 dB up to 1 GHz at three corners and gave no figure.
 
@@ -162,7 +162,7 @@ With the dummies of the plate and plate-bias rows (`doc/layout_sky130.md`), the 
 
 The -1 dB point, the shelf and the excess phase moved by less than 0.2 % of their values, while the -3 dB point moved by 216 MHz at ss_hot and by up to 528 MHz at ff_cold. This is the cliff of design review DR-14: the shelf lies only 0.33 dB above the -3 dB line at ss_hot and 0.19 dB at ff_hot, so a small change of the wiring moves the point where the curve finally crosses it.
 
-**After the bandwidth rule.** The cell sized with the rule keeps its shelf under the line, and every corner has a -3 dB point. The run is the whole `signoff run signoff/gm_sky130.toml` of the table Before and after the bandwidth rule, read from the ac bench's log at each corner:
+**After the bandwidth rule.** The cell sized with the rule keeps its shelf under the line, and every corner has a -3 dB point. The run is the `signoff run signoff/gm_sky130.toml` of the table Before and after the bandwidth rule (on the working tree of 520750a, whose figures the CI run repeated), read from the ac bench's log at each corner:
 
 | corner | bw_mhz | bw1db_mhz | shelf_pct | exph_10mhz_deg |
 |---|---|---|---|---|
@@ -197,7 +197,7 @@ On the extracted cell the excess phase at 10 MHz lies between 11.6 deg (ff_cold)
 | supply current | at code 15 | ff_cold | 242.4 uA | 242.0 uA | +0.2 % |
 | CMFB phase margin | phase margin | ss_cold | 66.75 deg | 66.54 deg | +0.3 % |
 
-These are the figures of `gortunesizer check sky130` on the Hdl21 schematic of the cell sized with the bandwidth rule, run on the tree that re-sized it. All six rows lie within 15 %, and so does gm at each of the three codes, so the check passes (`tests/test_invariants.py::test_prediction_check_passes`). The bandwidth row is within when all four of its figures are: the -3 dB point, the -1 dB point, the shelf and the excess phase at 10 MHz, each from the bandwidth model at the corner of the lowest -3 dB point. Where neither the model nor the bench finds a -3 dB point up to the end of the sweep, the two bounds agree; a bound on one side only is a miss.
+These are the figures of `gortunesizer check sky130` on the Hdl21 schematic of the cell sized with the bandwidth rule, run on the tree of 520750a before its commit. All six rows lie within 15 %, and so does gm at each of the three codes, so the check passes (`tests/test_invariants.py::test_prediction_check_passes`). The bandwidth row is within when all four of its figures are: the -3 dB point, the -1 dB point, the shelf and the excess phase at 10 MHz, each from the bandwidth model at the corner of the lowest -3 dB point. Where neither the model nor the bench finds a -3 dB point up to the end of the sweep, the two bounds agree; a bound on one side only is a miss.
 
 Before the bandwidth model the predictor took the single pole of n3, and the check at 59c595e read 62.62 MHz at ss_hot against no -3 dB point up to 10 GHz on the schematic of the cell before, a miss that left five of six rows. The same gap stands as `misses:bandwidth_diode_pole`: on the cell sized with the rule, the bench's 97.2 MHz at tt lies 1.38 times over the hand pole of n3 from the schematic's own operating point. The dynamic range of equation (12) is predicted as 56.5 dB at ff_hot, from 235 mV rms at 1 % THD over 353 uV rms. The sign-off run of the extracted cell read 55.7 dB at ff_hot (224 mV rms over 368 uV rms). It is not one of the six rows.
 
@@ -308,7 +308,7 @@ Before any search the sizer decides the form from these stacks, on the sizes tha
 The code is in `gortunesizer/form_choice.py`. The comparison of every form runs outside CI as a study, and CI sizes only the chosen form:
 
 ```
-taskset -c 5,6,7 .venv/bin/python studies/sg13g2/form_choice/run_study.py sg13g2
+.venv/bin/python studies/sg13g2/form_choice/run_study.py sg13g2
 ```
 
 It printed the table below for SG13G2 at the commit that added this section. SG13G2 has no sizes file yet, so the figures depend on `specs/sg13g2.toml` and the gm/ID tables alone.
@@ -322,6 +322,8 @@ It printed the table below for SG13G2 at the commit that added this section. SG1
 No form of SG13G2 fits, so `gortunesizer size sg13g2` stops here. The series form keeps vicm 0.99 V inside its vicm window at every corner, but vcm at half the supply lies under its vcm window at ss_hot and at ff_hot (0.796 V, M7). The three vcm windows of the series form overlap only from 0.796 to 0.865 V. The test that expects the series form to be chosen is listed as `misses:sg13g2_series_vcm` in `signoff/pending`.
 
 The same study on SKY130 (`run_study.py sky130`, on the committed `sizes.json`) finds the folded form fitting, with vicm 0.33 V 8 mV under the top of its window at ss_cold (0.338 V, M11) and vcm 0.90 V 204 mV over the bottom of its window at ss_cold (0.696 V, M7). The split form fits as well and the series form does not (vicm window empty at ss_cold, 1.837 V (M11) over 1.610 V (rail)). Both folded forms meet one row of four, the cascade margin at ff_hot, with a shortfall of 358 mV (folded) and 230 mV (split), so the split form would be taken on SKY130 if the spec named the series form.
+
+On SKY130 the choice takes the stacks of the committed `sizes.json`, as the printout does, so the sizer depends there on the sizes it wrote last. Without that file the forms' first cut of SKY130 finds no length of M1 that keeps the R1 share at 0.76 within 16 units, in any form, and the sizer stops at the choice. The case stands as `misses:sky130_choice_without_sizes`.
 
 ### Noise and offset of the split form
 
@@ -343,7 +345,7 @@ The thermal part of each SKY130 tail half, 18.27 nV/rtHz, equals the square root
 
 ### The model against the bench
 
-On the Hdl21 schematic the model lands within 15 % of the ac bench on all four figures at tt and ss_hot (`.venv/bin/python -m pytest -q -s tests/test_bandwidth.py -k against_the_ac_bench`). The extracted column is the sign-off run of the table Before and after the bandwidth rule.
+On the Hdl21 schematic the model lands within 15 % of the ac bench on all four figures at tt and ss_hot (`.venv/bin/python -m pytest -q -s tests/test_bandwidth.py -k against_the_ac_bench`). The extracted column is the CI run at 520750a of the table Before and after the bandwidth rule.
 
 | corner | figure | model | schematic | extracted |
 |---|---|---|---|---|
