@@ -138,7 +138,8 @@ class Cell:
         self.table = gmid.load(self.kit, corner)
         self.models = models(spec)
         self.devices = sizes["devices"]
-        self.vdd = self.table.vdd
+        # the spec's supply, moved by the corner as the tables' supply is
+        self.vdd = spec["supply"]["vdd_v"] * self.table.vdd / kits.fact(self.kit, "vdd_v")
         self.kelvin = self.table.meta["sweep"]["celsius"] + 273.15
         references = sizes["references"]
         kind = self.models["resistor"]
@@ -718,8 +719,23 @@ def base_sizes(kit, sizes_path=None):
 
 
 def evaluate(spec, form, base):
-    """Sizes, windows, stacks and cascade margin of one form, with noise and offset for the folded forms."""
+    """Sizes, windows, stacks and cascade margin of one form, with noise and offset for the folded forms.
+    Without a sizes file, a kit of sizer.VCM_IN_WINDOW takes vcm in the middle of the vcm windows that half
+    the supply gives, where they overlap, and the form is evaluated again there."""
     sizes = sizes_of(spec, form, base)
+    item = _evaluate(spec, form, sizes)
+    if base is not None or spec["kit"] not in sizer.VCM_IN_WINDOW:
+        return item
+    low = max(window["low"] for window in item["outputs"].values())
+    high = min(window["high"] for window in item["outputs"].values())
+    if low > high:
+        return item
+    sizes = sizes_of(spec, form, base)
+    sizes["vcm"] = _round((low + high) / 2, 0.01)
+    return _evaluate(spec, form, sizes)
+
+
+def _evaluate(spec, form, sizes):
     cells = {corner: Cell(spec, sizes, corner) for corner in CORNERS}
     inputs = {corner: cells[corner].input_window(sizes["vcm"]) for corner in CORNERS}
     if sizes["vicm"] is None:

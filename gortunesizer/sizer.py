@@ -68,7 +68,10 @@ INPUT_FINGERS = 5    # both kits
 INPUT_UNITS_MOST = 16  # both kits: units of M1 in its array at most, for the area of the input pair
 CORE_UNIT_UM = 7.5   # both kits: widest unit of M3 to M6
 R1_SEGMENTS = 4      # both kits: R1a and R1b each, for their ABBA array
-VCM_SHARE = 0.5      # both kits: vcm at half the supply
+VCM_SHARE = 0.5      # SKY130 only: vcm at half the supply, which leaves the 1.8 V cell 0.7 to 1.44 V of
+                     # output window at every corner
+VCM_IN_WINDOW = ("sg13g2",)  # kits whose vcm sits in the middle of the form's vcm windows, on a 10 mV
+                     # step: at 1.2 V tail 2, M5 and the cascode M7 need more than half the supply below vcm
 
 # the inversion levels and lengths of M3 to M6 the sizer tries (gm/ID at tt, code 8); both kits, since the
 # search and its steps are the same on either

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from gortunesizer import budgets, corners, form_choice, forms, gmid, simulate
+from gortunesizer import budgets, corners, form_choice, forms, gmid, simulate, sizer
 from gortunesizer.netlist import render
 from gortunesizer.sizes import SizesError, load as load_sizes
 from gortunesizer.spec import SpecError, load as load_spec
@@ -299,13 +299,28 @@ def test_spec_form_chosen_on_sky130_from_the_spec_and_tables_alone(monkeypatch):
     assert choice["form"] == "folded" and choice["reason"] == "spec"
 
 
-# listed in signoff/pending as misses:sg13g2_series_vcm
-@pytest.mark.xfail(strict=True, reason="vcm at half the 1.2 V supply lies under the series form's vcm window at "
-                                       "ss_hot and ff_hot")
 def test_spec_form_chosen_on_sg13g2():
     choice = form_choice.for_spec(load_spec("sg13g2"))
     print(choice["misfits"])
     assert choice["form"] == "series" and choice["reason"] == "spec"
+
+
+def test_sg13g2_vcm_in_the_middle_of_its_windows():
+    spec = load_spec("sg13g2")
+    item = forms.evaluate(spec, "series", None)
+    low = max(window["low"] for window in item["outputs"].values())
+    high = min(window["high"] for window in item["outputs"].values())
+    print(f"vcm {item['sizes']['vcm']:.2f} V in {low:.3f} to {high:.3f} V")
+    assert low < high and item["sizes"]["vcm"] == pytest.approx(round((low + high) / 2, 2), abs=1e-9)
+    assert form_choice.misfit("series", item) is None
+
+
+def test_sg13g2_vcm_at_half_the_supply_misses_the_series_windows(monkeypatch):
+    # the kit rule taken away: vcm 0.60 V lies under the series form's vcm window at the hot corners
+    monkeypatch.setattr(sizer, "VCM_IN_WINDOW", ())
+    item = forms.evaluate(load_spec("sg13g2"), "series", None)
+    assert item["sizes"]["vcm"] == pytest.approx(0.60)
+    assert form_choice.misfit("series", item).startswith("series at ss_hot: vcm 0.600 V under its window")
 
 
 @pytest.mark.parametrize("inputs, fits", [((0.501, 0.500), False), ((0.500, 0.500), True)])

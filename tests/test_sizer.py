@@ -73,15 +73,30 @@ def test_kept_point_equals_a_fresh_one(monkeypatch):
 
 
 # BAD INPUT: each stops before any file is written
-def test_missing_spec(tmp_path, committed, capsys):
-    assert size("sky130", "--spec", str(tmp_path / "none.toml")) == 1
+@pytest.fixture
+def nothing_written():
+    """Neither kit's design folder gains a sizes file or a part of one."""
+    before = {kit: (ROOT / f"design/{kit}/sizes.json").exists() for kit in KITS}
+    yield
+    for kit in KITS:
+        assert (ROOT / f"design/{kit}/sizes.json").exists() == before[kit]
+        assert not list((ROOT / f"design/{kit}").glob("*.part"))
+
+
+KITS = ("sky130", "sg13g2")
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_missing_spec(kit, tmp_path, committed, nothing_written, capsys):
+    assert size(kit, "--spec", str(tmp_path / "none.toml")) == 1
     assert "none.toml: spec file is missing" in capsys.readouterr().err
 
 
-def test_garbled_spec(tmp_path, committed, capsys):
-    path = tmp_path / "sky130.toml"
-    path.write_text((ROOT / "specs/sky130.toml").read_text().replace("[gain]", "[gain"))
-    assert size("sky130", "--spec", str(path)) == 1
+@pytest.mark.parametrize("kit", KITS)
+def test_garbled_spec(kit, tmp_path, committed, nothing_written, capsys):
+    path = tmp_path / f"{kit}.toml"
+    path.write_text((ROOT / f"specs/{kit}.toml").read_text().replace("[gain]", "[gain"))
+    assert size(kit, "--spec", str(path)) == 1
     assert "garbled" in capsys.readouterr().err
 
 
@@ -135,12 +150,13 @@ def no_sg13g2_sizes():
 
 
 def test_supply_that_leaves_no_form_a_window(tmp_path, committed, no_sg13g2_sizes, capsys):
-    # vdd 0.8 V puts vcm at 0.4 V, under every form's vcm window, and the folded forms have no vicm window
+    # at vdd 0.8 V the rail at ss_cold (0.66 V) lies under the followers' tail 1, and the folded forms' tails
+    # leave M1 no room either
     path = sg13g2_spec(tmp_path, "vdd_v = 1.2", "vdd_v = 0.8")
     assert size("sg13g2", "--spec", str(path)) == 1
     error = capsys.readouterr().err
     assert "no form of gm_cell fits its vicm and vcm windows" in error
-    assert "series at ss_cold: vcm 0.400 V under its window" in error
+    assert "series at ss_cold: vicm window empty, 1.007 V (M11) over 0.660 V (rail)" in error
     assert "folded at ss_cold: vicm window empty" in error and "split at ss_cold: vicm window empty" in error
 
 
@@ -156,24 +172,27 @@ def test_garbled_form_name(tmp_path, committed, no_sg13g2_sizes, capsys):
     assert "key 'form' must be 'folded' or 'series' ('seires')" in capsys.readouterr().err
 
 
-def test_missing_table(tmp_path, monkeypatch, committed, capsys):
+@pytest.mark.parametrize("kit", KITS)
+def test_missing_table(kit, tmp_path, monkeypatch, committed, nothing_written, capsys):
     monkeypatch.setattr(gmid, "table_path", lambda kit, corner: tmp_path / f"{corner}.npz")
     monkeypatch.setattr(gmid, "_TABLES", {})
-    assert size("sky130") == 1
+    assert size(kit) == 1
     assert "table is missing" in capsys.readouterr().err
 
 
-def test_stale_table(monkeypatch, committed, capsys):
+@pytest.mark.parametrize("kit", KITS)
+def test_stale_table(kit, monkeypatch, committed, nothing_written, capsys):
     monkeypatch.setattr(gmid, "table_key", lambda kit, corner: "built from other models")
     monkeypatch.setattr(gmid, "_TABLES", {})
-    assert size("sky130") == 1
+    assert size(kit) == 1
     assert "stale" in capsys.readouterr().err
 
 
-def test_corner_that_does_not_exist(monkeypatch, committed, capsys):
+@pytest.mark.parametrize("kit", KITS)
+def test_corner_that_does_not_exist(kit, monkeypatch, committed, nothing_written, capsys):
     monkeypatch.setattr(sizer, "CORNERS", sizer.CORNERS + ("nocorner",))
-    assert size("sky130") == 1
-    assert "corner 'nocorner' is not a corner of sky130" in capsys.readouterr().err
+    assert size(kit) == 1
+    assert f"corner 'nocorner' is not a corner of {kit}" in capsys.readouterr().err
 
 
 def test_a_failing_report_writes_nothing(monkeypatch, committed):

@@ -227,6 +227,7 @@ The design rules stay in `gortunesizer/sizer.py` and `gortunesizer/budgets.py`, 
 - TAIL1_GM_ID (10.5), set by the 0.4 V that vdd - c1 leaves tail 1
 - TAIL2_GM_ID (14.5) and CASCODE_GM_ID (15.5), in the stack under the 0.9 V of vcm
 - LOAD_GM_ID (8.7), in the 0.9 V between vdd and vcm
+- VCM_SHARE (0.5): vcm at half the supply on SKY130. SG13G2 is in VCM_IN_WINDOW instead and takes vcm in the middle of the form's vcm windows over ss_cold, ss_hot and ff_hot, on a 10 mV step, because at 1.2 V tail 2, M5 and the cascode M7 need more than half the supply below vcm (The choice of form)
 
 ## Stacks of every form
 
@@ -248,7 +249,7 @@ Where `design/KIT/sizes.json` exists, its currents and every device that a form 
 
 The sizer's rule for MC1, MC2 (gm/ID 21 on 2 uA) places the cascode gate where SKY130's thresholds need it. Without a sizes file the module therefore places the cascode gate at each corner so that M5 keeps exactly its 50 mV, and the vcm floor is then the least that tail 2, M5 and M7 allow. On SG13G2 no length of the NMOS follower reaches the sizer's gm/gds of 40 at VDS 0.6 V, so the length with the most gm/gds within 16 units stands (L 0.5 um, 32.8), and the printout says so.
 
-The tables below come from `python3 -m gortunesizer.budgets sky130 --forms` and `python3 -m gortunesizer.budgets sg13g2 --forms`, SKY130's on the sizes of the bandwidth rule and SG13G2's at the commit that added this section (the SG13G2 printout did not change with the re-size). The printout also lists every size and the stack at each corner.
+The tables below come from `python3 -m gortunesizer.budgets sky130 --forms` and `python3 -m gortunesizer.budgets sg13g2 --forms`, SKY130's on the sizes of the bandwidth rule and SG13G2's with vcm in the middle of each form's vcm windows (0.83 V for the series form, 0.77 V for the folded forms; the windows and the nodes below did not move with vcm). The printout also lists every size and the stack at each corner.
 
 ### Windows and cascade margin
 
@@ -311,15 +312,15 @@ The code is in `gortunesizer/form_choice.py`. The comparison of every form runs 
 .venv/bin/python studies/sg13g2/form_choice/run_study.py sg13g2
 ```
 
-It printed the table below for SG13G2 at the commit that added this section. SG13G2 has no sizes file yet, so the figures depend on `specs/sg13g2.toml` and the gm/ID tables alone.
+The stacks take the spec's supply, moved by each corner as the tables' supply is, so a spec with a lower supply narrows the windows at the rails. SG13G2 has no sizes file yet, so its figures depend on `specs/sg13g2.toml` and the gm/ID tables alone. Its vcm follows the kit rule VCM_IN_WINDOW: each form is evaluated with vcm at half the supply, and then again with vcm in the middle of the overlap of its three vcm windows. For the series form that overlap runs from 0.796 V (M7 at ff_hot) to 0.865 V (M9 at ss_hot), so vcm is 0.83 V. The study printed:
 
-| form | fits | first failing stack |
+| form | fits | first failing stack, or rows met |
 |---|---|---|
-| series | no | at ss_hot: vcm 0.600 V under its window, 0.662 V (M7) to 0.865 V (M9) |
+| series | yes | 1 of 3 rows, the cascade margin at ff_hot (185 mV); shortfall 84 mV at ss_cold |
 | folded | no | at ss_cold: vicm window empty, 0.367 V (M1) over 0.291 V (M11) |
 | split | no | at ss_cold: vicm window empty, 0.390 V (M1) over 0.379 V (M11a) |
 
-No form of SG13G2 fits, so `gortunesizer size sg13g2` stops here. The series form keeps vicm 0.99 V inside its vicm window at every corner, but vcm at half the supply lies under its vcm window at ss_hot and at ff_hot (0.796 V, M7). The three vcm windows of the series form overlap only from 0.796 to 0.865 V. The test that expects the series form to be chosen is listed as `misses:sg13g2_series_vcm` in `signoff/pending`.
+The series form, which the spec names, is taken. vicm 0.99 V keeps 5 mV to the bottom of its window at ss_cold (0.985 V, M11), and vcm 0.83 V keeps 34 mV to the bottom of its window at ff_hot (0.796 V, M7). With vcm at half the supply (0.600 V) it lay under the vcm window at ss_hot (0.662 V, M7) and ff_hot, and no form fitted (`tests/test_forms.py`). `gortunesizer size sg13g2` now stops after the choice, because the sizer draws the folded form only. Note that vicm 0.99 V and vcm 0.83 V differ, so a cascade of these cells needs the output common mode moved to the next input's.
 
 The same study on SKY130 (`run_study.py sky130`, on the committed `sizes.json`) finds the folded form fitting, with vicm 0.33 V 8 mV under the top of its window at ss_cold (0.338 V, M11) and vcm 0.90 V 204 mV over the bottom of its window at ss_cold (0.696 V, M7). The split form fits as well and the series form does not (vicm window empty at ss_cold, 1.837 V (M11) over 1.610 V (rail)). Both folded forms meet one row of four, the cascade margin at ff_hot, with a shortfall of 358 mV (folded) and 230 mV (split), so the split form would be taken on SKY130 if the spec named the series form.
 
@@ -332,7 +333,7 @@ A tail half's drain noise current i_n enters s1 and refers to the input as i_n R
 | figure | SKY130 folded | SKY130 split | SG13G2 folded | SG13G2 split |
 |---|---|---|---|---|
 | each tail half (nV/rtHz) | | 18.9 | | 16.0 |
-| total input noise (nV/rtHz) | 93.0 | 96.9 | 49.2 | 54.8 |
+| total input noise (nV/rtHz) | 93.0 | 96.9 | 49.2 | 54.7 |
 | offset from 1 % between R1a and R1b (mV) | 2.07 | 0 | 1.57 | 0 |
 | offset from 1 % between the tail halves (mV) | 0 | 2.08 | 0 | 1.65 |
 | offset from 1 mV of threshold between the tail halves (mV) | 0 | 2.19 | 0 | 1.66 |
@@ -388,7 +389,7 @@ On SKY130 the rule leaves three of the 12 knobs (What the tool chose): L 1 um at
 
 - Row noise is unmet on every cell. The bandwidth rule raised it by 7 % on SKY130 (Before and after the bandwidth rule).
 - The bias block and the SG13G2 cell are not sized yet: `sizer:sizing` in `signoff/pending`.
-- No form of SG13G2 fits its windows with vcm at half the supply (The choice of form).
+- The SG13G2 series form fits with vcm at 0.83 V, but its input window is only 55 mV wide at ss_cold, and its vicm and vcm differ by 160 mV (The choice of form).
 - On SKY130 the choice reads the committed `sizes.json`, so its folded form is judged at the vicm that the sizer chose before.
 - The D search rises in 50 mV steps, so a knob that meets every row only between two steps is passed over. For nine of the 12 knobs no D met every held row. Most of their attempts failed on an empty input window or on gm at code 15 (the list in `budgets.md`).
 - The choice of knob rests on the predicted noise. For the chosen cell the prediction, 93.0 nV/rtHz at ss_hot, lies 1.5 % under the schematic's 94.4 (`gortunesizer check sky130`) and 3.9 % under the extracted cell's 96.8. Knobs whose predictions lie closer than that are not told apart.
