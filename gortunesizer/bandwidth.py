@@ -142,6 +142,10 @@ def _gmbs(table, device, vds, vsb, step=0.05):
 
 def parts_of(point, sizes, table):
     """The figures that response() takes, from one operating point of budgets.operating_point."""
+    if point.get("form") == "series":
+        from .budgets import BudgetError
+        raise BudgetError("the small-signal network of bandwidth.response is the folded form's (M1 drain on n3, "
+                          "R1 to c1) and has no meaning in the series form")
     devices, nodes = point["devices"], point["nodes"]
     m1, m3, m5, m7 = (devices[name] for name in ("M1", "M3", "M5", "M7"))
     parts = {

@@ -1,4 +1,4 @@
-"""Operating point, noise, current and headroom budgets of the folded gm_cell from the gm/ID tables alone."""
+"""Operating point, noise, current and headroom budgets of gm_cell from the gm/ID tables alone."""
 
 import argparse
 import math
@@ -15,9 +15,12 @@ from .sizes import SizesError, load as load_sizes
 from .spec import SpecError, load as load_spec
 
 HERTZ = 1e6          # both kits: the spec's noise frequency
-# sizes.json type to table device of each kit the budgets model; SG13G2 joins when its cell is sized
-MODELS = {kit: {"nfet": kits.fact(kit, "nfet_table"), "pfet": kits.fact(kit, "pfet_table"),
-                "res": kits.fact(kit, "resistor")} for kit in ("sky130",)}
+# sizes.json type to table device of each kit
+TABLE_DEVICES = {kit: {"nfet": kits.fact(kit, "nfet_table"), "pfet": kits.fact(kit, "pfet_table"),
+                       "res": kits.fact(kit, "resistor")} for kit in ("sky130", "sg13g2")}
+# kits the sizer and the predictor take; SG13G2 joins when its cell is sized
+MODELS = {kit: TABLE_DEVICES[kit] for kit in ("sky130",)}
+FORMS = ("folded", "series")
 ITERATIONS = 8       # both kits: solver steps, not a property of the devices
 SETTLED = 1e-9       # V, both kits: an iteration that moves no node by more has settled
 
@@ -27,16 +30,30 @@ class BudgetError(ValueError):
 
 
 # DEVICES FROM THE TABLES
+def table_point(table, model, l_um, vds, vsb, **given):
+    """A table point with VDS held on the grid and VSB above zero. The tables end at VSB 0.8 V, under the
+    source of a series-form follower on SKY130, so the last grid step is carried on straight there."""
+    vds = min(max(vds, float(table.vds[0])), float(table.vds[-1]))
+    vsb = max(vsb, 0.0)
+    top = float(table.vsb[-1])
+    if vsb <= top:
+        return table.lookup(model, l_um, vds, vsb, **given)
+    below = float(table.vsb[-2])
+    low, high = (table.lookup(model, l_um, vds, edge, **given) for edge in (below, top))
+    step = (vsb - below) / (top - below)
+    return {key: low[key] + step * (high[key] - low[key]) for key in low}
+
+
 class Device:
     """One schematic device of sizes.json (count units of nf fingers) at one drain current."""
 
     def __init__(self, table, kit, name, size, current, vds, vsb):
         self.name, self.size = name, size
-        self.model = MODELS[kit][size["type"]]
+        self.model = TABLE_DEVICES[kit][size["type"]]
         width_um = size["w"] * size["nf"]
         self.count = size["count"]
         self.unit_current = current / self.count
-        self.point = table.lookup(self.model, size["l"], vds, vsb, id_w=self.unit_current / (width_um * 1e-6))
+        self.point = table_point(table, self.model, size["l"], vds, vsb, id_w=self.unit_current / (width_um * 1e-6))
         self.current = current
         self.gm = self.point["gm_id"] * current
         self.gds = self.point["gds_id"] * current
@@ -53,7 +70,7 @@ class Device:
 
 
 def _resistor(table, kit, size, segments=None):
-    part = table.resistor(MODELS[kit]["res"], size["w"])
+    part = table.resistor(TABLE_DEVICES[kit]["res"], size["w"])
     segment = part["sheet_ohm"] * size["l"] / size["w"] + 2 * part["head_ohm"]
     return segment * (size["segments"] if segments is None else segments)
 
@@ -62,19 +79,61 @@ def _clamp(value, table):
     return min(max(value, table.vds[0]), table.vds[-1])
 
 
+class Figures(dict):
+    """Figures of one operating point. A figure that only the folded form has raises BudgetError in another
+    form, with the reason, where a plain KeyError would hide what went wrong."""
+
+    def __init__(self, values, form, absent):
+        super().__init__(values)
+        self.form, self.absent = form, absent
+
+    def __missing__(self, key):
+        if key in self.absent:
+            raise BudgetError(f"{key} has no meaning in the {self.form} form: {self.absent[key]}")
+        raise KeyError(key)
+
+
+def _form(sizes):
+    form = sizes.get("form", "folded")
+    if form not in FORMS:
+        raise BudgetError(f"form '{form}' has no operating point in the budgets (known: {', '.join(FORMS)})")
+    return form
+
+
+def _check_mirrors(devices):
+    for copy, reference in (("M11", "MB1"), ("M12", "MB2"), ("M17", "MB2")):
+        a, b = devices[copy], devices[reference]
+        if a["l"] != b["l"] or a["type"] != b["type"]:
+            raise BudgetError(f"{copy} and {reference} are not one mirror (type or length differ)")
+
+
+def _diode(table, kit, name, size, current, vsb=0.0):
+    device = Device(table, kit, name, size, current, table.vdd / 2, vsb)
+    for _ in range(ITERATIONS):
+        last = device.vgs
+        device = Device(table, kit, name, size, current, _clamp(device.vgs, table), vsb)
+        if abs(device.vgs - last) < SETTLED:
+            break
+    return device
+
+
+def _mirror(table, kit, size, vgs, vds):
+    # a copy at its own VDS, which sets how far its current departs from the ratio
+    width = size["w"] * size["nf"] * size["count"] * 1e-6
+    return table.lookup(TABLE_DEVICES[kit][size["type"]], size["l"], _clamp(vds, table), 0.0, vgs=vgs)["id_w"] * width
+
+
 # OPERATING POINT
 def operating_point(sizes, kit, corner, code, r1_scale=1.0):
     """Node voltages, currents and small-signal figures of the cell at one corner and code."""
+    if _form(sizes) == "series":
+        return _series_point(sizes, kit, corner, code, r1_scale)
     table = gmid.load(kit, corner)
     vdd = table.vdd
     devices = sizes["devices"]
     references = sizes["references"]
     vicm, vcm = sizes["vicm"], sizes["vcm"]
-
-    for copy, reference in (("M11", "MB1"), ("M12", "MB2"), ("M17", "MB2")):
-        a, b = devices[copy], devices[reference]
-        if a["l"] != b["l"] or a["type"] != b["type"]:
-            raise BudgetError(f"{copy} and {reference} are not one mirror (type or length differ)")
+    _check_mirrors(devices)
 
     # references
     rb_size = {"w": devices["R1a"]["w"], "l": resistor_length(kit, devices["R1a"]["w"],
@@ -88,19 +147,10 @@ def operating_point(sizes, kit, corner, code, r1_scale=1.0):
     r2 = _resistor(table, kit, devices["R2"])
 
     def diode(name, current, vsb=0.0):
-        device = Device(table, kit, name, devices[name], current, vdd / 2, vsb)
-        for _ in range(ITERATIONS):
-            last = device.vgs
-            device = Device(table, kit, name, devices[name], current, _clamp(device.vgs, table), vsb)
-            if abs(device.vgs - last) < SETTLED:
-                break
-        return device
+        return _diode(table, kit, name, devices[name], current, vsb)
 
     def mirror(name, vgs, vds):
-        # a copy at its own VDS, which sets how far its current departs from the ratio
-        size = devices[name]
-        width = size["w"] * size["nf"] * size["count"] * 1e-6
-        return table.lookup(MODELS[kit][size["type"]], size["l"], _clamp(vds, table), 0.0, vgs=vgs)["id_w"] * width
+        return _mirror(table, kit, devices[name], vgs, vds)
 
     mb1, mb2, mc2 = diode("MB1", ib1_pin), diode("MB2", ib2_pin), diode("MC2", ibc)
     nbc = mc2.vgs
@@ -152,9 +202,82 @@ def operating_point(sizes, kit, corner, code, r1_scale=1.0):
     currents = {"tail 1 (M11)": tail1, "ib1 diode (MB1)": ib1_pin, "tail 2 (M12)": tail2, "ib2 diode (MB2)": ib2_pin,
                 "common-mode tails (M17, M18)": 2 * cmfb_tail, "cascode bias (MC1, MC2)": ibc,
                 "iref": references["iref_ua"] * 1e-6}
-    return {"kit": kit, "corner": corner, "code": code, "vdd": vdd, "celsius": table.meta["sweep"]["celsius"],
-            "devices": named, "nodes": nodes, "currents": currents, "r1": r1, "r2": r2, "rb": rb, "gm": gm,
-            "gm_ratio": ratio_gm, "i0": i0, "i5": i5, "r1_share": r1 / (r1 + 1 / m1.gm)}
+    return {"kit": kit, "form": "folded", "corner": corner, "code": code, "vdd": vdd,
+            "celsius": table.meta["sweep"]["celsius"], "devices": named, "nodes": nodes, "currents": currents,
+            "r1": r1, "r2": r2, "rb": rb, "gm": gm, "gm_ratio": ratio_gm, "i0": i0, "i5": i5,
+            "r1_share": r1 / (r1 + 1 / m1.gm)}
+
+
+SERIES_ABSENT = {
+    "r2": "the diodes M3 and M4 sit on tail 1 itself, with no R2",
+    "c1": "R1a and R1b run from s1 and s2 to n3 and n4 and share no node",
+}
+
+
+def _series_point(sizes, kit, corner, code, r1_scale):
+    """The series form: NMOS followers M1 and M2, R1 from their sources to the diodes M3 and M4, and an
+    NMOS tail 1 on t1. The input and output stacks are solved by forms.Cell with the same I-V laws."""
+    from . import forms  # forms reads this module as it loads
+
+    table = gmid.load(kit, corner)
+    vdd = table.vdd
+    devices = sizes["devices"]
+    vicm, vcm = sizes["vicm"], sizes["vcm"]
+    _check_mirrors(devices)
+
+    # the kit's supply, which the tables and the benches take, in place of the spec's
+    spec = load_spec(kit)
+    spec = {**spec, "supply": {**spec["supply"], "vdd_v": kits.fact(kit, "vdd_v")}}
+    try:
+        cell = forms.Cell(spec, sizes, corner, code)
+        cell.r1 *= r1_scale
+        stack = cell.stack(vicm, vcm)
+    except forms.FormError as error:
+        raise BudgetError(f"series form at {corner}, code {code}: {error}") from None
+    nodes, i0, i5, r1 = stack["nodes"], stack["i0"], stack["i5"], cell.r1
+
+    # Cell holds each VDS on the tables' grid, so a drain under its source would pass unseen
+    for name in ("M11", "M1", "M3", "M5", "M7", "M12", "M9"):
+        vds = stack["devices"][name].vds
+        if vds <= 0:
+            raise BudgetError(f"series form at {corner}, code {code}: {name} has {1000 * vds:.0f} mV of VDS, so the "
+                              f"stack has no operating point at vicm {vicm:g} V, vcm {vcm:g} V")
+
+    # stack devices again as Device objects, at the currents and voltages that the stack solved
+    named = {name: Device(table, kit, name, devices[name], device.current, device.vds, device.vsb)
+             for name, device in stack["devices"].items()}
+    m1, m3, m5, m9 = named["M1"], named["M3"], named["M5"], named["M9"]
+
+    # common-mode loop, as in the folded form
+    tc = 0.2
+    for _ in range(ITERATIONS):
+        cmfb_tail = _mirror(table, kit, devices["M17"], named["MB2"].vgs, tc)
+        m19 = _diode(table, kit, "M19", devices["M19"], cmfb_tail)
+        m13 = Device(table, kit, "M13", devices["M13"], cmfb_tail / 2, _clamp(vdd - m19.vgs - tc, table),
+                     _clamp(tc, table))
+        last, tc = tc, vcm - m13.vgs
+        if abs(tc - last) < SETTLED:
+            break
+    named["M13"], named["M19"] = m13, m19
+    named["M17"] = Device(table, kit, "M17", devices["M17"], cmfb_tail, _clamp(tc, table), 0.0)
+
+    tail1, tail2 = named["M11"].current, named["M12"].current
+    points = {"ib1": named["MB1"].vgs, "ib2": named["MB2"].vgs, "ibc": nodes["ibc"], "nbc": nodes["nbc"],
+              "s1": nodes["s1"], "n3": nodes["n3"], "t1": nodes["t1"], "t2": nodes["t2"], "d5": nodes["d5"],
+              "outp": vcm, "cmfb_i": vdd - m9.vgs, "tc1": tc, "x": vdd - m19.vgs}
+    currents = {"tail 1 (M11)": tail1, "ib1 diode (MB1)": cell.ib1, "tail 2 (M12)": tail2,
+                "ib2 diode (MB2)": cell.ib2, "common-mode tails (M17, M18)": 2 * cmfb_tail,
+                "cascode bias (MC1, MC2)": cell.ibc, "iref": sizes["references"]["iref_ua"] * 1e-6}
+
+    # equation (5) with (1), where each side's degeneration is R1 + 1/gm1 + 1/gm3
+    degeneration = r1 + 1 / m1.gm + 1 / m3.gm
+    ratio_gm = m5.gm / m3.gm
+    rb = forms.resistance(table, forms.models(spec)["resistor"], forms.rb_size(spec, sizes))
+    return Figures({"kit": kit, "form": "series", "corner": corner, "code": code, "vdd": vdd,
+                    "celsius": table.meta["sweep"]["celsius"], "devices": named,
+                    "nodes": Figures(points, "series", SERIES_ABSENT), "currents": currents, "r1": r1, "rb": rb,
+                    "gm": ratio_gm / (2 * degeneration), "gm_ratio": ratio_gm, "i0": i0, "i5": i5,
+                    "r1_share": r1 / degeneration}, "series", SERIES_ABSENT)
 
 
 # LARGE-SIGNAL TRANSFER
@@ -162,7 +285,7 @@ class Law:
     """VGS against drain current of one device at a fixed VDS and VSB, inverted once on a fine grid."""
 
     def __init__(self, table, kit, size, vds, vsb):
-        model = MODELS[kit][size["type"]]
+        model = TABLE_DEVICES[kit][size["type"]]
         curves = table.curves(model, size["l"], _clamp(vds, table), _clamp(vsb, table))
         start = gmid.branch(curves["id_w"], rising=True)
         fine = np.linspace(table.vgs[start], table.vgs[-1], 4000)
@@ -177,6 +300,9 @@ class Law:
 def transfer(sizes, kit, corner, code, inputs):
     """Shorted output current against the differential input, from the tables' I-V laws: the degenerated
     input pair on tail 1, the diodes M3 and M4 on their common source, and M5 and M6 on tail 2."""
+    if _form(sizes) != "folded":
+        raise BudgetError(f"the large-signal transfer of the {sizes['form']} form has no meaning here: it splits "
+                          "tail 1 at c1 through M1, M2 and R1 of the folded form")
     point = operating_point(sizes, kit, corner, code)
     table = gmid.load(kit, corner)
     devices, nodes = sizes["devices"], point["nodes"]
@@ -216,6 +342,9 @@ def linearity(sizes, kit, corner, code=8, peak=0.15):
 # BUDGETS
 def noise(point):
     """Each device's noise at the short-circuit output and referred to the input, at 1 MHz."""
+    if point.get("form") == "series":
+        raise BudgetError("the noise gains of the folded form have no meaning in the series form, "
+                          "where M1, M3 and R1 share one degeneration of R1 + 1/gm1 + 1/gm3")
     kelvin = point["celsius"] + 273.15
     devices = point["devices"]
     m1, m3, m5, m7 = devices["M1"], devices["M3"], devices["M5"], devices["M7"]

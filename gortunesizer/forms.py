@@ -63,21 +63,7 @@ class FormError(ValueError):
     pass
 
 
-# TABLE POINTS
-def _point(table, model, l_um, vds, vsb, **given):
-    """A table point with VDS held on the grid and VSB above zero. The tables end at VSB 0.8 V, under the
-    source of a series-form follower on SKY130, so the last grid step is carried on straight there."""
-    vds = min(max(vds, float(table.vds[0])), float(table.vds[-1]))
-    vsb = max(vsb, 0.0)
-    top = float(table.vsb[-1])
-    if vsb <= top:
-        return table.lookup(model, l_um, vds, vsb, **given)
-    below = float(table.vsb[-2])
-    low, high = (table.lookup(model, l_um, vds, edge, **given) for edge in (below, top))
-    step = (vsb - below) / (top - below)
-    return {key: low[key] + step * (high[key] - low[key]) for key in low}
-
-
+# DEVICES
 class Device:
     """One device of a stack at its drain current. vds is the node difference, which may lie off the tables."""
 
@@ -87,7 +73,7 @@ class Device:
         self.width_um = size["w"] * size["nf"] * self.count
         self.current, self.unit_current = current, current / self.count
         self.vds, self.vsb = vds, vsb
-        self.point = _point(table, model, size["l"], vds, vsb, id_w=current / (self.width_um * 1e-6))
+        self.point = budgets.table_point(table, model, size["l"], vds, vsb, id_w=current / (self.width_um * 1e-6))
         self.vgs, self.vdsat = self.point["vgs"], self.point["vdsat"]
         self.gm = self.point["gm_id"] * current
         self.gds = self.point["gds_id"] * current
@@ -662,9 +648,9 @@ def lift_segments(spec, references, r1, devices):
             vgs3 = table.lookup(model, m3["l"], 0.6, t1, id_w=i0 / (total_width(m3) * 1e-6))["vgs"]
             t2 = t1
             for _ in range(ITERATIONS):
-                point = _point(table, model, m5["l"], 0.3, t2, id_w=i5 / (total_width(m5) * 1e-6))
+                point = budgets.table_point(table, model, m5["l"], 0.3, t2, id_w=i5 / (total_width(m5) * 1e-6))
                 t2 = t1 + vgs3 - point["vgs"]
-            tail = _point(table, model, m12["l"], t2, 0.0, id_w=2 * i5 / (total_width(m12) * 1e-6))
+            tail = budgets.table_point(table, model, m12["l"], t2, 0.0, id_w=2 * i5 / (total_width(m12) * 1e-6))
             if t2 - tail["vdsat"] >= sizer.TAIL2 or segments == most:
                 need = max(need, segments)
                 break

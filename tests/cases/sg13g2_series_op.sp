@@ -1,4 +1,4 @@
-* gm_cell of the series form on SG13G2 devices: one operating point (vin_cm, vcm and the references set ahead of it)
+* gm_cell of the series form: one operating point (vin_cm, vcm and the references set ahead of it)
 * SUPPLY, INPUTS AND COMMON MODE
 Vdd vdd 0 {vdd}
 Vinp inp 0 {vin_cm}
@@ -24,6 +24,13 @@ let n3_v = v(xdut.n3)
 let t1_v = v(xdut.t1)
 let t2_v = v(xdut.t2)
 let d5_v = v(xdut.d5)
-print supply_ua outp_v outn_v s1_v n3_v t1_v t2_v d5_v
+let ibc_v = v(ibc)
+let nbc_v = v(xdut.nbc)
+let ib1_v = v(ib1)
+let ib2_v = v(ib2)
+let tc1_v = v(xdut.tc1)
+let x_v = v(xdut.x)
+let cmfb_i_v = v(cmfb)
+print supply_ua outp_v outn_v s1_v n3_v t1_v t2_v d5_v ibc_v nbc_v ib1_v ib2_v tc1_v x_v cmfb_i_v
 .endc
 .end
