@@ -348,7 +348,7 @@ The figures below are from `taskset -c 2,3,4,5 .venv/bin/python -m pytest -q -n 
 | supply current (uA) | 192.6 | 190.9 | 146.1 | 148.6 |
 | gm at code 8 (uS) | 74.47 | 22.96 | 85.06 | 74.78 |
 
-Every other node of the test (ib1, ib2, tc1, cmfb_i) lies within 12 mV, and the supply current within 1.7 %. Four nodes miss the 20 mV window and stay in as listed misses. On SG13G2 the tables put the diodes MC2 and MC1 (one 2 x 0.5 um unit each) 13.7 and 16.3 mV under the schematic, so ibc is 30 mV low and d5 follows it. On SKY130 the budgets take outp at vcm, where the schematic's common-mode loop leaves it 29 mV higher, with both tails in triode (VDS 68 and 69 mV).
+Every other node of the test (ib1, ib2, tc1, cmfb_i) lies within 13 mV, and the supply current within 1.7 %. Four nodes miss the 20 mV window and stay in as listed misses. On SG13G2 the tables put the diodes MC2 and MC1 (one 2 x 0.5 um unit each) 13.7 and 16.3 mV under the schematic, so ibc is 30 mV low and d5 follows it. On SKY130 the budgets take outp at vcm, where the schematic's common-mode loop leaves it 29 mV higher, with both tails in triode (VDS 68 and 69 mV).
 
 By hand, equation (1) gives gm at code 8 of SG13G2 as (566.1 / 749.9) / (2 x 2.931 kOhm + 2 / 1244.5 uS + 2 / 749.9 uS) = 74.47 uS, which is the budgets' figure, and 85.06 uS on SKY130. Neither meets the schematic within 10 %. On SG13G2, M5 sits in triode at 35 mV of VDS, under the tables' least VDS of 50 mV, so the schematic's 22.96 uS is out of the tables' reach. On SKY130 the followers have their bulk on vss, and R1 + 1/gm3 under the source counts (1 + gmb1/gm1) times. With gmb1/gm1 = 0.178 from the tables the budgets read 74.39 uS, 0.5 % under the schematic. The body term is not yet in `operating_point`.
 
