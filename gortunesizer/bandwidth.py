@@ -131,21 +131,13 @@ def _unit(table, device, reverse_drain, reverse_source=None):
     return unit
 
 
-def _gmbs(table, device, vds, vsb, step=0.05):
-    """Body transconductance of all units, from the tables' current at the device's VGS on either side of VSB."""
-    size = device.size
-    width = size["w"] * size["nf"] * size["count"] * 1e-6
-    low, high = max(vsb - step, table.vsb[0]), min(vsb + step, table.vsb[-1])
-    current = [table.lookup(device.model, size["l"], vds, bias, vgs=device.vgs)["id_w"] * width for bias in (low, high)]
-    return (current[0] - current[1]) / (high - low)
-
-
 def parts_of(point, sizes, table):
     """The figures that response() takes, from one operating point of budgets.operating_point."""
     if point.get("form") == "series":
         from .budgets import BudgetError
         raise BudgetError("the small-signal network of bandwidth.response is the folded form's (M1 drain on n3, "
                           "R1 to c1) and has no meaning in the series form")
+    from .budgets import body_gm
     devices, nodes = point["devices"], point["nodes"]
     m1, m3, m5, m7 = (devices[name] for name in ("M1", "M3", "M5", "M7"))
     parts = {
@@ -157,7 +149,7 @@ def parts_of(point, sizes, table):
     }
     cascode = _unit(table, m7, nodes["outp"], nodes["d5"])
     parts["M7"] = {"gm": m7.gm, "gds": m7.gds, "css": cascode["css"],
-                   "gmbs": _gmbs(table, m7, m7.vds, nodes["d5"])}
+                   "gmbs": body_gm(table, m7, m7.vds, nodes["d5"])}
     return parts
 
 

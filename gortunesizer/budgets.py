@@ -214,6 +214,15 @@ SERIES_ABSENT = {
 }
 
 
+def body_gm(table, device, vds, vsb, step=0.05):
+    """Body transconductance of all units, from the tables' current at the device's VGS on either side of VSB."""
+    size = device.size
+    width = size["w"] * size["nf"] * size["count"] * 1e-6
+    low, high = max(vsb - step, table.vsb[0]), min(vsb + step, table.vsb[-1])
+    current = [table.lookup(device.model, size["l"], vds, bias, vgs=device.vgs)["id_w"] * width for bias in (low, high)]
+    return (current[0] - current[1]) / (high - low)
+
+
 def _series_point(sizes, kit, corner, code, r1_scale):
     """The series form: NMOS followers M1 and M2, R1 from their sources to the diodes M3 and M4, and an
     NMOS tail 1 on t1. The input and output stacks are solved by forms.Cell with the same I-V laws."""
@@ -269,15 +278,17 @@ def _series_point(sizes, kit, corner, code, r1_scale):
                 "ib2 diode (MB2)": cell.ib2, "common-mode tails (M17, M18)": 2 * cmfb_tail,
                 "cascode bias (MC1, MC2)": cell.ibc, "iref": sizes["references"]["iref_ua"] * 1e-6}
 
-    # equation (5) with (1), where each side's degeneration is R1 + 1/gm1 + 1/gm3
-    degeneration = r1 + 1 / m1.gm + 1 / m3.gm
+    # equation (5) with (1), where each side's degeneration is R1 + 1/gm3 under the source of M1, counted
+    # (1 + gmb1/gm1) times because M1's bulk sits on vss while s1 follows the input, plus 1/gm1
+    body = 1 + body_gm(table, m1, m1.vds, nodes["s1"]) / m1.gm
+    degeneration = body * (r1 + 1 / m3.gm) + 1 / m1.gm
     ratio_gm = m5.gm / m3.gm
     rb = forms.resistance(table, forms.models(spec)["resistor"], forms.rb_size(spec, sizes))
     return Figures({"kit": kit, "form": "series", "corner": corner, "code": code, "vdd": vdd,
                     "celsius": table.meta["sweep"]["celsius"], "devices": named,
                     "nodes": Figures(points, "series", SERIES_ABSENT), "currents": currents, "r1": r1, "rb": rb,
                     "gm": ratio_gm / (2 * degeneration), "gm_ratio": ratio_gm, "i0": i0, "i5": i5,
-                    "r1_share": r1 / degeneration}, "series", SERIES_ABSENT)
+                    "body_factor": body, "r1_share": body * r1 / degeneration}, "series", SERIES_ABSENT)
 
 
 # LARGE-SIGNAL TRANSFER

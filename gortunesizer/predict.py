@@ -36,13 +36,14 @@ class PredictError(ValueError):
 # GM BY EQUATIONS (1), (5) AND (6)
 def gm_terms(point):
     """Equation (5) with gm_L of equation (1), and equation (6), from the devices of one operating point.
-    In the series form the diodes M3 and M4 sit in the degeneration as well, so (1) takes 2/gm3 too."""
+    In the series form the diodes M3 and M4 sit in the degeneration as well, so (1) takes 2/gm3 too, and
+    R1 + 2/gm3 count the followers' body factor, since their bulk is on vss."""
     devices = point["devices"]
     m1, m3, m5 = devices["M1"], devices["M3"], devices["M5"]
     r1 = 2 * point["r1"]
     gain = m5.gm / m3.gm
     if point.get("form") == "series":
-        gm_l = 1 / (r1 + 2 / m1.gm + 2 / m3.gm)
+        gm_l = 1 / (point["body_factor"] * (r1 + 2 / m3.gm) + 2 / m1.gm)
     else:
         gm_l = 1 / (r1 + 2 / m1.gm)
     return {"gm": gain * gm_l, "gm_l": gm_l, "gain": gain, "gm1": m1.gm, "r1": r1,

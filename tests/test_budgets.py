@@ -215,35 +215,38 @@ def test_series_gm_by_hand(series_runs, kit):
     sizes, point, _ = series_runs(kit)
     devices = point["devices"]
     gm1, gm3, gm5 = devices["M1"].gm, devices["M3"].gm, devices["M5"].gm
-    hand = gm5 / gm3 / (2 * point["r1"] + 2 / gm1 + 2 / gm3)
+    m1 = devices["M1"]
+    body = 1 + budgets.body_gm(gmid.load(kit, "tt"), m1, m1.vds, point["nodes"]["s1"]) / gm1
+    hand = gm5 / gm3 / (2 * body * (point["r1"] + 1 / gm3) + 2 / gm1)
     print(f"{kit} gm at code 8: hand {hand * 1e6:.2f} uS (gm1 {gm1 * 1e6:.1f}, gm3 {gm3 * 1e6:.1f}, "
           f"gm5 {gm5 * 1e6:.1f} uS, R1 {point['r1'] / 1e3:.3f} kOhm), budget {point['gm'] * 1e6:.2f} uS")
     assert point["gm"] == pytest.approx(hand, rel=1e-9)
     assert predict.gm_terms(point)["gm"] == pytest.approx(hand, rel=1e-9)
-    assert point["r1_share"] == pytest.approx(point["r1"] / (point["r1"] + 1 / gm1 + 1 / gm3), rel=1e-9)
+    assert point["r1_share"] == pytest.approx(body * point["r1"] / (body * (point["r1"] + 1 / gm3) + 1 / gm1),
+                                              rel=1e-9)
+    assert 1.0 < body < 1.5
 
 
-# listed in signoff/pending as misses:series_gm_sg13g2_m5_triode and misses:series_gm_sky130_body_effect
+# listed in signoff/pending as misses:series_gm_sg13g2_m5_triode
 @pytest.mark.parametrize("kit", [
     pytest.param("sg13g2", marks=pytest.mark.xfail(strict=True, reason="M5 keeps 35 mV of VDS in the schematic")),
-    pytest.param("sky130", marks=pytest.mark.xfail(strict=True, reason="equation (1) leaves out the body effect "
-                                                                       "of the followers")),
+    "sky130",
 ])
 def test_series_gm_against_the_schematic(series_runs, kit):
     _, point, figures = series_runs(kit)
     close(point["gm"] * 1e6, figures["gm_us"], f"{kit} gm at code 8")
 
 
-def test_series_gm_with_the_follower_body_effect(series_runs):
-    # M1 has its bulk on vss and its source on s1, which moves with the input, so R1 + 1/gm3 under
-    # the source counts (1 + gmb1/gm1) times; t1 and t2 stay still in the differential mode
+def test_series_gm_without_the_follower_body_effect_misses(series_runs):
+    # M1 has its bulk on vss and its source on s1, which moves with the input, so R1 + 1/gm3 under the
+    # source count (1 + gmb1/gm1) times; without that factor gm reads over 10 % high on SKY130
     _, point, figures = series_runs("sky130")
-    devices, nodes = point["devices"], point["nodes"]
+    devices = point["devices"]
     m1, m3 = devices["M1"], devices["M3"]
-    eta = bandwidth._gmbs(gmid.load("sky130", "tt"), m1, m1.vds, nodes["s1"]) / m1.gm
-    body = point["gm_ratio"] / (2 * ((1 + eta) * (point["r1"] + 1 / m3.gm) + 1 / m1.gm))
-    print(f"gmb1 / gm1 {eta:.3f}")
-    close(body * 1e6, figures["gm_us"], "sky130 gm at code 8 with the body effect of M1", within=0.05)
+    plain = point["gm_ratio"] / (2 * (point["r1"] + 1 / m3.gm + 1 / m1.gm))
+    print(f"gmb1 / gm1 {point['body_factor'] - 1:.3f}: gm {plain * 1e6:.2f} uS without it, "
+          f"{point['gm'] * 1e6:.2f} uS with it, schematic {figures['gm_us']:.2f} uS")
+    assert plain * 1e6 > 1.10 * figures["gm_us"]
 
 
 # SERIES FORM, BAD INPUT
