@@ -234,9 +234,11 @@ def _series_point(sizes, kit, corner, code, r1_scale):
     vicm, vcm = sizes["vicm"], sizes["vcm"]
     _check_mirrors(devices)
 
-    # the kit's supply, which the tables and the benches take, in place of the spec's
-    spec = load_spec(kit)
-    spec = {**spec, "supply": {**spec["supply"], "vdd_v": kits.fact(kit, "vdd_v")}}
+    # what forms.Cell reads of a spec, from the kit alone, so that the point depends on the sizes and the
+    # tables only; the linear range sets the margins of the windows, which the point does not use
+    devices_of = TABLE_DEVICES[kit]
+    spec = {"kit": kit, "supply": {"vdd_v": kits.fact(kit, "vdd_v")}, "linearity": {"range_mv": 0.0},
+            "devices": {"nmos": devices_of["nfet"], "pmos": devices_of["pfet"], "resistor": devices_of["res"]}}
     try:
         cell = forms.Cell(spec, sizes, corner, code)
         cell.r1 *= r1_scale
