@@ -99,7 +99,7 @@ A bench that cannot measure (a sweep that comes back short or ends below the fre
 | pin | direction | meaning |
 |---|---|---|
 | inp, inn | input | differential input, driven at vicm = 0.30 V |
-| outp, outn | output | differential output current; current out of outp is positive for v(inp) > v(inn) |
+| outp, outn | output | differential output current; current out of outp is positive for v(inp) > v(inn). The cell itself holds about 420 fF on each output, so an integrator's capacitance includes it: above the output pole only 0.54 of gm reaches a 0.5 pF load. The figure is 0.5 pF x (gm_ac_us / plateau_us - 1) from the ac bench on the extracted cell at code 8, 93.83 against 51.00 uS at tt (418 to 422 fF over the five corners), in `signoff run signoff/gm_sky130.toml` of the clean-clone CI run at f73c8ee |
 | vcm | input | output common-mode reference, 0.9 V |
 | cmfb_o | output | common-mode amplifier output |
 | cmfb_i | input | gate of the PMOS loads, joined to cmfb_o outside the cell |
