@@ -52,7 +52,7 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
    * - DR-8
      - CI may run past its time on 2 cores.
      - medium
-     - Measured. With the gm/ID tables of both kits built before the tests (ten corners, 780 s of ngspice and Python in all), the same run on f87baba took 22 min 53 s of wall time and 38.3 CPU-minutes of user time (spec 683 s, tests 217 s). With the common-mode step transients of the cmfb bench (R4-1), the same run on 7f1e613 took 10 min 48 s of wall time and 19.4 CPU-minutes of user time (spec 558 s). The latest two-core figures are in DR-15 (1349 s at 520750a). One whole ``.ci/run`` on a clean clone, with ``../shared`` beside it, an empty HOME and every process it starts limited to two cores, took 10 min 23 s of wall time and 18.6 CPU-minutes of user time on e580f38, with all nine benches at the five corners, 30 offset samples and four fault runs (spec 537 s, tests 39 s). Before the benches, it took 1 min 39 s of wall time and 2.2 CPU-minutes on fc3fa40, with gm_cell extracted as RC and the tune bench as one sweep from starting guesses. That run sets up ``.venv``, builds the netlist and layout, runs the tests and the whole ``signoff run``, including the three fault runs. The same run on c1ab01b, with capacitance only and the older tune bench, took 1 min 44 s and 2.3 CPU-minutes.
+     - Measured. With the gm/ID tables of both kits built before the tests (ten corners, 780 s of ngspice and Python in all), the same run on f87baba took 22 min 53 s of wall time and 38.3 CPU-minutes of user time (spec 683 s, tests 217 s). With the common-mode step transients of the cmfb bench (R4-1), the same run on 7f1e613 took 10 min 48 s of wall time and 19.4 CPU-minutes of user time (spec 558 s). The latest two-core figures are in DR-15 (872 s at a9bd46e). One whole ``.ci/run`` on a clean clone, with ``../shared`` beside it, an empty HOME and every process it starts limited to two cores, took 10 min 23 s of wall time and 18.6 CPU-minutes of user time on e580f38, with all nine benches at the five corners, 30 offset samples and four fault runs (spec 537 s, tests 39 s). Before the benches, it took 1 min 39 s of wall time and 2.2 CPU-minutes on fc3fa40, with gm_cell extracted as RC and the tune bench as one sweep from starting guesses. That run sets up ``.venv``, builds the netlist and layout, runs the tests and the whole ``signoff run``, including the three fault runs. The same run on c1ab01b, with capacitance only and the older tune bench, took 1 min 44 s and 2.3 CPU-minutes.
      - ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean clone
    * - DR-9
      - Weak-inversion formulas understate D, the tuning law and the top current.
@@ -132,8 +132,8 @@ Unless a row says otherwise, a figure comes from ``signoff run signoff/gm_sky130
    * - DR-15
      - CI runs out of time before the plan does. ``.ci/run`` took 2154 s on two cores at 3f3ac9c for SKY130 alone (gm/ID tables about 450 s, tests 299 s, ``gortunesizer size`` about 200 s, spec check 1127 s), and the SG13G2 cell, the bias block, the SG13G2 layout and the filter still have to fit in 60 minutes. A run of the same commit on a loaded machine took 3341 s.
      - medium
-     - Fixed for this step, with no row, corner or sample of the limits file dropped. The common-mode step has a bench of its own, ``cmfb_step``, at tt and ss_cold as the project's row asks, run to 120 ns in steps of at most 1 ns (300 ns and 0.2 ns at five corners before). The cm ramps take one point per 20 mV and the dr transients run to 1.2 us in 20 ns steps. Each moved its row's figure by less than a tenth of its distance to the limit at tt and the worst corner (README, table of the benches' steps). The gm/ID tables run one noise analysis a gate voltage into a file of its own, with one gate node per device and length, for 35 % of their CPU time and equal tables to solver rounding (``doc/gmid.md``). The sizer keeps its table lookups and operating points and writes the same files. The tests run one pytest worker per core. The whole run on a clean clone took 1240 s (20.7 min) at 7fef428: set-up 41 s, tables 248 s, tests 134 s, sizer 61 s, predictions 3 s, layout check, LVS, DRC and extraction 19 s, spec check 643 s, faults 91 s. With the Hdl21 venv and the netlist tests of R6-1 the same run took 1424 s (23.7 min) at 59c595e: set-up 36 s, Hdl21 venv 45 s, tables 247 s, tests 203 s, sizer, predictions, layout and layout check 67 s, LVS, DRC and extraction 19 s, spec check 691 s, faults 125 s. With the cell sized again under the bandwidth rule of DR-14 (fewer units in M1 to M6), the same two-core run took 1349 s (22.5 min) at 520750a: tests 183 s, spec check 586 s, faults 84 s, LVS, DRC and extraction 42 s, and 454 s for set-up, the two venvs, the tables, the sizer, the predictions and the layout with its check. The SKY130 sign-off with its faults took 712 s, within its 13-minute allowance. The spec check's CPU time splits as cmfb 122 s, cmfb_step 129 s, dr 333 s, cm 307 s, offset 213 s and the rest under 300 s together (run folders of a ``signoff run --only spec`` on two shared cores at c7e7971).
-     - ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean clone, before at 3f3ac9c and after at 7fef428 and 59c595e, and ``tests/test_cmfb_step.py`` (the final window's bounds)
+     - Fixed for this step, with no row, corner or sample of the limits file dropped. The common-mode step has a bench of its own, ``cmfb_step``, at tt and ss_cold as the project's row asks, run to 120 ns in steps of at most 1 ns (300 ns and 0.2 ns at five corners before). The cm ramps take one point per 20 mV and the dr transients run to 1.2 us in 20 ns steps. Each moved its row's figure by less than a tenth of its distance to the limit at tt and the worst corner (README, table of the benches' steps). The gm/ID tables run one noise analysis a gate voltage into a file of its own, with one gate node per device and length, for 35 % of their CPU time and equal tables to solver rounding (``doc/gmid.md``). The sizer keeps its table lookups and operating points and writes the same files. The tests run one pytest worker per core. The whole run on a clean clone took 1240 s (20.7 min) at 7fef428: set-up 41 s, tables 248 s, tests 134 s, sizer 61 s, predictions 3 s, layout check, LVS, DRC and extraction 19 s, spec check 643 s, faults 91 s. With the Hdl21 venv and the netlist tests of R6-1 the same run took 1424 s (23.7 min) at 59c595e: set-up 36 s, Hdl21 venv 45 s, tables 247 s, tests 203 s, sizer, predictions, layout and layout check 67 s, LVS, DRC and extraction 19 s, spec check 691 s, faults 125 s. With the cell sized again under the bandwidth rule of DR-14 (fewer units in M1 to M6), the same two-core run took 1349 s (22.5 min) at 520750a: tests 183 s, spec check 586 s, faults 84 s, LVS, DRC and extraction 42 s, and 454 s for set-up, the two venvs, the tables, the sizer, the predictions and the layout with its check. The SKY130 sign-off with its faults took 712 s, within its 13-minute allowance. The same cell, with the form choice of the sizer and the tests of the series form added, took 872 s (14.5 min) at a9bd46e: tests 116 s, spec check 430 s, faults 61 s, LVS, DRC and extraction 24 s, and the rest for set-up, the two venvs, the tables, the sizer, the predictions and the layout with its check. The spec check's CPU time splits as cmfb 122 s, cmfb_step 129 s, dr 333 s, cm 307 s, offset 213 s and the rest under 300 s together (run folders of a ``signoff run --only spec`` on two shared cores at c7e7971).
+     - ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean clone, before at 3f3ac9c and after at 7fef428, 59c595e, 520750a and a9bd46e, and ``tests/test_cmfb_step.py`` (the final window's bounds)
    * - R6-1
      - The template schematic carried W, L and nf only, so SKY130's model took the drain and source areas and perimeters as zero and the schematic simulated without junction capacitance, while the extracted cell has it. The benches and the prediction check on the schematic therefore read a cell faster than the one laid out: at ss_hot the shelf of \|Gm\| past the pair's zero sat at 62.5 % of its plateau against the extracted cell's 73.4 %, and the -1 dB point at 50.7 MHz against 60.4 MHz.
      - medium
